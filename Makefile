@@ -1,0 +1,51 @@
+# lobmix build, simulation and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := lobmix_bias lobmix_lobuf lobmix_mixer lobmix_ifhalf lobmix_cmfb lobmix_rangebuf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all netlists venv channel test signoff pytest clean
+
+all: netlists venv
+
+# NETLISTS
+# xschem needs a ~/.xschem folder, and parallel runs need the in-memory undo buffer.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# PYTHON
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# MAIN JOB: the channel at the typical corner
+channel: netlists venv
+	signoff sim signoff/lobmix.toml cg --corner tt --at hirange=1
+	signoff sim signoff/lobmix.toml beat --corner tt
+
+# SIGN-OFF AND TESTS
+test: signoff pytest
+
+signoff: netlists venv
+	signoff run signoff/lobmix.toml
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* lobmix bench fixture: levels above the leaf cells, source impedances and the load
+
+.include spice/lobmix_ind.spice
+.include spice/lobmix_ifamp.spice
+.include spice/lobmix.spice
+
+* RANGE PIN
+VRANGE range 0 {hirange*vdd}
+
+* RF SOURCE IMPEDANCE
+* 20 pF gives 1.4 Ohm at 5.8 GHz and 0.2 us with the 10 kOhm gate bias.
+RRFP rfsp rfcp 50
+RRFN rfsn rfcn 50
+CRFP rfcp rfp 20p
+CRFN rfcn rfn 20p
+
+* OUTPUT LOAD
+RLOAD ifp ifn 10k
+CLOAD ifp ifn 2p
+
+.option method=gear reltol=1e-4

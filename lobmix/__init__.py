@@ -1,0 +1,1 @@
+"""lobmix measurement and model code."""

@@ -1,0 +1,280 @@
+"""Figures computed from ngspice output: every bench's arithmetic lives here."""
+
+import cmath
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure could not be computed from the data given."""
+
+
+# READING NGSPICE OUTPUT
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata with wr_vecnames and wr_singlescale set."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_values(path):
+    """name = value lines, as the decks write them for the post scripts."""
+    values = {}
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise MeasureError(f"{path}:{number}: no '=' in {line!r}")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}:{number}: {name.strip()} is not finite")
+    return values
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# TIME-DOMAIN FIGURES
+
+def _window(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not sorted")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"window {start} to {stop} is outside the run {time[0]} to {time[-1]}")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, value)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    grid, samples = _window(time, value, start, stop)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def window_rms_amplitude(time, value, start, stop):
+    """Peak amplitude of a sine-like waveform from its RMS about the mean."""
+    grid, samples = _window(time, value, start, stop)
+    mean = np.trapezoid(samples, grid) / (stop - start)
+    power = np.trapezoid((samples - mean) ** 2, grid) / (stop - start)
+    return float(math.sqrt(2 * power))
+
+
+def sine_fit(time, value, frequency, start, stop):
+    """Least-squares fit of dc + a cos + b sin at a known frequency.
+
+    Returns (dc, amplitude, phase) with value ~ dc + amplitude cos(2 pi f t + phase).
+    Samples are weighted by their share of the window, because ngspice steps unevenly.
+    """
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency} is not positive")
+    grid, samples = _window(time, value, start, stop)
+    if len(grid) < 8:
+        raise MeasureError(f"only {len(grid)} samples in the window")
+    weights = np.gradient(grid)
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack((np.ones_like(grid), np.cos(omega * grid), np.sin(omega * grid)))
+    root = np.sqrt(weights)
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
+    if rank < 3:
+        raise MeasureError("the window is too short to separate dc, cos and sin")
+    dc, cosine, sine = solution
+    return float(dc), float(math.hypot(cosine, sine)), float(math.atan2(-sine, cosine))
+
+
+def three_phase_magnitude(outputs, phases_deg=(0.0, 120.0, 240.0)):
+    """Amplitude of a zero-IF response from runs at evenly spread RF phases.
+
+    Each output is A cos(theta + phase) + offset, so the offset and the path delay drop out.
+    """
+    outputs = list(outputs)
+    phases = list(phases_deg)
+    if len(outputs) != len(phases) or len(outputs) < 3:
+        raise MeasureError("need one output for each of three or more phases")
+    steps = np.diff(sorted(phases))
+    spread = 360.0 / len(phases)
+    if not np.allclose(steps, spread) or not math.isclose(max(phases) - min(phases) + spread, 360.0):
+        raise MeasureError(f"phases {phases} are not evenly spread over a turn")
+    total = sum(out * cmath.exp(-1j * math.radians(phase)) for out, phase in zip(outputs, phases))
+    return 2.0 * abs(total) / len(outputs)
+
+
+# FREQUENCY-DOMAIN FIGURES
+
+def db20(value):
+    value = abs(value)
+    if not value > 0:
+        raise MeasureError(f"cannot take dB of {value}")
+    return 20.0 * math.log10(value)
+
+
+def bandwidth_3db(frequency, magnitude):
+    """First frequency where the magnitude falls 3 dB below its value at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(magnitude))
+    if frequency.shape != magnitude.shape or len(frequency) < 2:
+        raise MeasureError("frequency and magnitude differ in shape or are too short")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency is not positive and rising")
+    if not magnitude[0] > 0:
+        raise MeasureError("zero response at the lowest frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    below = np.nonzero(level <= -3.0)[0]
+    if len(below) == 0:
+        raise MeasureError("the response never falls 3 dB in the swept range")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the response is already 3 dB down at the lowest frequency")
+    log_f = np.log10(frequency[index - 1 : index + 1])
+    share = (-3.0 - level[index - 1]) / (level[index] - level[index - 1])
+    return float(10 ** (log_f[0] + share * (log_f[1] - log_f[0])))
+
+
+def middlebrook_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's double injection.
+
+    voltage_ratio is -v_return/v_forward with a series voltage injection,
+    current_ratio is -i_return/i_forward with a shunt current injection, at the same break.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("the two injections differ in length")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("double injection is singular")
+    return (tv * ti - 1) / denominator
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain.
+
+    loop_gain is positive at low frequency; the phase is unwrapped from the lowest frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or len(frequency) < 2:
+        raise MeasureError("frequency and loop gain differ in shape or are too short")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not rising")
+    magnitude = np.abs(loop_gain)
+    if not magnitude[0] > 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above 1")
+    if loop_gain[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency (sign or break wrong)")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossing = np.nonzero(magnitude <= 1)[0]
+    if len(crossing) == 0:
+        raise MeasureError("the loop gain never falls to 1 in the swept range")
+    index = crossing[0]
+    log_m = np.log10(magnitude[index - 1 : index + 1])
+    share = (0 - log_m[0]) / (log_m[1] - log_m[0])
+    at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + at_unity)
+
+
+def unity_frequency(frequency, loop_gain):
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    crossing = np.nonzero(magnitude <= 1)[0]
+    if len(crossing) == 0 or crossing[0] == 0:
+        raise MeasureError("no unity crossing")
+    index = crossing[0]
+    log_m = np.log10(magnitude[index - 1 : index + 1])
+    log_f = np.log10(frequency[index - 1 : index + 1])
+    share = -log_m[0] / (log_m[1] - log_m[0])
+    return float(10 ** (log_f[0] + share * (log_f[1] - log_f[0])))
+
+
+# LADDERS AND WORST CASES
+
+def compression_point(amplitudes, gains_db, drop_db=1.0):
+    """Input amplitude where the gain has fallen drop_db below the first (smallest) step."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if amplitudes.shape != gains_db.shape or len(amplitudes) < 2:
+        raise MeasureError("amplitudes and gains differ in length or are too few")
+    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0:
+        raise MeasureError("the ladder does not rise from a positive amplitude")
+    target = gains_db[0] - drop_db
+    below = np.nonzero(gains_db <= target)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the gain never fell {drop_db} dB within the ladder")
+    index = below[0]
+    share = (target - gains_db[index - 1]) / (gains_db[index] - gains_db[index - 1])
+    log_a = np.log10(amplitudes[index - 1 : index + 1])
+    return float(10 ** (log_a[0] + share * (log_a[1] - log_a[0])))
+
+
+def worst(values, bound):
+    """The value that comes nearest to failing: the least for a lower bound, the greatest for an upper."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    if bound == "min":
+        return min(values)
+    if bound == "max":
+        return max(values)
+    raise MeasureError(f"unknown bound {bound!r}")
+
+
+def settle_time(time, value, target, tolerance, start):
+    """Time after start from which value stays within tolerance (relative) of target."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 2:
+        raise MeasureError("time and value differ in shape or are too short")
+    if not start < time[-1]:
+        raise MeasureError("start lies after the run")
+    if target == 0:
+        raise MeasureError("a relative tolerance needs a nonzero target")
+    outside = np.abs(value - target) > tolerance * abs(target)
+    if outside[-1]:
+        raise MeasureError(f"ends at {value[-1]:.6g}, more than {tolerance:.0%} from {target:.6g}")
+    late = np.nonzero(outside)[0]
+    if len(late) == 0:
+        return 0.0
+    return max(0.0, float(time[late[-1] + 1]) - start)

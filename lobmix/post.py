@@ -1,0 +1,248 @@
+"""Figures of the lobmix benches, from the files that their decks write in the run folder."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from lobmix import measure
+from lobmix.measure import MeasureError
+
+PHASES = (0, 120, 240)
+LO_HZ = 5.8e9
+TRAN_S = 60e-9
+AVERAGE_PERIODS = 20
+GATE_BIAS_TOLERANCE_V = 1e-3
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"run folder {folder} does not exist")
+    return folder
+
+
+def check_operating_point():
+    """A failed operating point becomes a transient one in ngspice, which can leave a loop off."""
+    path = os.path.join(run_folder(), "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck's log: {error}") from error
+    if "Transient op started" in log:
+        raise MeasureError("the operating point did not converge and ngspice fell back to a transient one")
+
+
+def read(name):
+    return measure.read_wrdata(os.path.join(run_folder(), name))
+
+
+def check_gate_bias(columns, name):
+    """ngspice falls back to a transient without saying so when the operating point fails."""
+    bias = columns["v(xdut.xcore.vgrf)"][0]
+    for pin in ("v(rfp)", "v(rfn)"):
+        error = abs(columns[pin][0] - bias)
+        if error > GATE_BIAS_TOLERANCE_V:
+            raise MeasureError(f"{name}: {pin} is {error * 1e3:.2f} mV off V_GRF at t = 0")
+
+
+def average_window(lo_hz=LO_HZ, stop=TRAN_S):
+    return stop - AVERAGE_PERIODS / lo_hz, stop
+
+
+def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
+    """Three-phase zero-IF gain (ratio) from pins to output, and the mean supply current."""
+    start, stop = average_window(lo_hz)
+    outputs, pin_amplitudes, supply = [], [], []
+    for phase in PHASES:
+        name = f"{prefix}_{phase}.txt"
+        columns = read(name)
+        check_gate_bias(columns, name)
+        time = columns["time"]
+        output = columns["v(ifp)"] - columns["v(ifn)"]
+        outputs.append(measure.window_mean(time, output, start, stop))
+        pins = columns["v(rfp)"] - columns["v(rfn)"]
+        pin_amplitudes.append(measure.sine_fit(time, pins, rf_hz, start, stop)[1])
+        supply.append(-measure.window_mean(time, columns["i(vdd)"], start, stop))
+    pin = float(np.mean(pin_amplitudes))
+    if not pin > 0:
+        raise MeasureError(f"{prefix}: no RF at the pins")
+    return measure.three_phase_magnitude(outputs, PHASES) / pin, pin, float(np.mean(supply))
+
+
+def held_lo_carry(name):
+    """Gain change from near DC to 2 MHz of the held-LO path, as a ratio."""
+    columns = read(name)
+    frequency = columns["frequency"]
+    response = columns["gain_re"] + 1j * columns["gain_im"]
+    if len(frequency) != 2 or not math.isclose(frequency[1], 2e6, rel_tol=1e-6):
+        raise MeasureError(f"{name}: expected two points ending at 2 MHz")
+    return abs(response[1]) / abs(response[0])
+
+
+# BENCHES
+
+def cg():
+    gain, pin, supply = zero_if_gain("cg_tran", LO_HZ)
+    carry = held_lo_carry("cg_ac.txt")
+    return {
+        "cg_db": measure.db20(gain * carry),
+        "cg_zero_if_db": measure.db20(gain),
+        "pin_mv": pin * 1e3,
+        "idd_ma": supply * 1e3,
+    }
+
+
+FLATNESS_HZ = (5.725e9, 5.8e9, 5.875e9)
+
+
+def flatness():
+    figures = {}
+    gains = []
+    for rf_hz in FLATNESS_HZ:
+        tag = f"{rf_hz / 1e6:.0f}"
+        gain, _, _ = zero_if_gain(f"flat_{tag}", rf_hz, lo_hz=rf_hz)
+        gains.append(measure.db20(gain))
+        figures[f"cg_{tag}_db"] = gains[-1]
+    figures["ripple_db"] = measure.worst(gains, "max") - measure.worst(gains, "min")
+    return figures
+
+
+P1DB_LADDER_MV = (10, 60, 90, 120, 160)
+
+
+def p1db():
+    amplitudes, gains = [], []
+    for step in P1DB_LADDER_MV:
+        gain, pin, _ = zero_if_gain(f"p1db_{step}", LO_HZ)
+        amplitudes.append(pin)
+        gains.append(measure.db20(gain))
+    figures = {f"cg_{step}mv_db": gain for step, gain in zip(P1DB_LADDER_MV, gains)}
+    figures["p1db_mv"] = measure.compression_point(amplitudes, gains) * 1e3
+    return figures
+
+
+def offset():
+    name = "offset_tran.txt"
+    columns = read(name)
+    check_gate_bias(columns, name)
+    start, stop = average_window()
+    output = columns["v(ifp)"] - columns["v(ifn)"]
+    return {"offset_mv": measure.window_mean(columns["time"], output, start, stop) * 1e3}
+
+
+BEAT_HZ = 2e6
+BEAT_WINDOW_S = (100e-9, 600e-9)
+
+
+def beat():
+    name = "beat_tran.txt"
+    columns = read(name)
+    check_gate_bias(columns, name)
+    time = columns["time"]
+    start, stop = BEAT_WINDOW_S
+    _, tone, _ = measure.sine_fit(time, columns["v(ifp)"] - columns["v(ifn)"], BEAT_HZ, start, stop)
+    pin = measure.window_rms_amplitude(time, columns["v(rfp)"] - columns["v(rfn)"], start, stop)
+    return {"gain_db": measure.db20(tone / pin), "beat_mv": tone * 1e3, "pin_mv": pin * 1e3}
+
+
+def ifbw():
+    columns = read("ifbw_ac.txt")
+    response = columns["gain_re"] + 1j * columns["gain_im"]
+    return {"bw_mhz": measure.bandwidth_3db(columns["frequency"], response) / 1e6}
+
+
+STAB_LOOPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "bleed": "pm_bleed_deg", "lo": "pm_lo_deg"}
+STAB_LOADS = ("1f", "2p")
+
+
+def loop_gain(loop, load):
+    """Middlebrook: Tv from the voltage injection, Ti from the current injection at the same break."""
+    injections = {}
+    for kind in ("v", "i"):
+        columns = list(read(f"stab_{loop}_{load}_{kind}.txt").values())
+        if len(columns) != 7:
+            raise MeasureError(f"stab_{loop}_{load}_{kind}.txt: expected frequency and three complex vectors")
+        frequency = columns[0]
+        driver, load_side, current = (columns[k] + 1j * columns[k + 1] for k in (1, 3, 5))
+        injections[kind] = (frequency, driver, load_side, current)
+    frequency, driver, load_side, _ = injections["v"]
+    if not np.array_equal(frequency, injections["i"][0]):
+        raise MeasureError(f"{loop} {load}: the two injections were swept differently")
+    voltage_ratio = -driver / load_side
+    # the 0 V source's current runs from the load side to the driver side
+    into_load = -injections["i"][3]
+    current_ratio = (1 - into_load) / into_load
+    return frequency, measure.middlebrook_loop_gain(voltage_ratio, current_ratio)
+
+
+def stab():
+    figures = {}
+    for loop, figure in STAB_LOOPS.items():
+        margins = []
+        for load in STAB_LOADS:
+            frequency, gain = loop_gain(loop, load)
+            margins.append(measure.phase_margin(frequency, gain))
+            figures[f"{figure[:-4]}_{load}_unity_mhz"] = measure.unity_frequency(frequency, gain) / 1e6
+        figures[figure] = measure.worst(margins, "min")
+    return figures
+
+
+STARTUP_TOLERANCE = 0.02
+STARTUP_LEAST_SUPPLY_A = 1e-3
+STARTUP_NODES = ("v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vgrf)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)")
+
+
+def startup_quantities(columns):
+    quantities = {name: columns[name] for name in STARTUP_NODES}
+    quantities["supply current"] = -columns["i(vdd)"]
+    quantities["mixer output CM"] = 0.5 * (columns["v(xdut.xcore.mp)"] + columns["v(xdut.xcore.mn)"])
+    quantities["IF output CM"] = 0.5 * (columns["v(ifp)"] + columns["v(ifn)"])
+    return quantities
+
+
+def startup():
+    """Time from VDD at 95 % until every quantity stays within 2 % of the working operating point."""
+    reference = {name: float(value[0]) for name, value in startup_quantities(read("startup_op.txt")).items()}
+    if reference["supply current"] < STARTUP_LEAST_SUPPLY_A:
+        raise MeasureError(f"the reference operating point draws {reference['supply current'] * 1e3:.3f} mA: the channel is off")
+    columns = read("startup_tran.txt")
+    time, supply = columns["time"], columns["v(vdd)"]
+    reached = np.nonzero(supply >= 0.95 * read("startup_op.txt")["v(vdd)"][0])[0]
+    if len(reached) == 0:
+        raise MeasureError("VDD never reaches 95 %")
+    start = float(time[reached[0]])
+    ready = 0.0
+    for name, value in startup_quantities(columns).items():
+        try:
+            ready = max(ready, measure.settle_time(time, value, reference[name], STARTUP_TOLERANCE, start))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from error
+    return {"ready_us": ready * 1e6}
+
+
+BENCHES = {"stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m lobmix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        check_operating_point()
+        figures = BENCHES[argv[0]]()
+    except (MeasureError, KeyError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+* lobmix channel, top levels
+
+* CHANNEL WITH LOOP BREAKS
+* Each feedback loop crosses the hierarchy at a pair of nets (ifpf/ifnf, vrc/vr, bo/bi, to/ti).
+* lobmix joins every pair; the stability bench opens one pair at a time.
+.subckt lobmix_core VDD VSS RFP RFN LOP LON IFP IFN RANGE ifpf ifnf vrc vr bo bi to ti
+xbias VDD VSS vbn vbp vgrf vref_m vref_lo vref_cm lobmix_bias
+xlobuf VDD VSS LOP LON vbn vref_lo to ti logp logn lobmix_lobuf
+xmix VDD VSS RFP RFN vgrf logp logn xp xn ctp ctn mp mn vbn vref_m bo bi lobmix_mixer
+xind xp ctp ctn xn VSS lobmix_ind
+xrange VDD VSS RANGE rng rng_b lobmix_rangebuf
+xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
+
+* WIRE LOAD ESTIMATES
+* Routing capacitance between blocks, kept here so that a drawn block can drop its share.
+cw_logp logp VSS 25f
+cw_logn logn VSS 25f
+cw_xp xp VSS 10f
+cw_xn xn VSS 10f
+cw_ctp ctp VSS 10f
+cw_ctn ctn VSS 10f
+cw_mp mp VSS 15f
+cw_mn mn VSS 15f
+cw_ifp IFP VSS 20f
+cw_ifn IFN VSS 20f
+cw_vgrf vgrf VSS 20f
+cw_vbn vbn VSS 30f
+cw_rngb rng_b VSS 10f
+.ends lobmix_core
+
+* CHANNEL
+.subckt lobmix VDD VSS RFP RFN LOP LON IFP IFN RANGE
+xcore VDD VSS RFP RFN LOP LON IFP IFN RANGE IFP IFN vr vr bi bi ti ti lobmix_core
+.ends lobmix

@@ -1,0 +1,201 @@
+import math
+
+import numpy as np
+import pytest
+
+from lobmix import measure
+from lobmix.measure import MeasureError
+
+
+def uneven_time(stop, count, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, count)
+    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
+
+
+# WINDOW MEAN AND SINE FIT
+
+def test_window_mean_of_a_ramp():
+    time = uneven_time(10.0, 500)
+    assert measure.window_mean(time, 2 * time, 4.0, 6.0) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 0.5, 1.5)
+
+
+def test_sine_fit_amplitude_and_phase():
+    time = uneven_time(1e-6, 4000)
+    value = 0.3 + 0.02 * np.cos(2 * math.pi * 2e6 * time + 0.7)
+    dc, amplitude, phase = measure.sine_fit(time, value, 2e6, 1e-7, 1e-6)
+    assert dc == pytest.approx(0.3, abs=1e-6)
+    assert amplitude == pytest.approx(0.02, rel=1e-4)
+    assert phase == pytest.approx(0.7, abs=1e-3)
+
+
+def test_sine_fit_rejects_other_frequency_energy():
+    time = uneven_time(2e-6, 8000)
+    value = 0.01 * np.sin(2 * math.pi * 2e6 * time) + 0.01 * np.sin(2 * math.pi * 4e6 * time)
+    _, amplitude, _ = measure.sine_fit(time, value, 2e6, 0, 2e-6)
+    assert amplitude == pytest.approx(0.01, rel=1e-3)
+
+
+def test_rms_amplitude_of_sine():
+    time = np.linspace(0, 1e-6, 20001)
+    value = 1.0 + 0.5 * np.sin(2 * math.pi * 5e6 * time)
+    assert measure.window_rms_amplitude(time, value, 0, 1e-6) == pytest.approx(0.5, rel=1e-4)
+
+
+# THREE-PHASE MAGNITUDE
+
+@pytest.mark.parametrize("theta", [0.0, 1.0, -2.5])
+def test_three_phase_removes_offset_and_delay(theta):
+    outputs = [0.7 + 0.25 * math.cos(theta + math.radians(p)) for p in (0, 120, 240)]
+    assert measure.three_phase_magnitude(outputs) == pytest.approx(0.25, rel=1e-12)
+
+
+def test_three_phase_needs_even_phases():
+    with pytest.raises(MeasureError):
+        measure.three_phase_magnitude([1, 2, 3], (0, 90, 180))
+    with pytest.raises(MeasureError):
+        measure.three_phase_magnitude([1, 2], (0, 180))
+
+
+# BANDWIDTH
+
+def test_bandwidth_of_single_pole():
+    frequency = np.logspace(3, 9, 601)
+    response = 5.6 / (1 + 1j * frequency / 15e6)
+    assert measure.bandwidth_3db(frequency, response) == pytest.approx(15e6, rel=0.01)
+
+
+def test_bandwidth_never_reached_fails():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasureError):
+        measure.bandwidth_3db(frequency, np.ones(31))
+
+
+# LOOP GAIN AND PHASE MARGIN
+
+def two_pole_loop(frequency, dc_gain=1000.0, pole1=1e4, pole2=1e7):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(2, 10, 2001)
+    loop = two_pole_loop(frequency)
+    unity = measure.unity_frequency(frequency, loop)
+    expected = 180 - math.degrees(math.atan(unity / 1e4) + math.atan(unity / 1e7))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.2)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_of_inverted_loop_fails():
+    frequency = np.logspace(2, 10, 201)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+
+
+def test_middlebrook_recovers_loop_gain():
+    loop = two_pole_loop(np.logspace(2, 10, 50))
+
+    # finite impedances on both sides of the break
+    zs, zl = 200.0, 5e3
+    tv = loop * (1 + zs / zl) + zs / zl
+    ti = loop * (1 + zl / zs) + zl / zs
+    assert np.allclose(measure.middlebrook_loop_gain(tv, ti), loop, rtol=1e-9)
+
+
+# COMPRESSION
+
+def test_compression_point_of_tanh_stage():
+    amplitudes = np.array([5, 20, 40, 60, 80, 100, 140]) * 1e-3
+    limit = 0.1
+    gains = [20 * math.log10(limit * math.tanh(a / limit) / a) for a in amplitudes]
+    point = measure.compression_point(amplitudes, gains)
+
+    # bisection for the exact 1 dB point of the same stage
+    low, high = 0.005, 0.14
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        drop = gains[0] - 20 * math.log10(limit * math.tanh(middle / limit) / middle)
+        low, high = (middle, high) if drop < 1.0 else (low, middle)
+    assert point == pytest.approx(low, rel=0.05)
+
+
+def test_compression_not_reached_fails():
+    with pytest.raises(MeasureError):
+        measure.compression_point([0.01, 0.02, 0.03], [10.0, 9.9, 9.8])
+
+
+def test_compression_ladder_must_rise():
+    with pytest.raises(MeasureError):
+        measure.compression_point([0.03, 0.02, 0.01], [10.0, 9.0, 8.0])
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values", [[21.5, 23.0], [23.0, 21.5]])
+def test_worst_against_lower_bound(values):
+    assert measure.worst(values, "min") == 21.5
+
+
+@pytest.mark.parametrize("values", [[0.8, 1.3], [1.3, 0.8]])
+def test_worst_against_upper_bound(values):
+    assert measure.worst(values, "max") == 1.3
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+# SETTLING
+
+def test_settle_time_after_start():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 1 - np.exp(-time / 1e-6)
+    settled = measure.settle_time(time, value, 1.0, 0.02, 1e-6)
+    assert settled == pytest.approx(1e-6 * math.log(50) - 1e-6, rel=0.01)
+
+
+def test_settle_time_never_settled_fails():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, time, 2.0, 0.02, 0.1)
+
+
+# READING FILES
+
+def test_read_wrdata_and_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    columns = measure.read_wrdata(good)
+    assert list(columns) == ["time", "v(a)"]
+    assert columns["v(a)"][1] == 2
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(a)\n 0 1\n 1e-9\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(short)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt")
+    headless = tmp_path / "headless.txt"
+    headless.write_text(" 0 1\n 1 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(headless)
+
+
+def test_read_values_rejects_garbage(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("a = 1.5\nb = 2e-3\n")
+    assert measure.read_values(path) == {"a": 1.5, "b": 2e-3}
+    path.write_text("a = 1.5\nb 2e-3\n")
+    with pytest.raises(MeasureError):
+        measure.read_values(path)
+    path.write_text("a = nan\n")
+    with pytest.raises(MeasureError):
+        measure.read_values(path)
