@@ -11,16 +11,19 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlists venv channel test signoff pytest clean
+.PHONY: all setup netlists venv channel test signoff pytest clean
 
 all: netlists venv
+
+setup:
+	tools/setup
 
 # NETLISTS
 # xschem needs a ~/.xschem folder, and parallel runs need the in-memory undo buffer.
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: cells/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
+build/xschem/%.spice: cells/%.sch | setup
+	@mkdir -p $(@D)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
@@ -28,7 +31,7 @@ build/xschem/%.spice: cells/%.sch
 # PYTHON
 venv: $(VENV)/.done
 
-$(VENV)/.done: requirements.txt
+$(VENV)/.done: requirements.txt | setup
 	$(PYTHON_SYSTEM) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -41,8 +44,11 @@ channel: netlists venv
 # SIGN-OFF AND TESTS
 test: signoff pytest
 
+# every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists venv
-	signoff run signoff/lobmix.toml
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

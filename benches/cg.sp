@@ -18,6 +18,17 @@ set wr_vecnames
 set wr_singlescale
 save rfp rfn ifp ifn vdd#branch xdut.xcore.vgrf
 
+* held LO, pins to output, near DC and at the 2 MHz IF
+ac lin 1 10k 10k
+let gain_re = real(v(ifp, ifn) / v(rfp, rfn))
+let gain_im = imag(v(ifp, ifn) / v(rfp, rfn))
+wrdata cg_ac_ref.txt gain_re gain_im
+ac lin 1 2meg 2meg
+let gain_re = real(v(ifp, ifn) / v(rfp, rfn))
+let gain_im = imag(v(ifp, ifn) / v(rfp, rfn))
+wrdata cg_ac_if.txt gain_re gain_im
+destroy all
+
 foreach phase 0 120 240
   alterparam rfphase = $phase
   reset
@@ -25,11 +36,5 @@ foreach phase 0 120 240
   wrdata cg_tran_{$phase}.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
   destroy all
 end
-
-* held LO, pins to output
-ac lin 2 10k 2meg
-let gain_re = real(v(ifp, ifn) / v(rfp, rfn))
-let gain_im = imag(v(ifp, ifn) / v(rfp, rfn))
-wrdata cg_ac.txt gain_re gain_im
 .endc
 .end

@@ -24,6 +24,8 @@ def read_wrdata(path):
     names = lines[0]
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: first line is not a header of vector names")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector name appears twice in the header")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -190,7 +192,8 @@ def middlebrook_loop_gain(voltage_ratio, current_ratio):
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain.
 
-    loop_gain is positive at low frequency; the phase is unwrapped from the lowest frequency.
+    loop_gain is positive at low frequency; the phase is unwrapped from the lowest frequency
+    and the margin is 180 degrees less the phase lag at crossover, which lies in [0, 360).
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -211,7 +214,11 @@ def phase_margin(frequency, loop_gain):
     log_m = np.log10(magnitude[index - 1 : index + 1])
     share = (0 - log_m[0]) / (log_m[1] - log_m[0])
     at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return float(180.0 + at_unity)
+
+    # A leading phase at crossover is taken as a lag of up to 360 degrees, so a loop that
+    # turns the wrong way reads as a negative margin rather than a margin above 180.
+    lag = (-at_unity) % 360.0
+    return float(180.0 - lag)
 
 
 def unity_frequency(frequency, loop_gain):

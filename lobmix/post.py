@@ -74,21 +74,23 @@ def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
     return measure.three_phase_magnitude(outputs, PHASES) / pin, pin, float(np.mean(supply))
 
 
-def held_lo_carry(name):
-    """Gain change from near DC to 2 MHz of the held-LO path, as a ratio."""
+def held_lo_response(name, frequency):
     columns = read(name)
-    frequency = columns["frequency"]
-    response = columns["gain_re"] + 1j * columns["gain_im"]
-    if len(frequency) != 2 or not math.isclose(frequency[1], 2e6, rel_tol=1e-6):
-        raise MeasureError(f"{name}: expected two points ending at 2 MHz")
-    return abs(response[1]) / abs(response[0])
+    if len(columns["frequency"]) != 1 or not math.isclose(columns["frequency"][0], frequency, rel_tol=1e-6):
+        raise MeasureError(f"{name}: expected one point at {frequency:g} Hz")
+    return complex(columns["gain_re"][0], columns["gain_im"][0])
+
+
+def held_lo_carry():
+    """Gain change of the held-LO path from 10 kHz to the 2 MHz IF, as a ratio."""
+    return abs(held_lo_response("cg_ac_if.txt", 2e6)) / abs(held_lo_response("cg_ac_ref.txt", 1e4))
 
 
 # BENCHES
 
 def cg():
     gain, pin, supply = zero_if_gain("cg_tran", LO_HZ)
-    carry = held_lo_carry("cg_ac.txt")
+    carry = held_lo_carry()
     return {
         "cg_db": measure.db20(gain * carry),
         "cg_zero_if_db": measure.db20(gain),
@@ -156,7 +158,13 @@ def ifbw():
     return {"bw_mhz": measure.bandwidth_3db(columns["frequency"], response) / 1e6}
 
 
-STAB_LOOPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "bleed": "pm_bleed_deg", "lo": "pm_lo_deg"}
+STAB_LOOPS = {
+    "diff": "pm_diff_deg",
+    "cm": "pm_cm_deg",
+    "bleed": "pm_bleed_deg",
+    "lo": "pm_lo_deg",
+    "replica": "pm_replica_deg",
+}
 STAB_LOADS = ("1f", "2p")
 
 
@@ -225,7 +233,56 @@ def startup():
     return {"ready_us": ready * 1e6}
 
 
-BENCHES = {"stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
+GM_DEVICES = ("xmix.xm1.nsg13_lv_nmos", "xmix.xm2.nsg13_lv_nmos")
+SWITCHES = {"mp": ("xmix.xm3.nsg13_lv_nmos", "xmix.xm5.nsg13_lv_nmos"), "mn": ("xmix.xm4.nsg13_lv_nmos", "xmix.xm6.nsg13_lv_nmos")}
+BLEED_DEVICES = ("xmix.xm7.nsg13_lv_pmos", "xmix.xm8.nsg13_lv_pmos")
+IF_INPUT_DEVICES = tuple(f"xif.xhalf{side}.xm{number}.nsg13_lv_nmos" for side in "pn" for number in (1, 2, 5))
+RANGE_SWITCH_RB_OHM = 5465.0
+
+
+def device_vector(columns, device, quantity):
+    return columns[f"@n.xdut.xcore.{device}[{quantity}]"]
+
+
+def least_margin(columns, devices, start, stop):
+    """Least Vds - Vdsat over the window, by magnitude so that PMOS reads like NMOS."""
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    margins = []
+    for device in devices:
+        margin = np.abs(device_vector(columns, device, "vds")) - np.abs(device_vector(columns, device, "vdss"))
+        margins.append(float(np.min(margin[inside])))
+    return measure.worst(margins, "min")
+
+
+def headroom():
+    columns = read("headroom_tran.txt")
+    check_gate_bias(columns, "headroom_tran.txt")
+    start, stop = average_window()
+    time = columns["time"]
+    # the mean of the two sides is the bias; the difference is the converted signal
+    switch_current = [
+        measure.window_mean(time, sum(device_vector(columns, device, "ids") for device in devices), start, stop)
+        for devices in SWITCHES.values()
+    ]
+    mixer_cm = 0.5 * (columns["v(xdut.xcore.mp)"] + columns["v(xdut.xcore.mn)"])
+    on_state = read("headroom_range.txt")
+    overdrive = abs(on_state["range_vgs"][0]) - abs(on_state["range_vth"][0])
+    resistance = 1.0 / on_state["range_gds"][0]
+    return {
+        "gm_margin_v": least_margin(columns, GM_DEVICES, start, stop),
+        "switch_margin_v": least_margin(columns, sum(SWITCHES.values(), ()), start, stop),
+        "bleed_margin_v": least_margin(columns, BLEED_DEVICES, start, stop),
+        "ifamp_margin_v": least_margin(columns, IF_INPUT_DEVICES, start, stop),
+        "isw_ma": float(np.mean(switch_current)) * 1e3,
+        "isw_least_side_ma": measure.worst(switch_current, "min") * 1e3,
+        "vm_v": measure.window_mean(time, mixer_cm, start, stop),
+        "range_overdrive_v": overdrive,
+        "range_ron_pct": 100.0 * resistance / RANGE_SWITCH_RB_OHM,
+    }
+
+
+BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
 
 
 def main(argv=None):

@@ -92,6 +92,15 @@ def test_phase_margin_of_two_pole_loop():
     assert 45 < expected < 60
 
 
+def test_phase_margin_of_leading_loop_is_negative():
+    frequency = np.logspace(2, 10, 2001)
+    s = 1j * frequency
+    # a right-half-plane pole turns the phase up to +90 degrees at crossover
+    loop = 1000 * (1 + s / 1e3) / ((1 + s / 1e2) * (1 - s / 1e5))
+    margin = measure.phase_margin(frequency, loop)
+    assert margin < 0
+
+
 def test_phase_margin_of_inverted_loop_fails():
     frequency = np.logspace(2, 10, 201)
     with pytest.raises(MeasureError):
@@ -183,6 +192,10 @@ def test_read_wrdata_and_garbled(tmp_path):
         measure.read_wrdata(short)
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "missing.txt")
+    twice = tmp_path / "twice.txt"
+    twice.write_text(" time v(a) time\n 0 1 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(twice)
     headless = tmp_path / "headless.txt"
     headless.write_text(" 0 1\n 1 2\n")
     with pytest.raises(MeasureError):

@@ -71,11 +71,8 @@ def test_missing_file_fails_the_bench(run_folder, capsys):
 
 def test_cg_carries_gain_to_two_megahertz(run_folder):
     zero_if_run(run_folder, "cg_tran", gain=20.0, pin_amplitude=5e-3)
-    write_columns(run_folder / "cg_ac.txt", {
-        "frequency": np.array([1e4, 2e6]),
-        "gain_re": np.array([12.0, 6.0]),
-        "gain_im": np.array([0.0, -6.0]),
-    })
+    write_columns(run_folder / "cg_ac_ref.txt", {"frequency": np.array([1e4]), "gain_re": np.array([12.0]), "gain_im": np.array([0.0])})
+    write_columns(run_folder / "cg_ac_if.txt", {"frequency": np.array([2e6]), "gain_re": np.array([6.0]), "gain_im": np.array([-6.0])})
     figures = post.cg()
     assert figures["cg_db"] == pytest.approx(20 * math.log10(20.0 * math.sqrt(72) / 12), abs=0.01)
 

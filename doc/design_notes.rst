@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Open
+entries say so.
+
+Mixer and inductor
+------------------
+
+- **Bleed servo could not reach the bleed gates.** The servo opamp has an NMOS input pair at
+  the mixer output common mode (0.9 V), so its output cannot fall to the bleed gate level
+  (about 0.49 V at tt). The opamp now drives a degenerated NMOS into a 1:16 PMOS mirror that
+  sets both bleed halves, and the dominant-pole capacitor sits on the opamp output.
+- **Tank resonated at 5.65 GHz.** The X node carries 86 fF in the circuit, not the 82 fF
+  first estimated. Each inductor half went from 5.74 nH to 5.45 nH, which puts the
+  differential resonance at 5.80 GHz at tt (5.71 GHz ss_cold, 5.89 GHz ff_hot).
+- **V_M moves during the first nanoseconds of a run.** The operating point is taken with the
+  LO held, so the mixer output common mode steps when the LO starts (0.897 V to 0.910 V and
+  back to 0.899 V by 58 ns). The step is the same in the three phases of a gain
+  measurement, so it cancels there.
+- **Open: the servo and LO-swing opamps run out of output range at ff_hot.** Both outputs sit
+  at their lower limit, the loop gains fall to 10 to 13 dB, V_M sits 25 mV high and the LO
+  low level 25 mV low. A three-mirror opamp with an output near VSS, or a weaker driver
+  stage, is the likely fix.
+- **Open: the LO buffer tail touches triode at each LO crossing** (tail node 0.272 V against
+  a Vdsat of 0.279 V at tt). The mean tail current still follows the replica within 1.2 %.
+
+IF amplifier
+------------
+
+- **Input pair near triode at high VG.** The first PMOS mirror and second-stage devices
+  were too narrow, so their Vsg left too little room for the input pair's drains. Both
+  were widened to a Vsg of about 0.46 V.
+- **A fixed Miller capacitor gave about 20 degrees in the low range.** The input pair's gate
+  capacitance with Rf || Rin_a makes a pole near 68 MHz, right at the low range's
+  crossover. A second Miller capacitor is switched in for the low range.
+- **The first Miller switch did not turn on at ss_cold.** An NMOS switch at the output
+  (0.62 V) has almost no gate drive at 1.14 V. The capacitor is split in two with the
+  switch between the halves, held at 0 V by two 200 kOhm resistors.
+- **CM loop had 40 degrees.** The sense node (100 kOhm with 0.18 pF, near 9 MHz) and the
+  mirror pole of large long-L PMOS both added lag. Bypass capacitors across the sense
+  resistors and a smaller mirror gave about 60 degrees.
+- **Output CM 13 to 37 mV low.** The CMFB's input pair sat at unequal drain voltages, which
+  with the kit's low Early voltage acts as an offset. A matching resistor now equalises
+  the drains.
+- **Open: high-range IF gain is 0.28 dB short of Rf/Rin.** The opamp reaches 46 dB, because
+  the lv NMOS has an Early voltage near 3 V even at 1 to 2 um and the 5 kOhm half-load
+  limits the second stage.
+
+Bias
+----
+
+- **The amplifier that sets V_GRF could not reach it at ff_hot.** An NMOS input pair at the
+  replica drain (about 0.6 V) cannot pull its output down to 0.55 V. NMOS followers now
+  shift both inputs down into a PMOS pair's range.
+- **Gm current spread 0.69 to 1.47 mA over the corners** when the replica followed the
+  constant-gm core. The loop now holds VDD/4 across a replica load near 2 RL, so the Gm
+  current follows VDD/RL (0.87 to 1.16 mA) like the switch current, and the bleed servo
+  needs little range.
+- **The replica amplifier has a 13 to 14 mV systematic offset** (4.6 % of the Gm current).
+  It is trimmed out at tt through the replica load's length.
+
+Benches and measurement
+-----------------------
+
+- **Gate bias shifted for the whole run.** A sine source with a phase starts at a nonzero
+  value, so the operating point charges the 20 pF coupling capacitors to it, and that charge
+  decays with 0.2 us. Each RF tone now starts at zero, with its phase set by a start delay
+  of under one period, and the echo of the beat bench arrives after its delay.
+- **ngspice's `ac lin 2 f1 f2` gave one point.** The gain carried to 2 MHz now comes from two
+  single-point runs.
+- **A loop that turned the wrong way read a phase margin above 180 degrees** (the planted
+  Miller fault in the high range). The margin is now 180 degrees less the lag at crossover,
+  with the lag taken between 0 and 360 degrees, so such a loop reads negative.
+- **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
+  the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
