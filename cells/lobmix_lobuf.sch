@@ -7,13 +7,17 @@ E {}
 T {CML PAIR} -400 -420 0 0 0.40 0.40 {}
 T {The tail copies the replica 20:1, so I*R_LO follows VDD/3.} -400 -480 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=20}
-C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=lotop}
 C {lab_pin.sym} 200 -270 0 0 {name=l2 lab=logp}
 T {R_LO, 20 replica units} 245 -292 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=20}
-C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=lotop}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=logn}
 T {R_LO, 20 replica units} 445 -292 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 300 -420 0 0 {name=R4 w=16e-6 l=1.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -450 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 300 -390 0 0 {name=l61 lab=lotop}
+T {25 Ohm common load: the tail current drops the LO high level 55 to 75 mV below VDD, so the on switch stays saturated at the LO peak fast and hot} 345 -430 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -160 0 0 {name=M2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -190 0 1 {name=l5 lab=logp}
 C {lab_pin.sym} 360 -160 0 0 {name=l6 lab=lon}

@@ -99,25 +99,25 @@ C {lab_pin.sym} 400 -130 0 1 {name=l53 lab=mp}
 C {lab_pin.sym} 360 -100 0 0 {name=l54 lab=logp}
 C {lab_pin.sym} 400 -70 0 1 {name=l55 lab=xp}
 C {lab_pin.sym} 400 -100 0 1 {name=l56 lab=VSS}
-T {fixed, replica in bias} 425 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 425 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -130 0 1 {name=l57 lab=mn}
 C {lab_pin.sym} 540 -100 0 0 {name=l58 lab=logn}
 C {lab_pin.sym} 580 -70 0 1 {name=l59 lab=xp}
 C {lab_pin.sym} 580 -100 0 1 {name=l60 lab=VSS}
-T {fixed, replica in bias} 605 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 605 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -130 0 1 {name=l61 lab=mp}
 C {lab_pin.sym} 740 -100 0 0 {name=l62 lab=logn}
 C {lab_pin.sym} 780 -70 0 1 {name=l63 lab=xn}
 C {lab_pin.sym} 780 -100 0 1 {name=l64 lab=VSS}
-T {fixed, replica in bias} 805 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 805 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -100 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 -130 0 1 {name=l65 lab=mn}
 C {lab_pin.sym} 920 -100 0 0 {name=l66 lab=logp}
 C {lab_pin.sym} 960 -70 0 1 {name=l67 lab=xn}
 C {lab_pin.sym} 960 -100 0 1 {name=l68 lab=VSS}
-T {fixed, replica in bias} 985 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 985 -92 0 0 0.20 0.20 {}
 T {GM PAIR} -400 60 0 0 0.40 0.40 {}
 C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 130 0 0 {name=l69 lab=rfp}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 420 130 0 1 {name=l73 lab=xp}
 C {lab_pin.sym} 380 160 0 0 {name=l74 lab=rfp}
 C {lab_pin.sym} 420 190 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 420 160 0 1 {name=l76 lab=VSS}
-T {1 mA, fixed, replica in bias} 445 168 0 0 0.20 0.20 {}
+T {32u: gm near 9 mS at 1 mA, copied by the bias replica} 445 168 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 160 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 130 0 1 {name=l77 lab=xn}
 C {lab_pin.sym} 860 160 0 0 {name=l78 lab=rfn}
 C {lab_pin.sym} 900 190 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 900 160 0 1 {name=l80 lab=VSS}
-T {1 mA, fixed, replica in bias} 925 168 0 0 0.20 0.20 {}
+T {32u: gm near 9 mS at 1 mA, copied by the bias replica} 925 168 0 0 0.20 0.20 {}
 C {iopin.sym} -400 300 0 0 {name=p81 lab=VDD}
 C {iopin.sym} -400 320 0 0 {name=p82 lab=VSS}
 C {iopin.sym} -400 340 0 0 {name=p83 lab=rfp}

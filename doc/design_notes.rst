@@ -18,6 +18,13 @@ Mixer and inductor
   LO held, so the mixer output common mode steps when the LO starts (0.897 V to 0.910 V and
   back to 0.899 V by 58 ns). The step is the same in the three phases of a gain
   measurement, so it cancels there.
+- **On switch in triode at the LO peak, ff_hot.** With the LO high level at VDD, the on
+  switch's drain-source margin at the LO peak is Vth less VDD/4 less the IF swing, and with
+  the low range's swing at 60 mV RF it read -52 mV at ff_hot. A 25 Ohm common load above
+  both R_LO drops the LO high level by the tail current (55 to 75 mV), which gives +9 mV at
+  ff_hot. It costs the Gm pair the same amount of X-node headroom, leaving 0.109 V against
+  the 0.1 V needed at ss_cold, so both margins are thin and the switch margin is watched by
+  the headroom bench at every corner. A 20 Ohm load still left -1 mV.
 - **Open: the servo and LO-swing opamps run out of output range at ff_hot.** Both outputs sit
   at their lower limit, the loop gains fall to 10 to 13 dB, V_M sits 25 mV high and the LO
   low level 25 mV low. A three-mirror opamp with an output near VSS, or a weaker driver
