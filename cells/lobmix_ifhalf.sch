@@ -22,13 +22,13 @@ C {sg13g2_pr/rppd.sym} -360 -620 0 0 {name=RF w=1u l=108.7u model=rppd body=VSS 
 C {lab_pin.sym} -360 -650 0 0 {name=l9 lab=fb}
 C {lab_pin.sym} -360 -590 0 0 {name=l10 lab=inn}
 T {Rf 28k, its far end fb is joined to o one level up} -340 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} -220 0 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} -180 30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -180 0 0 1 {name=l14 lab=VSS}
-T {24u x 1u for flicker and 1.1 mV pair offset sigma} -130 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40u x 1u for flicker and 0.9 mV pair offset sigma} -130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l15 lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l16 lab=vr}
 C {lab_pin.sym} 220 30 0 1 {name=l17 lab=tail}

@@ -77,14 +77,14 @@ C {lab_pin.sym} 840 -910 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 840 -880 0 1 {name=l44 lab=VDD}
 T {0.75 mA, long L for ro} 865 -872 0 0 0.20 0.20 {}
 T {LOADS} -400 -420 0 0 0.40 0.40 {}
-C {sg13g2_pr/rppd.sym} 560 -380 0 0 {name=R3 w=2e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -380 0 0 {name=R3 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -410 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 560 -350 0 0 {name=l46 lab=mp}
-T {RL 1.2k, drop VDD/4 at 0.25 mA} 605 -372 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 820 -380 0 0 {name=R4 w=2e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um for a 0.25 % pair mismatch} 605 -372 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 820 -380 0 0 {name=R4 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 820 -350 0 0 {name=l48 lab=mn}
-T {RL 1.2k, drop VDD/4 at 0.25 mA} 865 -372 0 0 0.20 0.20 {}
+T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um for a 0.25 % pair mismatch} 865 -372 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=C1 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -430 0 0 {name=l49 lab=mp}
 C {lab_pin.sym} 1040 -370 0 0 {name=l50 lab=mn}

@@ -67,6 +67,18 @@ Bias
 - **The replica amplifier has a 13 to 14 mV systematic offset** (4.6 % of the Gm current).
   It is trimmed out at tt through the replica load's length.
 
+Offset
+------
+
+- **Output offset sigma at the 20 mV limit.** The first whole run gave 18.1 mV over 30
+  samples, and the run after the LO common load was added gave 20.1 mV. Adding a device
+  moves every later mismatch draw, so the two sample sets differ, and 30 samples only fix a
+  sigma to about 13 %. With mismatch left on in one block at a time, the mixer gave 10.6 mV,
+  the IF amplifier with its bias 10.3 mV and the LO buffer nothing measurable. The RL pair
+  (2 x 9 um, 0.47 % pair sigma, about 7.7 mV at the output) went to 4 x 18.2 um, and the IF
+  input pair from 24 um to 40 um wide at 1 um. The low range's loop then has 55 degrees at
+  ff_hot instead of 65.
+
 Benches and measurement
 -----------------------
 
