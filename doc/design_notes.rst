@@ -77,7 +77,9 @@ Offset
   the IF amplifier with its bias 10.3 mV and the LO buffer nothing measurable. The RL pair
   (2 x 9 um, 0.47 % pair sigma, about 7.7 mV at the output) went to 4 x 18.2 um, and the IF
   input pair from 24 um to 40 um wide at 1 um. The low range's loop then has 55 degrees at
-  ff_hot instead of 65.
+  ff_hot instead of 65, and the 30 samples give 17.7 mV. That is still 88 % of the limit
+  with a 13 % uncertainty, so a later issue should take the switch quad and Gm-pair terms
+  apart.
 
 Benches and measurement
 -----------------------

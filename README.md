@@ -39,7 +39,49 @@ bias with start-up, and a pseudo-differential resistive-feedback IF amplifier wi
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit c3f230a (`signoff run signoff/lobmix.toml`, 2026-12-21,
+verdict SIGNOFF OPEN). Every figure is from the schematic at the corners tt, ss_cold
+(ss, 1.14 V, -20 C) and ff_hot (ff, 1.26 V, 85 C); none is from a layout or the model yet.
+
+The specification's rows:
+
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| conversion_gain_high | at least 22 dB | 25.98 dB | ff_hot | 25.98 to 27.02 |
+| conversion_gain_low | 5 to 11 dB | 9.02 dB | ss_cold | 7.83 to 9.02 |
+| gain_flatness | at most 1 dB | 0.067 dB | ss_cold | 0.067 to 0.067 |
+| if_bandwidth | at least 10 MHz | 15.3 MHz | ss_cold, high range | 15.3 to 43.7 |
+| compression_low | at least 60 mV | 132.2 mV | ss_cold | 132.2 to 144.0 |
+| offset_sigma_high | at most 20 mV | 17.7 mV | tt, sigma of 30 samples | 17.7 |
+| supply_current | at most 14 mA | 5.89 mA | tt | 5.89 |
+| beat_typical | at least 22 dB | 26.58 dB | tt | 26.58 |
+| beat_corners | at least 22 dB | 26.00 dB | ff_hot | 26.00 to 27.09 |
+| if_loop_stability | at least 45 deg | 54.9 deg | ff_hot, low range | 54.9 to 79.5 |
+| cmfb_stability | at least 45 deg | 58.7 deg | ss_cold, high range | 58.7 to 92.0 |
+| bleed_loop_stability | at least 45 deg | 74.8 deg | tt, high range | 74.8 to 83.7 |
+| startup | at most 10 us | 5.30 us | ss_cold, 1 us ramp | 2.36 to 5.30 |
+| noise_figure (stretch) | at most 15 dB | not measured |  | nf bench not built |
+| flicker_corner (stretch) | at most 200 kHz | not measured |  | model not built |
+| model_agreement | at most 1 dB | not measured |  | model not built |
+| seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured |  | lobmix_seq not built |
+
+The project's own rows, which hold the margins of the DC plan and the two loops that the
+specification's rows do not name:
+
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| gm_headroom | at least 0.1 V | 0.109 V | ss_cold | 0.109 to 0.290 |
+| switch_headroom | at least 0 V | 0.009 V | ff_hot | 0.009 to 0.172 |
+| bleed_headroom | at least 0.05 V | 0.245 V | ff_hot | 0.245 to 0.442 |
+| if_input_headroom | at least 0.05 V | 0.177 V | ss_cold | 0.177 to 0.195 |
+| switch_current | at least 0.15 mA | 0.220 mA | ss_cold | 0.220 to 0.277 |
+| range_switch_drive | at least 0.15 V | 0.322 V | ss_cold | 0.322 to 0.621 |
+| lo_swing_loop_stability | at least 45 deg | 85.7 deg | ss_cold | 85.7 to 95.8 |
+| replica_loop_stability | at least 45 deg | 131.3 deg | ff_hot | 131.3 to 133.0 |
+
+The whole CI run of that commit took 23.5 minutes on 8 cores. One 60 ns transient of the
+whole channel at tt takes about 70 s of CPU on one core (37,600 time points with a 2 ps step
+limit), measured with `signoff sim` of the offset bench at tt without mismatch.
 
 ## Running it
 
@@ -80,6 +122,10 @@ in transients, and the output is loaded with 10 kOhm and 2 pF differential. Ever
 when ngspice falls back to a transient operating point, and every transient bench fails when
 an RF gate is more than 1 mV off V_GRF at t = 0. The figures are computed by lobmix/post.py
 with the functions of lobmix/measure.py, which tests/ covers.
+
+One planted circuit fault, tests/faults/miller_to_mirror.patch, returns the IF opamp's
+Miller capacitor to the mirror node; signoff plants it in a copy and the row
+if_loop_stability must then fail (it does, in the run above).
 
 The noise figure is an estimate from .noise at frozen LO phases once its bench exists, and
 will be labelled so. Every figure above comes from the schematic (xschem netlists with the
