@@ -38,7 +38,7 @@ $(VENV)/.done: requirements.txt | setup
 
 # MAIN JOB: the channel at the typical corner
 channel: netlists venv
-	signoff sim signoff/lobmix.toml cg --corner tt --at hirange=1
+	signoff sim signoff/lobmix.toml cg --corner tt
 	signoff sim signoff/lobmix.toml beat --corner tt
 
 # SIGN-OFF AND TESTS
