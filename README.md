@@ -4,7 +4,8 @@ lobmix is the 5.8 GHz down-conversion channel of an FMCW radar sensor in IHP SG1
 multiplies the received echo at the RF pins with the chirp LO and delivers the beat at a low
 IF, in a high range (at least 22 dB) for distant targets and a low range (5 to 11 dB) for
 close ones, chosen by the RANGE pin. It runs from one 1.2 V supply (+/-5 %) from -20 to
-85 C and uses only sg13_lv devices, rppd resistors and cmim capacitors.
+85 C and uses only sg13_lv devices, rppd resistors and cmim capacitors, with a lumped
+model for its inductor.
 
 The core is a tail-less double-balanced Gilbert cell. A PMOS bleed carries most of the Gm
 current through a centre-tapped inductor that tunes out the switch-source capacitance, so
