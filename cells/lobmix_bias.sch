@@ -117,13 +117,13 @@ C {lab_pin.sym} 1540 -90 0 1 {name=l69 lab=mirror}
 C {lab_pin.sym} 1500 -60 0 0 {name=l70 lab=mirror}
 C {lab_pin.sym} 1540 -30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1540 -60 0 1 {name=l72 lab=VSS}
-T {mirror load} 1580 -24 0 0 0.2 0.2 {}
+T {mirror load, unit size} 1580 -24 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -60 0 0 {name=M19 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 -90 0 1 {name=l73 lab=vgrf}
 C {lab_pin.sym} 1700 -60 0 0 {name=l74 lab=mirror}
 C {lab_pin.sym} 1740 -30 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1740 -60 0 1 {name=l76 lab=VSS}
-T {mirror load} 1780 -24 0 0 0.2 0.2 {}
+T {mirror load, unit size} 1780 -24 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -60 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -90 0 0 {name=l77 lab=vgrf}
 C {lab_pin.sym} 1900 -30 0 0 {name=l78 lab=VSS}

@@ -67,7 +67,7 @@ T {40 unit fingers, 400 uA} 770 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -100 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -130 0 0 {name=l39 lab=x1}
 C {lab_pin.sym} 450 -70 0 0 {name=l40 lab=z}
-T {1.0 pF, high-range GBW near 100 MHz} 470 -110 0 0 0.2 0.2 {}
+T {1.0 pF, sets the high-range GBW} 470 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=RZ w=2u l=4.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 70 0 0 {name=l41 lab=z}
 C {lab_pin.sym} 450 130 0 0 {name=l42 lab=o}

@@ -58,25 +58,25 @@ C {lab_pin.sym} 900 210 0 1 {name=l27 lab=ota_mirror}
 C {lab_pin.sym} 860 180 0 0 {name=l28 lab=ota_mirror}
 C {lab_pin.sym} 900 150 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 900 180 0 1 {name=l30 lab=VDD}
-T {OTA mirror} 925 188 0 0 0.20 0.20 {}
+T {OTA mirror, long L for gain} 925 188 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 210 0 1 {name=l31 lab=to}
 C {lab_pin.sym} 1040 180 0 0 {name=l32 lab=ota_mirror}
 C {lab_pin.sym} 1080 150 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1080 180 0 1 {name=l34 lab=VDD}
-T {OTA mirror} 1105 188 0 0 0.20 0.20 {}
+T {OTA mirror, long L for gain} 1105 188 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 280 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 250 0 1 {name=l35 lab=ota_mirror}
 C {lab_pin.sym} 860 280 0 0 {name=l36 lab=replica}
 C {lab_pin.sym} 900 310 0 1 {name=l37 lab=ota_tail}
 C {lab_pin.sym} 900 280 0 1 {name=l38 lab=VSS}
-T {OTA pair} 925 288 0 0 0.20 0.20 {}
+T {OTA pair, long L for gain and matching} 925 288 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 280 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 1 {name=l39 lab=to}
 C {lab_pin.sym} 1040 280 0 0 {name=l40 lab=vref_lo}
 C {lab_pin.sym} 1080 310 0 1 {name=l41 lab=ota_tail}
 C {lab_pin.sym} 1080 280 0 1 {name=l42 lab=VSS}
-T {OTA pair} 1105 288 0 0 0.20 0.20 {}
+T {OTA pair, long L for gain and matching} 1105 288 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 970 380 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 990 350 0 1 {name=l43 lab=ota_tail}
 C {lab_pin.sym} 950 380 0 0 {name=l44 lab=vbn}

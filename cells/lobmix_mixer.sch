@@ -19,13 +19,13 @@ C {lab_pin.sym} -180 -790 0 1 {name=l5 lab=servo_mirror}
 C {lab_pin.sym} -220 -820 0 0 {name=l6 lab=servo_mirror}
 C {lab_pin.sym} -180 -850 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -180 -820 0 1 {name=l8 lab=VDD}
-T {OTA mirror} -155 -812 0 0 0.20 0.20 {}
+T {OTA mirror, long L for gain} -155 -812 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -820 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -790 0 1 {name=l9 lab=bo}
 C {lab_pin.sym} -40 -820 0 0 {name=l10 lab=servo_mirror}
 C {lab_pin.sym} 0 -850 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 0 -820 0 1 {name=l12 lab=VDD}
-T {OTA mirror} 25 -812 0 0 0.20 0.20 {}
+T {OTA mirror, long L for gain} 25 -812 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -720 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -750 0 1 {name=l13 lab=servo_mirror}
 C {lab_pin.sym} -220 -720 0 0 {name=l14 lab=vref_m}
@@ -80,15 +80,15 @@ T {LOADS} -400 -420 0 0 0.40 0.40 {}
 C {sg13g2_pr/rppd.sym} 560 -380 0 0 {name=R3 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -410 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 560 -350 0 0 {name=l46 lab=mp}
-T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um for a 0.25 % pair mismatch} 605 -372 0 0 0.20 0.20 {}
+T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um, four times the area of the 2 x 9 um pair that mismatched 0.47 %} 605 -372 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 820 -380 0 0 {name=R4 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 820 -350 0 0 {name=l48 lab=mn}
-T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um for a 0.25 % pair mismatch} 865 -372 0 0 0.20 0.20 {}
+T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um, four times the area of the 2 x 9 um pair that mismatched 0.47 %} 865 -372 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=C1 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -430 0 0 {name=l49 lab=mp}
 C {lab_pin.sym} 1040 -370 0 0 {name=l50 lab=mn}
-T {output pole near 80 MHz} 1085 -392 0 0 0.20 0.20 {}
+T {sets the output pole, 80 MHz with the first 2 x 9 um RL} 1085 -392 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -280 0 0 {name=C2 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -310 0 0 {name=l51 lab=mn}
 C {lab_pin.sym} 1040 -250 0 0 {name=l52 lab=mp}
@@ -99,25 +99,25 @@ C {lab_pin.sym} 400 -130 0 1 {name=l53 lab=mp}
 C {lab_pin.sym} 360 -100 0 0 {name=l54 lab=logp}
 C {lab_pin.sym} 400 -70 0 1 {name=l55 lab=xp}
 C {lab_pin.sym} 400 -100 0 1 {name=l56 lab=VSS}
-T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 425 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 425 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -130 0 1 {name=l57 lab=mn}
 C {lab_pin.sym} 540 -100 0 0 {name=l58 lab=logn}
 C {lab_pin.sym} 580 -70 0 1 {name=l59 lab=xp}
 C {lab_pin.sym} 580 -100 0 1 {name=l60 lab=VSS}
-T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 605 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 605 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -130 0 1 {name=l61 lab=mp}
 C {lab_pin.sym} 740 -100 0 0 {name=l62 lab=logn}
 C {lab_pin.sym} 780 -70 0 1 {name=l63 lab=xn}
 C {lab_pin.sym} 780 -100 0 1 {name=l64 lab=VSS}
-T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 805 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 805 -92 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -100 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 -130 0 1 {name=l65 lab=mn}
 C {lab_pin.sym} 920 -100 0 0 {name=l66 lab=logp}
 C {lab_pin.sym} 960 -70 0 1 {name=l67 lab=xn}
 C {lab_pin.sym} 960 -100 0 1 {name=l68 lab=VSS}
-T {24u: 1/gm near 200 Ohm at 0.25 mA, copied by the bias replica} 985 -92 0 0 0.20 0.20 {}
+T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 985 -92 0 0 0.20 0.20 {}
 T {GM PAIR} -400 60 0 0 0.40 0.40 {}
 C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 130 0 0 {name=l69 lab=rfp}
