@@ -18,13 +18,15 @@ Mixer and inductor
   LO held, so the mixer output common mode steps when the LO starts (0.897 V to 0.910 V and
   back to 0.899 V by 58 ns). The step is the same in the three phases of a gain
   measurement, so it cancels there.
-- **On switch in triode at the LO peak, ff_hot.** With the LO high level at VDD, the on
-  switch's drain-source margin at the LO peak is Vth less VDD/4 less the IF swing, and with
-  the low range's swing at 60 mV RF it read -52 mV at ff_hot. A 25 Ohm common load above
-  both R_LO drops the LO high level by the tail current (55 to 75 mV), which gives +9 mV at
-  ff_hot. It costs the Gm pair the same amount of X-node headroom, leaving 0.109 V against
-  the 0.1 V needed at ss_cold, so both margins are thin and the switch margin is watched by
-  the headroom bench at every corner. A 20 Ohm load still left -1 mV.
+- **Open: on switch in triode at the LO peak, ff_hot.** With the LO high level at VDD, the on
+  switch's drain-source margin at the LO peak is about Vth less VDD/4 less the IF swing, and
+  the switch width does not change it to first order. A 25 Ohm common load above both R_LO
+  drops the LO high level by the tail current (55 to 75 mV) and gains that much, but the Gm
+  pair loses the same X-node headroom, which leaves 0.109 V against the 0.1 V needed at
+  ss_cold. With the largest IF swing of three RF phases at 60 mV the switch margin is
+  -37 mV at ff_hot (no load: -52 mV and 20 Ohm: -1 mV, both measured at one RF phase only,
+  which understated the swing). compression_low still reads 144 mV at ff_hot. A fix needs an
+  LO high level that falls with Vth, which this buffer does not have.
 - **Open: the servo and LO-swing opamps run out of output range at ff_hot.** Both outputs sit
   at their lower limit, the loop gains fall to 10 to 13 dB, V_M sits 25 mV high and the LO
   low level 25 mV low. A three-mirror opamp with an output near VSS, or a weaker driver
@@ -88,6 +90,15 @@ Benches and measurement
   value, so the operating point charges the 20 pF coupling capacitors to it, and that charge
   decays with 0.2 us. Each RF tone now starts at zero, with its phase set by a start delay
   of under one period, and the echo of the beat bench arrives after its delay.
+- **Saved device parameters went wrong after a reset.** With `save @n...[vds]` ahead of
+  `alterparam` and `reset`, the headroom runs returned Vds values that did not match the
+  node voltages (up to 0.28 V off), and the switch currents contradicted the load drops. The
+  saves now follow each reset, and the post script checks that the two switches on one X
+  node differ in Vds by exactly v(mp) - v(mn).
+- **The headroom bench first ran one RF phase.** At zero IF the swing at the switch drains
+  goes with the RF phase, and phase 0 gave about half of the largest swing. It now runs
+  phases 0, 120 and 240 degrees and takes the least margin, which is within 30 degrees of the
+  largest swing.
 - **ngspice's `ac lin 2 f1 f2` gave one point.** The gain carried to 2 MHz now comes from two
   single-point runs.
 - **A loop that turned the wrong way read a phase margin above 180 degrees** (the planted

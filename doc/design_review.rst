@@ -39,8 +39,9 @@ signoff/pending under that part.
      - serious
      - The LO buffer's tail follows a replica of R_LO whose drop an opamp holds at VDD/3.
        Switch saturation is checked over the whole LO cycle with the low range's IF swing.
-     - headroom row switch_headroom at every corner; row compression_low at ff_hot; project
-       row lo_swing_loop_stability
+     - headroom row switch_headroom at every corner, still open at ff_hot (-37 mV, on
+       signoff/pending); row compression_low at ff_hot (met); project row
+       lo_swing_loop_stability
    * - R4
      - A range PMOS at the virtual ground has almost no overdrive slow and cold, so the low
        range's gain leaves its window.

@@ -42,7 +42,7 @@ def read(name):
 
 
 def check_gate_bias(columns, name):
-    """ngspice falls back to a transient without saying so when the operating point fails."""
+    """An RF gate off V_GRF at t = 0 means that the run did not start from its operating point."""
     bias = columns["v(xdut.xcore.vgrf)"][0]
     for pin in ("v(rfp)", "v(rfn)"):
         error = abs(columns[pin][0] - bias)
@@ -244,6 +244,15 @@ def device_vector(columns, device, quantity):
     return columns[f"@n.xdut.xcore.{device}[{quantity}]"]
 
 
+def check_device_vectors(columns, name):
+    """Two switches on one X node: their Vds differ by exactly v(mp) - v(mn), or the vectors are not theirs."""
+    drains = device_vector(columns, "xmix.xm3.nsg13_lv_nmos", "vds") - device_vector(columns, "xmix.xm4.nsg13_lv_nmos", "vds")
+    outputs = columns["v(xdut.xcore.mp)"] - columns["v(xdut.xcore.mn)"]
+    error = float(np.max(np.abs(drains - outputs)))
+    if error > 1e-3:
+        raise MeasureError(f"{name}: switch Vds disagree with the output nodes by {error * 1e3:.1f} mV")
+
+
 def least_margin(columns, devices, start, stop):
     """Least Vds - Vdsat over the window, by magnitude so that PMOS reads like NMOS."""
     time = columns["time"]
@@ -256,30 +265,40 @@ def least_margin(columns, devices, start, stop):
 
 
 def headroom():
-    columns = read("headroom_tran.txt")
-    check_gate_bias(columns, "headroom_tran.txt")
+    """Margins at 60 mV RF in the low range, least over the LO cycle and the three RF phases."""
     start, stop = average_window()
-    time = columns["time"]
-    # the mean of the two sides is the bias; the difference is the converted signal
-    switch_current = [
-        measure.window_mean(time, sum(device_vector(columns, device, "ids") for device in devices), start, stop)
-        for devices in SWITCHES.values()
-    ]
-    mixer_cm = 0.5 * (columns["v(xdut.xcore.mp)"] + columns["v(xdut.xcore.mn)"])
+    margins = {"gm": [], "switch": [], "bleed": [], "ifamp": []}
+    switch_current, mixer_cm = [], []
+    for phase in PHASES:
+        name = f"headroom_tran_{phase}.txt"
+        columns = read(name)
+        check_gate_bias(columns, name)
+        check_device_vectors(columns, name)
+        time = columns["time"]
+        margins["gm"].append(least_margin(columns, GM_DEVICES, start, stop))
+        margins["switch"].append(least_margin(columns, sum(SWITCHES.values(), ()), start, stop))
+        margins["bleed"].append(least_margin(columns, BLEED_DEVICES, start, stop))
+        margins["ifamp"].append(least_margin(columns, IF_INPUT_DEVICES, start, stop))
+
+        # the mean of the two sides is the bias; the difference is the converted signal
+        switch_current.extend(
+            measure.window_mean(time, sum(device_vector(columns, device, "ids") for device in devices), start, stop)
+            for devices in SWITCHES.values()
+        )
+        cm = 0.5 * (columns["v(xdut.xcore.mp)"] + columns["v(xdut.xcore.mn)"])
+        mixer_cm.append(measure.window_mean(time, cm, start, stop))
     on_state = read("headroom_range.txt")
     overdrive = abs(on_state["range_vgs"][0]) - abs(on_state["range_vth"][0])
     resistance = 1.0 / on_state["range_gds"][0]
-    return {
-        "gm_margin_v": least_margin(columns, GM_DEVICES, start, stop),
-        "switch_margin_v": least_margin(columns, sum(SWITCHES.values(), ()), start, stop),
-        "bleed_margin_v": least_margin(columns, BLEED_DEVICES, start, stop),
-        "ifamp_margin_v": least_margin(columns, IF_INPUT_DEVICES, start, stop),
+    figures = {f"{group}_margin_v": measure.worst(values, "min") for group, values in margins.items()}
+    figures.update({
         "isw_ma": float(np.mean(switch_current)) * 1e3,
         "isw_least_side_ma": measure.worst(switch_current, "min") * 1e3,
-        "vm_v": measure.window_mean(time, mixer_cm, start, stop),
+        "vm_v": float(np.mean(mixer_cm)),
         "range_overdrive_v": overdrive,
         "range_ron_pct": 100.0 * resistance / RANGE_SWITCH_RB_OHM,
-    }
+    })
+    return figures
 
 
 BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}

@@ -116,3 +116,18 @@ def test_startup_dead_reference_fails(run_folder):
     write_columns(run_folder / "startup_op.txt", {"index": np.array([0.0]), **columns})
     with pytest.raises(MeasureError, match="channel is off"):
         post.startup()
+
+
+def test_device_vectors_must_match_the_nodes():
+    time = np.linspace(0, 1e-9, 11)
+    mp, mn, xp = 0.85 + 0.01 * time / 1e-9, 0.95 + 0 * time, 0.55 + 0 * time
+    columns = {
+        "v(xdut.xcore.mp)": mp,
+        "v(xdut.xcore.mn)": mn,
+        "@n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vds]": mp - xp,
+        "@n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds]": mn - xp,
+    }
+    post.check_device_vectors(columns, "good")
+    columns["@n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds]"] = mn - xp + 0.1
+    with pytest.raises(MeasureError, match="disagree"):
+        post.check_device_vectors(columns, "swapped")

@@ -116,7 +116,7 @@ corner and leaves its deck, log and data under build/signoff.
 | beat | LO chirped 5.725 to 5.875 GHz in 600 ns, echo delayed 8 ns, 2 mV; fit of dc, cos and sin at 2 MHz over the last 500 ns | gain_db |
 | stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
 | startup | supply ramped from 0 V in 1 and 100 us, LO and RF idle; reference is the operating point of the working channel at the same corner | ready_us |
-| headroom | one 60 ns transient at 60 mV in the low range, and the high range's operating point | margins, switch current, range switch drive |
+| headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point | margins, switch current, range switch drive |
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
 in transients, and the output is loaded with 10 kOhm and 2 pF differential. Every bench fails
