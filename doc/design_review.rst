@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and calculation, in three independent
 passes (ordinary operation, limits and mode changes, budgets), and a second review added the
-cases C1 to C5. Each row gives the failing case, its severity, what the design does about it
+cases C1 to C5. Neither review ran a simulation; the runs named below are the project's own.
+Each row gives the failing case, its severity, what the design does about it
 and the test or run that covers it. A case whose part is not built yet is on
 signoff/pending under that part.
 

@@ -40,7 +40,7 @@ bias with start-up, and a pseudo-differential resistive-feedback IF amplifier wi
 
 ## Results
 
-Figures from the CI run of commit c3f230a (`signoff run signoff/lobmix.toml`, 2026-12-21,
+Figures from the CI run of commit e78f2fe (`signoff run signoff/lobmix.toml`, 2026-12-21,
 verdict SIGNOFF OPEN). Every figure is from the schematic at the corners tt, ss_cold
 (ss, 1.14 V, -20 C) and ff_hot (ff, 1.26 V, 85 C); none is from a layout or the model yet.
 
@@ -72,15 +72,15 @@ specification's rows do not name:
 | Row | Limit | Worst | Where | Range over corners |
 |---|---|---|---|---|
 | gm_headroom | at least 0.1 V | 0.109 V | ss_cold | 0.109 to 0.290 |
-| switch_headroom | at least 0 V | 0.009 V | ff_hot | 0.009 to 0.172 |
-| bleed_headroom | at least 0.05 V | 0.245 V | ff_hot | 0.245 to 0.442 |
-| if_input_headroom | at least 0.05 V | 0.177 V | ss_cold | 0.177 to 0.195 |
+| switch_headroom | at least 0 V | -0.037 V, missed (on signoff/pending) | ff_hot | -0.037 to 0.117 |
+| bleed_headroom | at least 0.05 V | 0.240 V | ff_hot | 0.240 to 0.437 |
+| if_input_headroom | at least 0.05 V | 0.177 V | ss_cold | 0.177 to 0.192 |
 | switch_current | at least 0.15 mA | 0.220 mA | ss_cold | 0.220 to 0.277 |
 | range_switch_drive | at least 0.15 V | 0.322 V | ss_cold | 0.322 to 0.621 |
 | lo_swing_loop_stability | at least 45 deg | 85.7 deg | ss_cold | 85.7 to 95.8 |
 | replica_loop_stability | at least 45 deg | 131.3 deg | ff_hot | 131.3 to 133.0 |
 
-The whole CI run of that commit took 23.5 minutes on 8 cores. One 60 ns transient of the
+The whole CI run of that commit took 16 minutes on 8 cores. One 60 ns transient of the
 whole channel at tt takes about 70 s of CPU on one core (37,600 time points with a 2 ps step
 limit), measured with `signoff sim` of the offset bench at tt without mismatch.
 
@@ -120,9 +120,10 @@ corner and leaves its deck, log and data under build/signoff.
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
 in transients, and the output is loaded with 10 kOhm and 2 pF differential. Every bench fails
-when ngspice falls back to a transient operating point, and every transient bench fails when
-an RF gate is more than 1 mV off V_GRF at t = 0. The figures are computed by lobmix/post.py
-with the functions of lobmix/measure.py, which tests/ covers.
+when ngspice falls back to a transient operating point, and every transient bench that starts
+from its operating point (all but startup, which starts from 0 V) fails when an RF gate is
+more than 1 mV off V_GRF at t = 0. The figures are computed by lobmix/post.py with the
+functions of lobmix/measure.py; both have tests in tests/.
 
 One planted circuit fault, tests/faults/miller_to_mirror.patch, returns the IF opamp's
 Miller capacitor to the mirror node; signoff plants it in a copy and the row
