@@ -7,13 +7,17 @@ export PDK := ihp-sg13g2
 CELLS := lobmix_bias lobmix_lobuf lobmix_mixer lobmix_ifhalf lobmix_cmfb lobmix_rangebuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists venv channel test signoff pytest clean
+.PHONY: all setup netlists layouts venv channel test signoff pytest clean
 
-all: netlists venv
+all: netlists layouts venv
 
 setup:
 	tools/setup
@@ -27,6 +31,18 @@ build/xschem/%.spice: cells/%.sch | setup
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# LAYOUTS
+# Each script draws its cell in Magic from the kit's device generators and writes build/gds/CELL.gds.
+# Magic writes rppd bodies without EXTBlock, which the kit's LVS needs, so it is added after.
+layouts: $(GDS)
+
+build/gds/%.gds: layout/%.tcl | setup
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
+	$(PYTHON_EXE) tools/extblock.py $@
 
 # PYTHON
 venv: $(VENV)/.done
@@ -47,7 +63,7 @@ test: signoff pytest
 # every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists venv
+signoff: netlists layouts venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pytest: venv

@@ -1,5 +1,6 @@
 * lobmix bench fixture: levels above the leaf cells, source impedances and the load
 
+.include benches/cells.inc
 .include spice/lobmix_ind.spice
 .include spice/lobmix_ifamp.spice
 .include spice/lobmix.spice
