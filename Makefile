@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := lobmix_bias lobmix_lobuf lobmix_mixer lobmix_ifhalf lobmix_cmfb lobmix_rangebuf
+CELLS := lobmix_bias lobmix_lobuf lobmix_mixer lobmix_servo lobmix_ifhalf lobmix_cmfb lobmix_rangebuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

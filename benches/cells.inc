@@ -4,6 +4,7 @@
 .include build/xschem/lobmix_bias.spice
 .include build/xschem/lobmix_lobuf.spice
 .include build/xschem/lobmix_mixer.spice
+.include build/xschem/lobmix_servo.spice
 .include build/xschem/lobmix_ifhalf.spice
 .include build/xschem/lobmix_cmfb.spice
 .include build/xschem/lobmix_rangebuf.spice

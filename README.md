@@ -31,7 +31,8 @@ bias with start-up, and a pseudo-differential resistive-feedback IF amplifier wi
 |---|---|---|
 | lobmix_bias | cells/lobmix_bias.sch | beta multiplier (K = 4), start-up, Gm replica loop for V_GRF, reference divider |
 | lobmix_lobuf | cells/lobmix_lobuf.sch | CML pair, R_LO, replica loop holding the swing at VDD/3 |
-| lobmix_mixer | cells/lobmix_mixer.sch | Gm pair, switch quad, RL and Cpole, two bleed halves, bleed servo |
+| lobmix_mixer | cells/lobmix_mixer.sch | the RF core: Gm pair with gate bias, switch quad, RL and Cpole, two bleed halves |
+| lobmix_servo | cells/lobmix_servo.sch | bleed servo: senses the M+/M- common mode, drives the bleed gate through a mirror |
 | lobmix_ind | spice/lobmix_ind.spice | lumped centre-tapped inductor, Q = 10, split tap with Cmid |
 | lobmix_ifhalf | cells/lobmix_ifhalf.sch | two-stage Miller opamp, Rf, Rin_a, switched Rin_b |
 | lobmix_cmfb | cells/lobmix_cmfb.sch | output CM sense and amplifier driving both halves |
