@@ -72,6 +72,55 @@ Bias
 Offset
 ------
 
+- **The switch quad converts its mismatch about 1.8 times more strongly than a crossing
+  shift predicts, and faster LO edges do not reduce it.** Diagnostic runs at tt, high range,
+  with no mismatch anywhere else, put a 5 mV source in series with the gate of M3 (the same as
+  a 5 mV Vth step on that switch) and read the output after 60 ns. The crossing-shift estimate
+  is 4 I_X dt/T with I_X = 0.25 mA, a differential LO slope of 27.9 mV/ps at the gates and
+  dt = 0.18 ps, which gives about 1.0 mV at the mixer output. The circuit gives 1.78 mV.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case (5 mV on M3 unless noted)
+       - Output offset
+     * - channel as it stands
+       - -9.59 mV
+     * - ideal symmetric LO at the gates, 10, 25 and 50 ps edges
+       - -10.40, -9.07, -8.70 mV
+     * - 50 fF more at each X node
+       - -12.44 mV
+     * - tank Q of 5 and 20 instead of 10
+       - -11.04, -8.73 mV
+     * - centre taps bypassed to VSS by 2 pF each
+       - -11.32 mV
+     * - Gm pair 48u/0.2u with its replica scaled
+       - -9.74 mV
+     * - switches 12u/0.13u, and 24u/0.2u
+       - -10.60, -9.70 mV
+     * - L of M3 2 nm longer, switches at 0.13 um and at 0.2 um
+       - +3.33, +1.74 mV
+
+  Folding the switch currents over one LO period (ideal 25 ps LO) shows where the error
+  arises. It is not at the crossings. M3 carries 3 to 6 uA less over the whole of its half
+  period and M4 2 to 5 uA more over its own, because X+ follows only 3.3 mV of the 5 mV step
+  while M3 is on (0.5 mV while M4 is on). The pair puts an LO-rate square wave of its Vth
+  difference on its common source, the X node (tank, C_X, and the other side's switches
+  through the coupled inductor) does not follow it, and the rest stands across the switch's
+  Vgs for the whole half period. This conversion, about 1.9 mV at the output per mV, hardly
+  moves with the edges, the switch width or the Gm pair's length, and grows as the X node
+  is loaded more at the LO frequency. The slow, lopsided pull-up of E2 is therefore not the
+  cause, and the LO buffer's faster edges leave this term as it is.
+
+- **The kit varies L by 2 nm per instance, whatever its area.** The mismatch model draws L
+  with a 2 nm sigma for each instance, not for each finger and not scaled with W*L. At
+  L = 0.13 um that gives 3.3 mV at the output for one switch, against 4.2 mV from its Vth
+  sigma of 2.2 mV (24 um by 0.13 um). The quad's share is therefore about
+  2 * sqrt(4.2^2 + 3.3^2) = 10.8 mV, which agrees with the 10.6 mV that the first cut
+  measured for the whole mixer alone. The 15 mV in the review of the first cut was read
+  from one sample (sample 20 at tt). Longer switches cut the L term (1.7 mV at 0.2 um), and
+  so does drawing a switch as separate devices, because the model then draws L for each.
+
 - **Output offset sigma at the 20 mV limit.** The first whole run gave 18.1 mV over 30
   samples, and the run after the LO common load was added gave 20.1 mV. Adding a device
   moves every later mismatch draw, so the two sample sets differ, and 30 samples only fix a
