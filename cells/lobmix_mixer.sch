@@ -4,92 +4,140 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -880 0 0 {name=M7 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -850 0 1 {name=l37 lab=ctp}
-C {lab_pin.sym} 580 -880 0 0 {name=l38 lab=bleed_gate}
-C {lab_pin.sym} 620 -910 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 620 -880 0 1 {name=l40 lab=VDD}
-T {0.75 mA, long L for ro} 645 -872 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -880 0 0 {name=M8 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -850 0 1 {name=l41 lab=ctn}
-C {lab_pin.sym} 800 -880 0 0 {name=l42 lab=bleed_gate}
-C {lab_pin.sym} 840 -910 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 840 -880 0 1 {name=l44 lab=VDD}
-T {0.75 mA, long L for ro} 865 -872 0 0 0.20 0.20 {}
-T {LOADS} -400 -420 0 0 0.40 0.40 {}
-C {sg13g2_pr/rppd.sym} 560 -380 0 0 {name=R3 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -410 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 560 -350 0 0 {name=l46 lab=mp}
-T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um, four times the area of the 2 x 9 um pair that mismatched 0.47 %} 605 -372 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 820 -380 0 0 {name=R4 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -410 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 820 -350 0 0 {name=l48 lab=mn}
-T {RL 1.2k, drop VDD/4 at 0.25 mA; 4 x 18 um, four times the area of the 2 x 9 um pair that mismatched 0.47 %} 865 -372 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=C1 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -430 0 0 {name=l49 lab=mp}
-C {lab_pin.sym} 1040 -370 0 0 {name=l50 lab=mn}
-T {sets the output pole, 80 MHz with the first 2 x 9 um RL} 1085 -392 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -280 0 0 {name=C2 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -310 0 0 {name=l51 lab=mn}
-C {lab_pin.sym} 1040 -250 0 0 {name=l52 lab=mp}
-T {mirrored plates for symmetry} 1085 -272 0 0 0.20 0.20 {}
-T {SWITCH QUAD} -400 -180 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -130 0 1 {name=l53 lab=mp}
-C {lab_pin.sym} 360 -100 0 0 {name=l54 lab=logp}
-C {lab_pin.sym} 400 -70 0 1 {name=l55 lab=xp}
-C {lab_pin.sym} 400 -100 0 1 {name=l56 lab=VSS}
-T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 425 -92 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -130 0 1 {name=l57 lab=mn}
-C {lab_pin.sym} 540 -100 0 0 {name=l58 lab=logn}
-C {lab_pin.sym} 580 -70 0 1 {name=l59 lab=xp}
-C {lab_pin.sym} 580 -100 0 1 {name=l60 lab=VSS}
-T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 605 -92 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -130 0 1 {name=l61 lab=mp}
-C {lab_pin.sym} 740 -100 0 0 {name=l62 lab=logn}
-C {lab_pin.sym} 780 -70 0 1 {name=l63 lab=xn}
-C {lab_pin.sym} 780 -100 0 1 {name=l64 lab=VSS}
-T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 805 -92 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -100 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 -130 0 1 {name=l65 lab=mn}
-C {lab_pin.sym} 920 -100 0 0 {name=l66 lab=logp}
-C {lab_pin.sym} 960 -70 0 1 {name=l67 lab=xn}
-C {lab_pin.sym} 960 -100 0 1 {name=l68 lab=VSS}
-T {24u: 1/gm about 320 Ohm at 0.25 mA (tt), copied by the bias replica} 985 -92 0 0 0.20 0.20 {}
-T {GM PAIR} -400 60 0 0 0.40 0.40 {}
-C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 130 0 0 {name=l69 lab=rfp}
-C {lab_pin.sym} 200 190 0 0 {name=l70 lab=vgrf}
-T {10k gate bias} 245 168 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1100 160 0 0 {name=R2 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 130 0 0 {name=l71 lab=rfn}
-C {lab_pin.sym} 1100 190 0 0 {name=l72 lab=vgrf}
-T {10k gate bias} 1145 168 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 130 0 1 {name=l73 lab=xp}
-C {lab_pin.sym} 380 160 0 0 {name=l74 lab=rfp}
-C {lab_pin.sym} 420 190 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 420 160 0 1 {name=l76 lab=VSS}
-T {32u: gm near 9 mS at 1 mA, copied by the bias replica} 445 168 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 160 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 130 0 1 {name=l77 lab=xn}
-C {lab_pin.sym} 860 160 0 0 {name=l78 lab=rfn}
-C {lab_pin.sym} 900 190 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 900 160 0 1 {name=l80 lab=VSS}
-T {32u: gm near 9 mS at 1 mA, copied by the bias replica} 925 168 0 0 0.20 0.20 {}
-C {iopin.sym} -400 300 0 0 {name=p81 lab=VDD}
-C {iopin.sym} -400 320 0 0 {name=p82 lab=VSS}
-C {iopin.sym} -400 340 0 0 {name=p83 lab=rfp}
-C {iopin.sym} -400 360 0 0 {name=p84 lab=rfn}
-C {iopin.sym} -400 380 0 0 {name=p85 lab=vgrf}
-C {iopin.sym} -400 400 0 0 {name=p86 lab=logp}
-C {iopin.sym} -400 420 0 0 {name=p87 lab=logn}
-C {iopin.sym} -400 440 0 0 {name=p88 lab=xp}
-C {iopin.sym} -400 460 0 0 {name=p89 lab=xn}
-C {iopin.sym} -400 480 0 0 {name=p90 lab=ctp}
-C {iopin.sym} -400 500 0 0 {name=p91 lab=ctn}
-C {iopin.sym} -400 520 0 0 {name=p92 lab=mp}
-C {iopin.sym} -400 540 0 0 {name=p93 lab=mn}
-C {iopin.sym} -400 560 0 0 {name=p94 lab=bleed_gate}
+N 40 -760 160 -760 {}
+N 160 -760 320 -760 {}
+N 320 -760 1100 -760 {}
+N 1100 -760 1580 -760 {}
+N 1580 -760 1620 -760 {}
+N 40 -60 450 -60 {}
+N 450 -60 970 -60 {}
+N 970 -60 1620 -60 {}
+N 160 -760 160 -710 {}
+N 40 -680 120 -680 {}
+N 160 -650 160 -320 {}
+N 1580 -760 1580 -710 {}
+N 1580 -650 1580 -320 {}
+N 1620 -680 1660 -680 {}
+N 320 -760 320 -690 {}
+N 1100 -760 1100 -690 {}
+N 320 -630 320 -600 {}
+N 1100 -630 1100 -540 {}
+N 320 -600 840 -600 {}
+N 840 -600 1280 -600 {}
+N 1280 -600 1360 -600 {}
+N 1360 -600 1540 -600 {}
+N 580 -540 1100 -540 {}
+N 1100 -540 1280 -540 {}
+N 1280 -540 1360 -540 {}
+N 1360 -540 1540 -540 {}
+N 320 -600 320 -430 {}
+N 320 -370 320 -320 {}
+N 580 -540 580 -430 {}
+N 580 -370 580 -320 {}
+N 840 -600 840 -430 {}
+N 840 -370 840 -320 {}
+N 1100 -540 1100 -430 {}
+N 1100 -370 1100 -320 {}
+N 320 -320 450 -320 {}
+N 450 -320 580 -320 {}
+N 840 -320 970 -320 {}
+N 970 -320 1100 -320 {}
+N 40 -480 260 -480 {}
+N 260 -480 1040 -480 {}
+N 40 -460 520 -460 {}
+N 520 -460 780 -460 {}
+N 260 -480 260 -400 {}
+N 260 -400 280 -400 {}
+N 520 -460 520 -400 {}
+N 520 -400 540 -400 {}
+N 780 -460 780 -400 {}
+N 780 -400 800 -400 {}
+N 1040 -480 1040 -400 {}
+N 1040 -400 1060 -400 {}
+N 240 -320 320 -320 {}
+N 1100 -320 1500 -320 {}
+N 450 -320 450 -250 {}
+N 970 -320 970 -250 {}
+N 450 -190 450 -60 {}
+N 970 -190 970 -60 {}
+N 40 -220 200 -220 {}
+N 200 -220 410 -220 {}
+N 40 -160 830 -160 {}
+N 830 -160 910 -160 {}
+N 910 -220 910 -160 {}
+N 910 -220 930 -220 {}
+N 200 -230 200 -220 {}
+N 40 -290 200 -290 {}
+N 830 -160 830 -150 {}
+C {iopin.sym} 40 -760 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 40 -60 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 40 -220 0 0 {name=p21 lab=rfp}
+C {iopin.sym} 40 -160 0 0 {name=p22 lab=rfn}
+C {iopin.sym} 40 -290 0 0 {name=p23 lab=vgrf}
+C {iopin.sym} 40 -480 0 0 {name=p15 lab=logp}
+C {iopin.sym} 40 -460 0 0 {name=p16 lab=logn}
+C {iopin.sym} 240 -320 0 0 {name=p17 lab=xp}
+C {iopin.sym} 1500 -320 0 1 {name=p18 lab=xn}
+C {iopin.sym} 160 -320 0 0 {name=p5 lab=ctp}
+C {iopin.sym} 1580 -320 0 1 {name=p7 lab=ctn}
+C {iopin.sym} 1540 -600 0 1 {name=p9 lab=mp}
+C {iopin.sym} 1540 -540 0 1 {name=p10 lab=mn}
+C {iopin.sym} 40 -680 0 0 {name=p4 lab=bleed_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -680 0 0 {name=M7 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 -680 0 1 {name=l3 lab=VDD}
+T {0.75 mA bleed half,
+long L for ro} 190 -700 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -680 0 1 {name=M8 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -680 0 0 {name=l6 lab=VDD}
+T {0.75 mA bleed half,
+long L for ro} 1370 -650 0 0 0.20 0.20 {}
+C {lab_pin.sym} 1660 -680 0 1 {name=l8 lab=bleed_gate}
+T {ctp, ctn: bleed to the inductor taps;
+the inductor joins them to xp, xn} 40 -280 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 320 -660 0 0 {name=R3 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RL 1.2k, drop VDD/4 at 0.25 mA;
+4 x 18 um for 0.24 % pair sigma} 340 -700 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 1100 -660 0 0 {name=R4 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RL 1.2k, drop VDD/4 at 0.25 mA;
+4 x 18 um for 0.24 % pair sigma} 1120 -700 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 -570 0 0 {name=C1 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -570 2 0 {name=C2 model=cap_cmim w=17.2e-6 l=17.2e-6 m=1 spiceprefix=X}
+T {C1, C2: output pole near 80 MHz;
+plates mirrored for symmetry} 1260 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -400 0 1 {name=l11 lab=VSS}
+T {24u: 1/gm near
+320 Ohm at
+0.25 mA (tt),
+as the replica} 345 -430 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -400 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -400 0 1 {name=l12 lab=VSS}
+T {24u: 1/gm near
+320 Ohm at
+0.25 mA (tt),
+as the replica} 605 -430 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -400 0 1 {name=l13 lab=VSS}
+T {24u: 1/gm near
+320 Ohm at
+0.25 mA (tt),
+as the replica} 865 -430 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -400 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -400 0 1 {name=l14 lab=VSS}
+T {24u: 1/gm near
+320 Ohm at
+0.25 mA (tt),
+as the replica} 1125 -430 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 -220 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 450 -220 0 1 {name=l19 lab=VSS}
+T {32u: gm near 9 mS
+at 1 mA, as the replica} 475 -230 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -220 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 -220 0 1 {name=l20 lab=VSS}
+T {32u: gm near 9 mS
+at 1 mA, as the replica} 995 -230 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 200 -260 2 0 {name=R1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {10k gate bias} 215 -280 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 830 -120 0 0 {name=R2 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 830 -90 0 0 {name=l24 lab=vgrf}
+T {10k gate bias} 850 -140 0 0 0.20 0.20 {}
