@@ -1,0 +1,270 @@
+# DEVICE SIZES
+set gm_w 4.0;     set gm_nf 4       ;# per unit, two units per Gm device
+set sw_w 4.0;     set sw_nf 3       ;# per unit, two units per switch
+set bl_w 5.0;     set bl_l 0.5;  set bl_nf 8   ;# per unit, two units per bleed half
+set rl_w 2.0;     set rl_l 18.2     ;# per unit, two units in parallel per RL
+set rb_w 0.5;     set rb_l 19.2     ;# gate bias
+set cp_w 17.2                       ;# Cpole plates
+
+proc um {v} { return [format "%.3fum" [expr $v]] }
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc via {layers x y} {
+    foreach layer $layers { rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}] }
+}
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+}
+
+# one generator cell per size; every unit is a copy placed by its origin
+proc devcell {generator args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator scratch {*}$args
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $def
+}
+proc place {def x y {flip 0}} {
+    getcell $def child 0 0 parent [um $x] [um $y]
+    if {$flip} { sideways }
+}
+
+load lobmix_mixer
+set mosopts {guard 1 viasrc 100 viadrn 100 viagate 100 conn_gates 1}
+set gm_cell [devcell sg13_lv_nmos w $gm_w l 0.13 nf $gm_nf {*}$mosopts]
+set sw_cell [devcell sg13_lv_nmos w $sw_w l 0.13 nf $sw_nf {*}$mosopts]
+set bl_cell [devcell sg13_lv_pmos w $bl_w l $bl_l nf $bl_nf {*}$mosopts]
+set rl_cell [devcell rppd w $rl_w l $rl_l bar 0 guard 0]
+set rb_cell [devcell rppd w $rb_w l $rb_l bar 0 guard 0]
+set cp_cell [devcell cap_cmim w $cp_w l $cp_w]
+
+# UNIT GEOMETRY
+# Stripe pitch, guard ring centre and gate bar follow the generator's drawing.
+proc nstripes {nf pitch} {
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {($k - $nf / 2.0) * $pitch}] }
+    return $xs
+}
+set gm_pitch [expr {0.255 * $gm_nf * 2 + 1.02}]
+set sw_pitch [expr {0.255 * $sw_nf * 2 + 1.02}]
+set bl_fp    [expr {$bl_l + 0.38}]
+set bl_pitch [expr {$bl_fp * $bl_nf + 1.02}]
+set gm_half [expr {$gm_w / 2.0}]
+set sw_half [expr {$sw_w / 2.0}]
+set bl_half [expr {$bl_w / 2.0}]
+
+# ROWS AND CHANNELS, BOTTOM TO TOP
+set y_vss 0.3
+set y_rfp 1.4;  set y_rfn 2.2
+set y_gm [expr {$y_rfn + 0.8 + $gm_half + 0.77}]
+set y_xpa [expr {$y_gm + $gm_half + 1.67}];  set y_xna [expr {$y_xpa + 0.8}]
+set y_q1 [expr {$y_xna + 0.8 + $sw_half + 0.77}]
+set y_mpb [expr {$y_q1 + $sw_half + 1.67}]
+set y_mnb [expr {$y_mpb + 0.8}]
+set y_lop [expr {$y_mpb + 1.6}];  set y_lon [expr {$y_mpb + 2.4}]
+set y_xpb [expr {$y_mpb + 3.2}];  set y_xnb [expr {$y_mpb + 4.0}]
+set y_q2 [expr {$y_xnb + 0.8 + $sw_half + 0.77}]
+set y_mpc [expr {$y_q2 + $sw_half + 1.67}];  set y_mnc [expr {$y_mpc + 0.8}]
+set y_rl [expr {$y_mnc + 1.0 + $rl_l / 2.0 + 0.61}]
+set y_vdd [expr {$y_rl + $rl_l / 2.0 + 1.51}]
+set y_bl [expr {$y_vdd + 0.9 + $bl_half + 1.05}]
+set y_ctp [expr {$y_bl + $bl_half + 2.05}];  set y_ctn [expr {$y_ctp + 0.8}]
+set y_bg [expr {$y_ctp + 1.6}]
+
+set x_spine 10.0      ;# substrate tie spine of the NMOS rows
+set x_xjoin 11.5      ;# xp, xn between channels A and B
+set x_mjoin 12.6      ;# mp, mn between channels B and C
+set x_edge 30.0
+set x_wide 24.5
+
+# TRACKS
+proc track {y x1 x2 {h 0.4}} { rect metal3 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}] }
+track $y_vss -$x_spine-0.3 [expr {$x_spine + 0.3}] 0.6
+foreach y [list $y_rfp $y_rfn $y_lop $y_lon] { track $y -$x_edge 5.5 }
+foreach y [list $y_xpa $y_xna $y_mpb $y_mnb $y_xpb $y_xnb] { track $y -12.9 12.9 }
+foreach y [list $y_mpc $y_mnc] { track $y -26.0 26.0 }
+foreach y [list $y_ctp $y_ctn $y_bg] { track $y -$x_wide $x_wide }
+track $y_vdd -$x_wide $x_wide 0.6
+
+# MOS UNIT
+# Stripes D S D ... carry Metal2 from the generator. Drains join on a Metal3 bar above the
+# centre, sources on one below it; each bar drops to its track on Metal4. Right-half units
+# are mirrored, so their offsets change sign.
+proc mos_unit {def x y flip nf fp half bar dnet_y snet_y doff} {
+    place $def $x $y $flip
+    set sign [expr {$flip ? -1 : 1}]
+    set dxs {}; set sxs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + $sign * ($k - $nf / 2.0) * $fp}]
+        if {$k % 2 == 0} { lappend dxs $xs } else { lappend sxs $xs }
+    }
+    set xd [expr {$x + $sign * $doff}]
+    set xs [expr {$x - $sign * $doff}]
+    foreach {xlist yb ynet xv} [list $dxs [expr {$y + $bar}] $dnet_y $xd $sxs [expr {$y - $bar - 0.4}] $snet_y $xs] {
+        set lo [tcl::mathfunc::min {*}$xlist $xv]
+        set hi [tcl::mathfunc::max {*}$xlist $xv]
+        rect metal3 [expr {$lo - 0.19}] $yb [expr {$hi + 0.19}] [expr {$yb + 0.4}]
+        foreach xv2 $xlist { rect via2 [expr {$xv2 - 0.18}] $yb [expr {$xv2 + 0.18}] [expr {$yb + 0.4}] }
+        rect via3 [expr {$xv - 0.18}] $yb [expr {$xv + 0.18}] [expr {$yb + 0.4}]
+        set y1 [tcl::mathfunc::min $yb $ynet]
+        set y2 [tcl::mathfunc::max [expr {$yb + 0.4}] $ynet]
+        rect metal4 [expr {$xv - 0.18}] [expr {$y1 - 0.19}] [expr {$xv + 0.18}] [expr {$y2 + 0.19}]
+        via via3 $xv $ynet
+    }
+}
+# Gate on Metal2 from a gate bar to its track
+proc gate_drop {x yfrom yto width} {
+    rect metal2 [expr {$x - $width / 2}] [tcl::mathfunc::min $yfrom $yto] [expr {$x + $width / 2}] [tcl::mathfunc::max $yfrom $yto]
+}
+# A dummy has every terminal on its own guard ring
+proc dummy {def x y halfx halfy} {
+    place $def $x $y
+    rect metal1 [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
+}
+
+# GM PAIR: D M1 M2 M1 M2 D, interdigitated
+set gm_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
+set gm_nets {dummy xp xn xp xn dummy}
+set gm_gate_width 0.72
+foreach c $gm_cols n $gm_nets {
+    set x [expr {$c * $gm_pitch}]
+    set flip [expr {$x > 0}]
+    if {$n eq "dummy"} { dummy $gm_cell $x $y_gm [expr {$gm_pitch / 2}] [expr {$gm_half + 0.51}]; continue }
+    set dy [expr {$n eq "xp" ? $y_xpa : $y_xna}]
+    set gy [expr {$n eq "xp" ? $y_rfp : $y_rfn}]
+    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 $gm_half 0.5 $dy $y_vss 0.7
+    gate_drop $x [expr {$y_gm - $gm_half - 0.22}] [expr {$gy - 0.19}] $gm_gate_width
+    via via2 $x $gy
+}
+
+# SWITCH QUAD: two rows, common centroid, each column one LO phase
+set sw_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
+set q1 {dummy M3 M4 M5 M6 dummy}
+set q2 {dummy M6 M5 M4 M3 dummy}
+array set sw_drain [list M3 mp M4 mn M5 mp M6 mn]
+array set sw_source [list M3 xp M4 xp M5 xn M6 xn]
+array set sw_lo [list M3 lop M4 lon M5 lon M6 lop]
+foreach c $sw_cols a $q1 b $q2 {
+    set x [expr {$c * $sw_pitch}]
+    set flip [expr {$x > 0}]
+    if {$a eq "dummy"} {
+        foreach y [list $y_q1 $y_q2] { dummy $sw_cell $x $y [expr {$sw_pitch / 2}] [expr {$sw_half + 0.51}] }
+        continue
+    }
+    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 $sw_half 0.5 [set y_$sw_drain($a)b] [set y_$sw_source($a)a] 0.4
+    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 $sw_half 0.5 [set y_$sw_drain($b)c] [set y_$sw_source($b)b] 0.4
+    gate_drop $x [expr {$y_q1 + $sw_half + 0.12}] [expr {$y_q2 - $sw_half - 0.12}] 0.3
+    via via2 $x [set y_$sw_lo($a)]
+}
+
+# SUBSTRATE TIES OF THE NMOS ROWS
+foreach side {-1 1} {
+    set xs [expr {$side * $x_spine}]
+    rect metal1 [expr {$xs - 0.3}] [expr {$y_vss - 0.3}] [expr {$xs + 0.3}] [expr {$y_q2 + $sw_half + 0.59}]
+    via {via1 via2} $xs $y_vss
+    foreach {y pitch half} [list $y_gm $gm_pitch $gm_half $y_q1 $sw_pitch $sw_half $y_q2 $sw_pitch $sw_half] {
+        set xr [expr {$side * 3 * $pitch}]
+        rect metal1 [tcl::mathfunc::min $xr $xs] [expr {$y - $half - 0.59}] [tcl::mathfunc::max $xr $xs] [expr {$y + $half + 0.59}]
+    }
+}
+
+# X AND M NODES BETWEEN CHANNELS
+foreach side {-1 1} {
+    set x [expr {$side * $x_xjoin}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y_xpa - 0.2}] [expr {$x + 0.3}] [expr {$y_xnb + 0.2}]
+    set x [expr {$side * $x_mjoin}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y_mpb - 0.2}] [expr {$x + 0.3}] [expr {$y_mnc + 0.2}]
+}
+via via3 -$x_xjoin $y_xpa;  via via3 -$x_xjoin $y_xpb
+via via3 $x_xjoin $y_xna;   via via3 $x_xjoin $y_xnb
+via via3 -$x_mjoin $y_mpb;  via via3 -$x_mjoin $y_mpc
+via via3 $x_mjoin $y_mnb;   via via3 $x_mjoin $y_mnc
+
+# LOADS: D R3 R4 R3 R4 D, two parallel units per RL
+set rl_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
+set rl_nets {dummy mp mn mp mn dummy}
+set rl_pitch [expr {$rl_w + 1.2}]
+foreach c $rl_cols n $rl_nets {
+    set x [expr {$c * $rl_pitch}]
+    if {$n eq "dummy"} {
+        rect poly [expr {$x - $rl_w / 2}] [expr {$y_rl - $rl_l / 2}] [expr {$x + $rl_w / 2}] [expr {$y_rl + $rl_l / 2}]
+        continue
+    }
+    place $rl_cell $x $y_rl
+    set yn [set y_${n}c]
+    rect metal2 [expr {$x - 0.3}] [expr {$yn - 0.19}] [expr {$x + 0.3}] [expr {$y_rl - $rl_l / 2}]
+    via via2 $x $yn
+    rect metal2 [expr {$x - 0.3}] [expr {$y_rl + $rl_l / 2}] [expr {$x + 0.3}] [expr {$y_vdd + 0.19}]
+    via via2 $x $y_vdd
+}
+
+# BLEED HALVES: D M7 M8 M7 M8 D in one n-well
+set bl_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
+set bl_nets {dummy ctp ctn ctp ctn dummy}
+foreach c $bl_cols n $bl_nets {
+    set x [expr {$c * $bl_pitch}]
+    set flip [expr {$x > 0}]
+    if {$n eq "dummy"} { dummy $bl_cell $x $y_bl [expr {$bl_pitch / 2}] [expr {$bl_half + 0.51}]; continue }
+    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp $bl_half 0.9 [set y_$n] $y_vdd 0.6
+    gate_drop $x [expr {$y_bl + $bl_half + 0.12}] [expr {$y_bg + 0.19}] 1.16
+    via via2 $x $y_bg
+}
+foreach side {-1 1} {
+    set x [expr {$side * 3 * $bl_pitch}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y_vdd - 0.19}] [expr {$x + 0.2}] [expr {$y_bl - $bl_half - 0.43}]
+    via {via1 via2} $x $y_vdd
+}
+
+# GATE BIAS: R1 to rfp, R2 to rfn, both tops to vgrf
+set y_vgrf [expr {$y_rfp + $rb_l + 1.9}]
+track $y_vgrf -$x_edge -14.2
+foreach {x yn} [list -14.5 $y_rfp -16.5 $y_rfn] {
+    set yc [expr {$yn + $rb_l / 2 + 0.24}]
+    place $rb_cell $x $yc
+    via via2 $x $yn
+    rect metal2 [expr {$x - 0.19}] [expr {$yc + $rb_l / 2 + 0.05}] [expr {$x + 0.19}] [expr {$y_vgrf + 0.19}]
+    via via2 $x $y_vgrf
+}
+
+# CPOLE: C1 left (top mp, bottom mn), C2 right (top mn, bottom mp)
+set cp_half [expr {$cp_w / 2 + 0.6}]
+set y_cp [expr {$y_mnc + 1.8 + $cp_half}]
+foreach side {-1 1} top {mpc mnc} bottom {mnc mpc} {
+    set xc [expr {$side * 21.0}]
+    place $cp_cell $xc $y_cp
+    set xt [expr {$xc - $side * 4.0}]
+    rect metal6 [expr {$xt - 1.0}] [expr {$y_mpc - 1.4}] [expr {$xt + 1.0}] [expr {$y_cp - $cp_w / 2 + 0.2}]
+    rect via5 [expr {$xt - 0.9}] [expr {$y_mpc - 1.3}] [expr {$xt + 0.9}] [expr {$y_mpc + 0.5}]
+    set xs [expr {$xt + $side * 1.5}]
+    rect metal5 [expr {min($xt - 0.9, $xs - 0.3)}] [expr {$y_mpc - 1.3}] [expr {max($xt + 0.9, $xs + 0.3)}] [expr {$y_mnc + 0.3}]
+    via {via3 via4} $xs [set y_$top]
+    set xb [expr {$xc + $side * 4.4}]
+    rect metal5 [expr {$xb - 0.4}] [expr {[set y_$bottom] - 0.4}] [expr {$xb + 0.4}] [expr {$y_cp - $cp_half + 0.1}]
+    via {via3 via4} $xb [set y_$bottom]
+}
+
+# PORTS
+pin VDD metal3 -20.0 $y_vdd
+pin VSS metal3 -6.0 $y_vss
+pin rfp metal3 [expr {-$x_edge + 0.3}] $y_rfp
+pin rfn metal3 [expr {-$x_edge + 0.3}] $y_rfn
+pin vgrf metal3 [expr {-$x_edge + 0.3}] $y_vgrf
+pin logp metal3 [expr {-$x_edge + 0.3}] $y_lop
+pin logn metal3 [expr {-$x_edge + 0.3}] $y_lon
+pin xp metal3 -12.6 $y_xpa
+pin xn metal3 12.6 $y_xna
+pin ctp metal3 [expr {-$x_wide + 0.3}] $y_ctp
+pin ctn metal3 [expr {$x_wide - 0.3}] $y_ctn
+pin mp metal3 -25.7 $y_mpc
+pin mn metal3 25.7 $y_mnc
+pin bleed_gate metal3 [expr {-$x_wide + 0.3}] $y_bg
+
+select top cell
+save lobmix_mixer
+gds write lobmix_mixer
+quit -noprompt
