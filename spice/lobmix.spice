@@ -16,8 +16,6 @@ xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
 * Routing capacitance between blocks, kept here so that a drawn block can drop its share.
 cw_logp logp VSS 25f
 cw_logn logn VSS 25f
-cw_xp xp VSS 10f
-cw_xn xn VSS 10f
 cw_ctp ctp VSS 10f
 cw_ctn ctn VSS 10f
 cw_mp mp VSS 15f
