@@ -34,6 +34,33 @@ Mixer and inductor
 - **Open: the LO buffer tail touches triode at each LO crossing** (tail node 0.272 V against
   a Vdsat of 0.279 V at tt). The mean tail current still follows the replica within 1.2 %.
 
+- **Servo nets lost their names in the redrawn schematic.** xschem names a net that
+  carries no label net1, net2 and so on, so the wired servo netlisted sense, servo_mirror,
+  servo_tail and driver_source under new names. A net name on the wire (lab_wire) keeps the
+  netlist equal to the one drawn with labels.
+- **Generator gates could not be reached on Metal1.** The generator's guard ring is a
+  closed Metal1 ring (glc, grc and gtc at 0 leave it closed), and the 0.16 um gate bar
+  inside it is too narrow for a Via1. The units are drawn with viagate 100, which puts both
+  gate bars on Metal2. Drains and sources then leave through Via2 on their stripes to Metal3
+  bars and drop to their tracks on Metal4.
+- **pSD.j with one gate contact.** With botc 0 the generator shifts the device inside its
+  ring, and the kit's deck flags the pSD spacing to the ring. Both gate contacts are kept.
+- **M2.b in the bleed units.** With viagate 100 the PMOS generator ends its Metal2
+  source and drain stripes 0.105 um from the gate bar stubs. The bleed units are drawn with
+  80 % via coverage, which leaves 0.35 um.
+- **TV1.d at the Cpole top plates.** A 1.8 um TopVia1 area inside a 2 um TopMetal1 tab left
+  the outer cuts 0.1 um from the tab's edge, against the 0.42 um enclosure the kit asks for.
+  The via area is now 1 um square, centred in the tab.
+- **Cpole plates open in the first LVS.** Two of the via stacks to the plates sat past the
+  ends of the mp and mn tracks, and the Metal5 landing of the right capacitor's top plate
+  did not reach the mn track. The tracks were lengthened and the landing spans both.
+- **Open: X-node wiring is 45 fF against a 10 fF estimate.** The extraction gives 44 to 46 fF
+  of wiring on each X node (about 17 fF to VSS and 8 fF each to the other X node, mp and
+  mn). Most of it is the coupling between drain and source stripes inside the multi-finger
+  devices. The conversion gain at tt, high range, falls from 26.55 dB with the schematic
+  to 26.13 dB with the extracted core (both with the 10 fF estimate still in). The tank
+  has not been retuned for the larger C_X.
+
 IF amplifier
 ------------
 

@@ -35,10 +35,12 @@ proc place {def x y {flip 0}} {
 }
 
 load lobmix_mixer
+# The PMOS stripes stop short of the gate bars, or their Metal2 ends fall within 0.21 um of them.
 set mosopts {guard 1 viasrc 100 viadrn 100 viagate 100 conn_gates 1}
+set pmosopts {guard 1 viasrc 80 viadrn 80 viagate 100 conn_gates 1}
 set gm_cell [devcell sg13_lv_nmos w $gm_w l 0.13 nf $gm_nf {*}$mosopts]
 set sw_cell [devcell sg13_lv_nmos w $sw_w l 0.13 nf $sw_nf {*}$mosopts]
-set bl_cell [devcell sg13_lv_pmos w $bl_w l $bl_l nf $bl_nf {*}$mosopts]
+set bl_cell [devcell sg13_lv_pmos w $bl_w l $bl_l nf $bl_nf {*}$pmosopts]
 set rl_cell [devcell rppd w $rl_w l $rl_l bar 0 guard 0]
 set rb_cell [devcell rppd w $rb_w l $rb_l bar 0 guard 0]
 set cp_cell [devcell cap_cmim w $cp_w l $cp_w]
@@ -238,10 +240,11 @@ foreach side {-1 1} top {mpc mnc} bottom {mnc mpc} {
     set xc [expr {$side * 21.0}]
     place $cp_cell $xc $y_cp
     set xt [expr {$xc - $side * 4.0}]
-    rect metal6 [expr {$xt - 1.0}] [expr {$y_mpc - 1.4}] [expr {$xt + 1.0}] [expr {$y_cp - $cp_w / 2 + 0.2}]
-    rect via5 [expr {$xt - 0.9}] [expr {$y_mpc - 1.3}] [expr {$xt + 0.9}] [expr {$y_mpc + 0.5}]
+    set yv [expr {$y_mpc - 0.2}]
+    rect metal6 [expr {$xt - 1.0}] [expr {$yv - 1.0}] [expr {$xt + 1.0}] [expr {$y_cp - $cp_w / 2 + 0.2}]
+    rect via5 [expr {$xt - 0.5}] [expr {$yv - 0.5}] [expr {$xt + 0.5}] [expr {$yv + 0.5}]
     set xs [expr {$xt + $side * 1.5}]
-    rect metal5 [expr {min($xt - 0.9, $xs - 0.3)}] [expr {$y_mpc - 1.3}] [expr {max($xt + 0.9, $xs + 0.3)}] [expr {$y_mnc + 0.3}]
+    rect metal5 [expr {min($xt - 0.9, $xs - 0.3)}] [expr {$yv - 0.9}] [expr {max($xt + 0.9, $xs + 0.3)}] [expr {$y_mnc + 0.3}]
     via {via3 via4} $xs [set y_$top]
     set xb [expr {$xc + $side * 4.4}]
     rect metal5 [expr {$xb - 0.4}] [expr {[set y_$bottom] - 0.4}] [expr {$xb + 0.4}] [expr {$y_cp - $cp_half + 0.1}]

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1200
+WIDTH = 900
 HEIGHT = 900
 
 
