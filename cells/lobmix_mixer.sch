@@ -92,8 +92,7 @@ C {lab_pin.sym} 1580 -680 0 0 {name=l6 lab=VDD}
 T {0.75 mA bleed half,
 long L for ro} 1370 -650 0 0 0.20 0.20 {}
 C {lab_pin.sym} 1660 -680 0 1 {name=l8 lab=bleed_gate}
-T {ctp, ctn: bleed to the inductor taps;
-the inductor joins them to xp, xn} 40 -280 0 0 0.20 0.20 {}
+T {ctp, ctn go to the inductor taps} 170 -312 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 320 -660 0 0 {name=R3 w=4e-6 l=18.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RL 1.2k, drop VDD/4 at 0.25 mA;
 4 x 18 um for 0.24 % pair sigma} 340 -700 0 0 0.20 0.20 {}

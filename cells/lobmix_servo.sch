@@ -69,7 +69,7 @@ C {iopin.sym} 740 -230 0 0 {name=p13 lab=bi}
 C {sg13g2_pr/rppd.sym} 100 -40 3 0 {name=R6 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 100 40 3 0 {name=R7 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {R6, R7: 100k,
-light load on RL} 40 70 0 0 0.20 0.20 {}
+light load on RL} 40 140 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 1 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -300 0 0 {name=l5 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -80,13 +80,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 320 -150 0 1 {name=l7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -150 0 1 {name=l8 lab=VSS}
-T {M11, M12: long L,
-low gm for a slow loop} 170 -110 0 0 0.20 0.20 {}
+T {M11, M12: long L, low gm
+for a slow loop} 120 -230 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 100 0 1 {name=l9 lab=VSS}
 T {10 uA unit} 645 108 0 0 0.20 0.20 {}
 T {bo and bi are joined one level up;
-the stability bench opens the servo there} 600 -200 0 0 0.20 0.20 {}
+the stability bench opens the servo there} 600 -290 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 820 -20 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 T {dominant pole,
 sets PM} 700 10 0 0 0.20 0.20 {}
