@@ -268,6 +268,5 @@ pin mn metal3 25.7 $y_mnc
 pin bleed_gate metal3 [expr {-$x_wide + 0.3}] $y_bg
 
 select top cell
-save lobmix_mixer
 gds write lobmix_mixer
 quit -noprompt
