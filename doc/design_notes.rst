@@ -47,7 +47,7 @@ Mixer and inductor
   ring, and the kit's deck flags the pSD spacing to the ring. Both gate contacts are kept.
 - **M2.b in the bleed units.** With viagate 100 the PMOS generator ends its Metal2
   source and drain stripes 0.105 um from the gate bar stubs. The bleed units are drawn with
-  80 % via coverage, which leaves 0.35 um.
+  80 % via coverage, which leaves 0.59 um.
 - **TV1.d at the Cpole top plates.** A 1.8 um TopVia1 area inside a 2 um TopMetal1 tab left
   the outer cuts 0.1 um from the tab's edge, against the 0.42 um enclosure the kit asks for.
   The via area is now 1 um square, centred in the tab.
@@ -57,9 +57,9 @@ Mixer and inductor
 - **Open: X-node wiring is 45 fF against a 10 fF estimate.** The extraction gives 44 to 46 fF
   of wiring on each X node (about 17 fF to VSS and 8 fF each to the other X node, mp and
   mn). Most of it is the coupling between drain and source stripes inside the multi-finger
-  devices. The conversion gain at tt, high range, falls from 26.55 dB with the schematic
-  to 26.13 dB with the extracted core (both with the 10 fF estimate still in). The tank
-  has not been retuned for the larger C_X.
+  devices. The channel's conversion gain at tt, high range, is 26.55 dB with the schematic
+  core and its 10 fF estimates, and 26.31 dB with the extracted core, whose own wiring
+  replaces those estimates. The tank has not been retuned for the larger C_X.
 
 IF amplifier
 ------------

@@ -138,3 +138,5 @@ kit's junction areas and estimated wire loads); no layout is drawn yet.
 
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
 - doc/design_notes.rst: design failures met so far, with their causes and fixes.
+- doc/lobmix_mixer_layout.png: picture of the drawn mixer core, generated from
+  build/gds/lobmix_mixer.gds by `$PYTHON_EXE tools/layout_png.py build/gds/lobmix_mixer.gds doc/lobmix_mixer_layout.png`.
