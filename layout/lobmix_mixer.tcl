@@ -20,7 +20,8 @@ proc pin {name layer x y} {
     port make
 }
 
-# one generator cell per size; every unit is a copy placed by its origin
+# DEVICE CELLS
+# Each size is generated once and every unit is a copy placed by its origin.
 proc devcell {generator args} {
     box 0 0 0 0
     magic::gencell sg13g2::$generator scratch {*}$args
@@ -35,6 +36,7 @@ proc place {def x y {flip 0}} {
 }
 
 load lobmix_mixer
+
 # The PMOS stripes stop short of the gate bars, or their Metal2 ends fall within 0.21 um of them.
 set mosopts {guard 1 viasrc 100 viadrn 100 viagate 100 conn_gates 1}
 set pmosopts {guard 1 viasrc 80 viadrn 80 viagate 100 conn_gates 1}
@@ -47,11 +49,6 @@ set cp_cell [devcell cap_cmim w $cp_w l $cp_w]
 
 # UNIT GEOMETRY
 # Stripe pitch, guard ring centre and gate bar follow the generator's drawing.
-proc nstripes {nf pitch} {
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {($k - $nf / 2.0) * $pitch}] }
-    return $xs
-}
 set gm_pitch [expr {0.255 * $gm_nf * 2 + 1.02}]
 set sw_pitch [expr {0.255 * $sw_nf * 2 + 1.02}]
 set bl_fp    [expr {$bl_l + 0.38}]
@@ -97,7 +94,7 @@ track $y_vdd -$x_wide $x_wide 0.6
 # Stripes D S D ... carry Metal2 from the generator. Drains join on a Metal3 bar above the
 # centre, sources on one below it; each bar drops to its track on Metal4. Right-half units
 # are mirrored, so their offsets change sign.
-proc mos_unit {def x y flip nf fp half bar dnet_y snet_y doff} {
+proc mos_unit {def x y flip nf fp bar dnet_y snet_y doff} {
     place $def $x $y $flip
     set sign [expr {$flip ? -1 : 1}]
     set dxs {}; set sxs {}
@@ -139,7 +136,7 @@ foreach c $gm_cols n $gm_nets {
     if {$n eq "dummy"} { dummy $gm_cell $x $y_gm [expr {$gm_pitch / 2}] [expr {$gm_half + 0.51}]; continue }
     set dy [expr {$n eq "xp" ? $y_xpa : $y_xna}]
     set gy [expr {$n eq "xp" ? $y_rfp : $y_rfn}]
-    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 $gm_half 0.5 $dy $y_vss 0.7
+    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 0.5 $dy $y_vss 0.7
     gate_drop $x [expr {$y_gm - $gm_half - 0.22}] [expr {$gy - 0.19}] $gm_gate_width
     via via2 $x $gy
 }
@@ -158,8 +155,8 @@ foreach c $sw_cols a $q1 b $q2 {
         foreach y [list $y_q1 $y_q2] { dummy $sw_cell $x $y [expr {$sw_pitch / 2}] [expr {$sw_half + 0.51}] }
         continue
     }
-    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 $sw_half 0.5 [set y_$sw_drain($a)b] [set y_$sw_source($a)a] 0.4
-    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 $sw_half 0.5 [set y_$sw_drain($b)c] [set y_$sw_source($b)b] 0.4
+    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 0.5 [set y_$sw_drain($a)b] [set y_$sw_source($a)a] 0.4
+    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 0.5 [set y_$sw_drain($b)c] [set y_$sw_source($b)b] 0.4
     gate_drop $x [expr {$y_q1 + $sw_half + 0.12}] [expr {$y_q2 - $sw_half - 0.12}] 0.3
     via via2 $x [set y_$sw_lo($a)]
 }
@@ -212,7 +209,7 @@ foreach c $bl_cols n $bl_nets {
     set x [expr {$c * $bl_pitch}]
     set flip [expr {$x > 0}]
     if {$n eq "dummy"} { dummy $bl_cell $x $y_bl [expr {$bl_pitch / 2}] [expr {$bl_half + 0.51}]; continue }
-    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp $bl_half 0.9 [set y_$n] $y_vdd 0.6
+    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp 0.9 [set y_$n] $y_vdd 0.6
     gate_drop $x [expr {$y_bl + $bl_half + 0.12}] [expr {$y_bg + 0.19}] 1.16
     via via2 $x $y_bg
 }
