@@ -13,9 +13,13 @@ xrange VDD VSS RANGE rng rng_b lobmix_rangebuf
 xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
 
 * WIRE LOAD ESTIMATES
-* Routing capacitance between blocks, kept here so that a drawn block can drop its share.
+* Routes between cells. The wiring inside a drawn cell comes from its extraction, or from
+* lobmix_inner_wires while that cell is simulated as a schematic; each configuration
+* includes the lobmix_inner_wires that fits the cells it extracts.
 cw_logp logp VSS 25f
 cw_logn logn VSS 25f
+cw_xp xp VSS 10f
+cw_xn xn VSS 10f
 cw_ctp ctp VSS 10f
 cw_ctn ctn VSS 10f
 cw_mp mp VSS 15f
@@ -25,6 +29,7 @@ cw_ifn IFN VSS 20f
 cw_vgrf vgrf VSS 20f
 cw_vbn vbn VSS 30f
 cw_rngb rng_b VSS 10f
+xwires VSS logp logn xp xn mp mn lobmix_inner_wires
 .ends lobmix_core
 
 * CHANNEL
