@@ -54,12 +54,21 @@ Mixer and inductor
 - **Cpole plates open in the first LVS.** Two of the via stacks to the plates sat past the
   ends of the mp and mn tracks, and the Metal5 landing of the right capacitor's top plate
   did not reach the mn track. The tracks were lengthened and the landing spans both.
-- **Open: X-node wiring is 45 fF against a 10 fF estimate.** The extraction gives 44 to 46 fF
-  of wiring on each X node (about 17 fF to VSS and 8 fF each to the other X node, mp and
-  mn). Most of it is the coupling between drain and source stripes inside the multi-finger
-  devices. The channel's conversion gain at tt, high range, is 26.55 dB with the schematic
-  core and its 10 fF estimates, and 26.31 dB with the extracted core, whose own wiring
-  replaces those estimates. The tank has not been retuned for the larger C_X.
+- **X-node wiring is 45 fF against a 10 fF estimate, and the tank sat at 4.92 GHz.** The
+  extraction gives 44 to 46 fF of wiring on each X node (about 17 fF to VSS and 8 fF each to
+  the other X node, mp and mn). Most of it is the coupling between drain and source stripes
+  inside the multi-finger devices. With the extracted core the differential impedance at
+  X peaked at 4.92 GHz (.ac with a current injected at X+ and X-, LO held, tt). Each inductor
+  half went from 5.45 nH to 3.79 nH and Cmid from 1.02 pF to 1.26 pF, which puts the peak
+  at 5.79 GHz with the extracted core. The schematic core with its wiring estimate peaks at
+  6.06 GHz, because the extraction also gives the devices larger junctions than the
+  schematic's.
+- **The drawn cells' inner wiring was either counted twice or missing.** A route between
+  two cells stays an estimate in lobmix_core, but the wiring inside a drawn cell is in its
+  extraction, and in an analog configuration the other drawn cell is a schematic with no
+  extraction. Each configuration now includes its own lobmix_inner_wires
+  (spice/wires_*.spice), which holds the extracted wiring of every drawn cell that this
+  configuration simulates as a schematic.
 
 IF amplifier
 ------------
