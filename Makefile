@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts venv channel test signoff pytest clean
+.PHONY: all setup netlists layouts venv channel test signoff pytest crossings offset200 clean
 
 all: netlists layouts venv
 
@@ -56,6 +56,19 @@ $(VENV)/.done: requirements.txt | setup
 channel: netlists venv
 	signoff sim signoff/lobmix.toml cg --corner tt
 	signoff sim signoff/lobmix.toml beat --corner tt
+
+# RECORDS OUTSIDE CI
+# Each prints its rows as signoff sim does; the results are kept in doc/design_notes.rst.
+CROSSINGS := ss_hot ff_cold ss_bcs_cold ff_wcs_hot
+CROSSING_BENCHES := headroom stab startup
+
+crossings: netlists layouts venv
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; signoff sim crossings/lobmix_crossings.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
+
+offset200: netlists layouts venv
+	signoff sim signoff/lobmix.toml offset --corner tt --samples 200
 
 # SIGN-OFF AND TESTS
 test: signoff pytest
