@@ -3,6 +3,7 @@ lobmix headroom: saturation margins at 60 mV RF in the low range, switch current
 .param rfdelay={rfphase > 0 ? (1 - rfphase/360)/frf : 0}
 .include benches/fixture.inc
 .include benches/lo_square.inc
+.include benches/probes.inc
 
 VDD vdd 0 {vdd}
 xdut vdd 0 rfp rfn lop lon ifp ifn range lobmix
@@ -12,25 +13,51 @@ xdut vdd 0 rfp rfn lop lon ifp ifn range lobmix
 VRFP rfsp 0 sin(0 {ampl/2} {frf} {rfdelay})
 VRFN rfsn 0 sin(0 {-ampl/2} {frf} {rfdelay})
 
+* NET COPIES
+* Bench-side sources copy the channel's labelled nets for the probes and draw nothing from it.
+BRFP c_rfp 0 V = v(rfp)
+BRFN c_rfn 0 V = v(rfn)
+BXP c_xp 0 V = v(xdut.xcore.xp)
+BXN c_xn 0 V = v(xdut.xcore.xn)
+BMP c_mp 0 V = v(xdut.xcore.mp)
+BMN c_mn 0 V = v(xdut.xcore.mn)
+BLOGP c_logp 0 V = v(xdut.xcore.logp)
+BLOGN c_logn 0 V = v(xdut.xcore.logn)
+BCTP c_ctp 0 V = v(xdut.xcore.ctp)
+BCTN c_ctn 0 V = v(xdut.xcore.ctn)
+BBLEED c_bleed_gate 0 V = v(xdut.xcore.bleed_gate)
+BVDD c_vdd 0 V = v(vdd)
+
+* MIXER PROBES
+XPGM1 c_xp c_rfp 0 0 probe_gm
+XPGM2 c_xn c_rfn 0 0 probe_gm
+XPSW3 c_mp c_logp c_xp 0 probe_switch
+XPSW4 c_mn c_logn c_xp 0 probe_switch
+XPSW5 c_mp c_logn c_xn 0 probe_switch
+XPSW6 c_mn c_logp c_xn 0 probe_switch
+XPBL7 c_ctp c_bleed_gate c_vdd c_vdd probe_bleed
+XPBL8 c_ctn c_bleed_gate c_vdd c_vdd probe_bleed
+
 .control
 set wr_vecnames
 set wr_singlescale
 
-* device operating points over the LO cycle with the low range's largest IF swing
+* operating points over the LO cycle with the low range's largest IF swing
 * The saves follow each reset: saved device parameters from before a reset come back from
 * the wrong instances.
 foreach phase 0 120 240
   alterparam rfphase = $phase
   reset
-  save rfp rfn xdut.xcore.vgrf xdut.xcore.mp xdut.xcore.mn
-  save @n.xdut.xcore.xmix.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm1.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xmix.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm2.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[ids]
-  save @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[ids]
-  save @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[ids]
-  save @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[ids]
-  save @n.xdut.xcore.xmix.xm7.nsg13_lv_pmos[vds] @n.xdut.xcore.xmix.xm7.nsg13_lv_pmos[vdss]
-  save @n.xdut.xcore.xmix.xm8.nsg13_lv_pmos[vds] @n.xdut.xcore.xmix.xm8.nsg13_lv_pmos[vdss]
+  save rfp rfn vdd xdut.xcore.vgrf xdut.xcore.xp xdut.xcore.xn xdut.xcore.mp xdut.xcore.mn
+  save xdut.xcore.logp xdut.xcore.logn xdut.xcore.ctp xdut.xcore.ctn xdut.xcore.bleed_gate
+  save @n.xpgm1.xm.nsg13_lv_nmos[vds] @n.xpgm1.xm.nsg13_lv_nmos[vgs] @n.xpgm1.xm.nsg13_lv_nmos[vdss]
+  save @n.xpgm2.xm.nsg13_lv_nmos[vds] @n.xpgm2.xm.nsg13_lv_nmos[vgs] @n.xpgm2.xm.nsg13_lv_nmos[vdss]
+  save @n.xpsw3.xm.nsg13_lv_nmos[vds] @n.xpsw3.xm.nsg13_lv_nmos[vgs] @n.xpsw3.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[ids]
+  save @n.xpsw4.xm.nsg13_lv_nmos[vds] @n.xpsw4.xm.nsg13_lv_nmos[vgs] @n.xpsw4.xm.nsg13_lv_nmos[vdss] @n.xpsw4.xm.nsg13_lv_nmos[ids]
+  save @n.xpsw5.xm.nsg13_lv_nmos[vds] @n.xpsw5.xm.nsg13_lv_nmos[vgs] @n.xpsw5.xm.nsg13_lv_nmos[vdss] @n.xpsw5.xm.nsg13_lv_nmos[ids]
+  save @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids]
+  save @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss]
+  save @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
   save @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss]
@@ -38,11 +65,13 @@ foreach phase 0 120 240
   save @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
   tran 2p 60n 0 2p
-  wrdata headroom_tran_{$phase}.txt v(rfp) v(rfn) v(xdut.xcore.vgrf) v(xdut.xcore.mp) v(xdut.xcore.mn) @n.xdut.xcore.xmix.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm5.nsg13_lv_nmos[ids] @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[vds] @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmix.xm6.nsg13_lv_nmos[ids] @n.xdut.xcore.xmix.xm7.nsg13_lv_pmos[vds] @n.xdut.xcore.xmix.xm7.nsg13_lv_pmos[vdss] @n.xdut.xcore.xmix.xm8.nsg13_lv_pmos[vds] @n.xdut.xcore.xmix.xm8.nsg13_lv_pmos[vdss] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+  wrdata headroom_nets_{$phase}.txt v(rfp) v(rfn) v(vdd) v(xdut.xcore.vgrf) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.logp) v(xdut.xcore.logn) v(xdut.xcore.ctp) v(xdut.xcore.ctn) v(xdut.xcore.bleed_gate)
+  wrdata headroom_probes_{$phase}.txt @n.xpgm1.xm.nsg13_lv_nmos[vds] @n.xpgm1.xm.nsg13_lv_nmos[vgs] @n.xpgm1.xm.nsg13_lv_nmos[vdss] @n.xpgm2.xm.nsg13_lv_nmos[vds] @n.xpgm2.xm.nsg13_lv_nmos[vgs] @n.xpgm2.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[vds] @n.xpsw3.xm.nsg13_lv_nmos[vgs] @n.xpsw3.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[ids] @n.xpsw4.xm.nsg13_lv_nmos[vds] @n.xpsw4.xm.nsg13_lv_nmos[vgs] @n.xpsw4.xm.nsg13_lv_nmos[vdss] @n.xpsw4.xm.nsg13_lv_nmos[ids] @n.xpsw5.xm.nsg13_lv_nmos[vds] @n.xpsw5.xm.nsg13_lv_nmos[vgs] @n.xpsw5.xm.nsg13_lv_nmos[vdss] @n.xpsw5.xm.nsg13_lv_nmos[ids] @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids] @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss] @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
+  wrdata headroom_ifamp_{$phase}.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
   destroy all
 end
 
-* range switch on, high range
+* high range: range switch on, IF input pairs and tails at the higher virtual ground
 alterparam rfphase = 0
 alterparam hirange = 1
 reset
@@ -51,5 +80,6 @@ let range_vgs = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vgs]
 let range_vth = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vth]
 let range_gds = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[gds]
 wrdata headroom_range.txt range_vgs range_vth range_gds
+wrdata headroom_ifamp_high.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
 .endc
 .end

@@ -104,5 +104,27 @@ Benches and measurement
 - **A loop that turned the wrong way read a phase margin above 180 degrees** (the planted
   Miller fault in the high range). The margin is now 180 degrees less the lag at crossover,
   with the lag taken between 0 and 360 degrees, so such a loop reads negative.
+- **The zero-IF figures never showed that the output had settled.** At ss_cold in the high
+  range the phase-120 output still moved 0.7 % between the 50 ns and 60 ns windows. Every
+  zero-IF gain (cg, flatness, p1db, nf) is now also taken from the 20 LO periods before the
+  averaging window and fails when the two differ by more than 1 %. The three-phase magnitude
+  is compared, not a single phase's mean, which can sit near zero. The headroom bench does the
+  same with the switch current of each side and V_M. Each bench prints the change as
+  settle_pct.
+- **The planted Miller fault applied only with fuzz.** Its context had moved when the IF half
+  gained its size notes. It was remade against the current schematic and now applies cleanly
+  with git apply and GNU patch.
+- **The headroom bench read the mixer's devices by instance name.** Extraction renumbers the
+  devices of a drawn cell, so every margin would have failed once the mixer carries its
+  layout. The bench now copies the channel's labelled nets (rfp, xp, mp, logp, ctp,
+  bleed_gate and the others) with bench-side sources onto probe devices of the schematic
+  sizes, which load nothing in the channel, and reads the probes. The IF amplifier halves
+  stay schematics and are still read by name. The post script checks that each probe's Vds
+  equals the nets within 1 mV at every point. Its Vgs is compared as a window mean, because
+  the kit's gate resistance lets the internal gate of a switch lag its pin by up to 2.4 mV at
+  each LO edge (in the probe as in the channel).
+- **if_input_headroom covered only the low range.** The high range's higher virtual ground
+  leaves the input pair less room: 98 mV at tt against 192 mV in the low range. The figure
+  is now the least of both ranges, with the high range taken at its operating point.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.

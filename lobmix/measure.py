@@ -63,6 +63,72 @@ def read_values(path):
     return values
 
 
+def read_ascii_raw(path):
+    """Vectors of a one-point ngspice ASCII raw file (write with filetype=ascii), by name.
+
+    Noise runs name their vectors after devices and noise sources, and some of those names
+    hold spaces or appear twice, so the names are split at tabs and a repeated name is kept once.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ASCII raw file") from error
+    if points != 1:
+        raise MeasureError(f"{path}: {points} points, expected one")
+    names = []
+    for line in lines[first:first + count]:
+        fields = line.strip("\t ").split("\t")
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != count + 1:
+        raise MeasureError(f"{path}: {len(tokens) - 1} values for {count} variables")
+    try:
+        values = [float(token) for token in tokens[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    vectors = {}
+    for name, value in zip(names, values):
+        vectors.setdefault(name, value)
+    return vectors
+
+
+def noise_by_device(vectors, total="onoise_spectrum"):
+    """Each device's share of an output noise density, from a noise run with a summary.
+
+    ngspice writes onoise_DEVICE for every device and onoise_DEVICE_SOURCE for its sources;
+    only the first kind is kept. The shares must add up to the total within 1 %.
+    """
+    if total not in vectors:
+        raise MeasureError(f"no {total} in the noise run")
+    names = [name for name in vectors if name.startswith("onoise_") and name != total]
+    known = set(names)
+    devices = {}
+    for name in names:
+        cuts = [index for index, character in enumerate(name) if character == "_" and index > len("onoise_")]
+        if any(name[:index] in known for index in cuts):
+            continue
+        devices[name[len("onoise_"):]] = vectors[name]
+    if not devices:
+        raise MeasureError("the noise run holds no device shares (no summary points given)")
+    if any(share < 0 for share in devices.values()):
+        raise MeasureError("a device's noise share is negative")
+    if not math.isclose(sum(devices.values()), vectors[total], rel_tol=0.01):
+        raise MeasureError(f"device shares add up to {sum(devices.values()):.4g}, the total is {vectors[total]:.4g}")
+    return devices
+
+
 def _is_number(text):
     try:
         float(text)
@@ -266,6 +332,23 @@ def worst(values, bound):
     if bound == "max":
         return max(values)
     raise MeasureError(f"unknown bound {bound!r}")
+
+
+def settle_error(latest, earlier):
+    """Relative change of a result from one window to the next."""
+    if not math.isfinite(latest) or not math.isfinite(earlier):
+        raise MeasureError("a window's result is not finite")
+    if latest == 0:
+        raise MeasureError("a relative change needs a nonzero result")
+    return abs(latest - earlier) / abs(latest)
+
+
+def check_settled(latest, earlier, tolerance, name):
+    """The change from the window before, which fails when above tolerance (relative)."""
+    error = settle_error(latest, earlier)
+    if error > tolerance:
+        raise MeasureError(f"{name} not settled: moved {error:.2%} from the window before, more than {tolerance:.0%}")
+    return error
 
 
 def settle_time(time, value, target, tolerance, start):

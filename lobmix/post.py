@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -14,6 +15,7 @@ LO_HZ = 5.8e9
 TRAN_S = 60e-9
 AVERAGE_PERIODS = 20
 GATE_BIAS_TOLERANCE_V = 1e-3
+SETTLE_TOLERANCE = 0.01
 
 
 def run_folder():
@@ -50,28 +52,43 @@ def check_gate_bias(columns, name):
             raise MeasureError(f"{name}: {pin} is {error * 1e3:.2f} mV off V_GRF at t = 0")
 
 
-def average_window(lo_hz=LO_HZ, stop=TRAN_S):
-    return stop - AVERAGE_PERIODS / lo_hz, stop
+def average_window(lo_hz=LO_HZ, stop=TRAN_S, earlier=0):
+    """The last AVERAGE_PERIODS LO periods of the run, or the window that many windows before."""
+    length = AVERAGE_PERIODS / lo_hz
+    return stop - (earlier + 1) * length, stop - earlier * length
 
 
 def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
-    """Three-phase zero-IF gain (ratio) from pins to output, and the mean supply current."""
-    start, stop = average_window(lo_hz)
-    outputs, pin_amplitudes, supply = [], [], []
+    """Three-phase zero-IF gain (ratio) from pins to output, mean supply current and settle error.
+
+    The gain from the last window must lie within SETTLE_TOLERANCE of the gain from the window
+    before, or the run has not settled and the gain fails.
+    """
+    columns = {}
     for phase in PHASES:
         name = f"{prefix}_{phase}.txt"
-        columns = read(name)
-        check_gate_bias(columns, name)
-        time = columns["time"]
-        output = columns["v(ifp)"] - columns["v(ifn)"]
-        outputs.append(measure.window_mean(time, output, start, stop))
-        pins = columns["v(rfp)"] - columns["v(rfn)"]
-        pin_amplitudes.append(measure.sine_fit(time, pins, rf_hz, start, stop)[1])
-        supply.append(-measure.window_mean(time, columns["i(vdd)"], start, stop))
-    pin = float(np.mean(pin_amplitudes))
-    if not pin > 0:
-        raise MeasureError(f"{prefix}: no RF at the pins")
-    return measure.three_phase_magnitude(outputs, PHASES) / pin, pin, float(np.mean(supply))
+        columns[phase] = read(name)
+        check_gate_bias(columns[phase], name)
+    gains, pins = [], []
+    for earlier in (0, 1):
+        start, stop = average_window(lo_hz, earlier=earlier)
+        outputs, pin_amplitudes = [], []
+        for phase in PHASES:
+            time = columns[phase]["time"]
+            output = columns[phase]["v(ifp)"] - columns[phase]["v(ifn)"]
+            outputs.append(measure.window_mean(time, output, start, stop))
+            pins_differential = columns[phase]["v(rfp)"] - columns[phase]["v(rfn)"]
+            pin_amplitudes.append(measure.sine_fit(time, pins_differential, rf_hz, start, stop)[1])
+        pin = float(np.mean(pin_amplitudes))
+        if not pin > 0:
+            raise MeasureError(f"{prefix}: no RF at the pins")
+        gains.append(measure.three_phase_magnitude(outputs, PHASES) / pin)
+        pins.append(pin)
+    settle = measure.check_settled(gains[0], gains[1], SETTLE_TOLERANCE, f"{prefix} gain")
+
+    start, stop = average_window(lo_hz)
+    supply = [-measure.window_mean(columns[phase]["time"], columns[phase]["i(vdd)"], start, stop) for phase in PHASES]
+    return gains[0], pins[0], float(np.mean(supply)), settle
 
 
 def held_lo_response(name, frequency):
@@ -81,21 +98,22 @@ def held_lo_response(name, frequency):
     return complex(columns["gain_re"][0], columns["gain_im"][0])
 
 
-def held_lo_carry():
+def held_lo_carry(prefix="cg"):
     """Gain change of the held-LO path from 10 kHz to the 2 MHz IF, as a ratio."""
-    return abs(held_lo_response("cg_ac_if.txt", 2e6)) / abs(held_lo_response("cg_ac_ref.txt", 1e4))
+    return abs(held_lo_response(f"{prefix}_ac_if.txt", 2e6)) / abs(held_lo_response(f"{prefix}_ac_ref.txt", 1e4))
 
 
 # BENCHES
 
 def cg():
-    gain, pin, supply = zero_if_gain("cg_tran", LO_HZ)
+    gain, pin, supply, settle = zero_if_gain("cg_tran", LO_HZ)
     carry = held_lo_carry()
     return {
         "cg_db": measure.db20(gain * carry),
         "cg_zero_if_db": measure.db20(gain),
         "pin_mv": pin * 1e3,
         "idd_ma": supply * 1e3,
+        "settle_pct": settle * 100,
     }
 
 
@@ -104,13 +122,15 @@ FLATNESS_HZ = (5.725e9, 5.8e9, 5.875e9)
 
 def flatness():
     figures = {}
-    gains = []
+    gains, settles = [], []
     for rf_hz in FLATNESS_HZ:
         tag = f"{rf_hz / 1e6:.0f}"
-        gain, _, _ = zero_if_gain(f"flat_{tag}", rf_hz, lo_hz=rf_hz)
+        gain, _, _, settle = zero_if_gain(f"flat_{tag}", rf_hz, lo_hz=rf_hz)
         gains.append(measure.db20(gain))
+        settles.append(settle)
         figures[f"cg_{tag}_db"] = gains[-1]
     figures["ripple_db"] = measure.worst(gains, "max") - measure.worst(gains, "min")
+    figures["settle_pct"] = measure.worst(settles, "max") * 100
     return figures
 
 
@@ -118,13 +138,15 @@ P1DB_LADDER_MV = (10, 60, 90, 120, 160)
 
 
 def p1db():
-    amplitudes, gains = [], []
+    amplitudes, gains, settles = [], [], []
     for step in P1DB_LADDER_MV:
-        gain, pin, _ = zero_if_gain(f"p1db_{step}", LO_HZ)
+        gain, pin, _, settle = zero_if_gain(f"p1db_{step}", LO_HZ)
         amplitudes.append(pin)
         gains.append(measure.db20(gain))
+        settles.append(settle)
     figures = {f"cg_{step}mv_db": gain for step, gain in zip(P1DB_LADDER_MV, gains)}
     figures["p1db_mv"] = measure.compression_point(amplitudes, gains) * 1e3
+    figures["settle_pct"] = measure.worst(settles, "max") * 100
     return figures
 
 
@@ -233,75 +255,294 @@ def startup():
     return {"ready_us": ready * 1e6}
 
 
-GM_DEVICES = ("xmix.xm1.nsg13_lv_nmos", "xmix.xm2.nsg13_lv_nmos")
-SWITCHES = {"mp": ("xmix.xm3.nsg13_lv_nmos", "xmix.xm5.nsg13_lv_nmos"), "mn": ("xmix.xm4.nsg13_lv_nmos", "xmix.xm6.nsg13_lv_nmos")}
-BLEED_DEVICES = ("xmix.xm7.nsg13_lv_pmos", "xmix.xm8.nsg13_lv_pmos")
+# Probe devices in the bench copy the mixer's devices at the channel's net voltages, because
+# extraction renumbers the drawn cell's own devices. Each probe: its kind, drain, gate, source.
+PROBES = {
+    "gm1": ("nmos", "xp", "rfp", None),
+    "gm2": ("nmos", "xn", "rfn", None),
+    "sw3": ("nmos", "mp", "logp", "xp"),
+    "sw4": ("nmos", "mn", "logn", "xp"),
+    "sw5": ("nmos", "mp", "logn", "xn"),
+    "sw6": ("nmos", "mn", "logp", "xn"),
+    "bl7": ("pmos", "ctp", "bleed_gate", "vdd"),
+    "bl8": ("pmos", "ctn", "bleed_gate", "vdd"),
+}
+GM_PROBES = ("gm1", "gm2")
+SWITCH_PROBES = {"mp": ("sw3", "sw5"), "mn": ("sw4", "sw6")}
+BLEED_PROBES = ("bl7", "bl8")
 IF_INPUT_DEVICES = tuple(f"xif.xhalf{side}.xm{number}.nsg13_lv_nmos" for side in "pn" for number in (1, 2, 5))
+PROBE_BIAS_TOLERANCE_V = 1e-3
 RANGE_SWITCH_RB_OHM = 5465.0
 
 
-def device_vector(columns, device, quantity):
-    return columns[f"@n.xdut.xcore.{device}[{quantity}]"]
+def net_vector(nets, net):
+    if net is None:
+        return 0.0
+    if net in ("rfp", "rfn", "vdd"):
+        return nets[f"v({net})"]
+    return nets[f"v(xdut.xcore.{net})"]
 
 
-def check_device_vectors(columns, name):
-    """Two switches on one X node: their Vds differ by exactly v(mp) - v(mn), or the vectors are not theirs."""
-    drains = device_vector(columns, "xmix.xm3.nsg13_lv_nmos", "vds") - device_vector(columns, "xmix.xm4.nsg13_lv_nmos", "vds")
-    outputs = columns["v(xdut.xcore.mp)"] - columns["v(xdut.xcore.mn)"]
-    error = float(np.max(np.abs(drains - outputs)))
-    if error > 1e-3:
-        raise MeasureError(f"{name}: switch Vds disagree with the output nodes by {error * 1e3:.1f} mV")
+def probe_vector(probes, probe, quantity):
+    kind = PROBES[probe][0]
+    return probes[f"@n.xp{probe}.xm.nsg13_lv_{kind}[{quantity}]"]
 
 
-def least_margin(columns, devices, start, stop):
+def check_probe_bias(nets, probes, name):
+    """Each probe's Vds and Vgs must equal the channel's net voltages, or it does not copy its device.
+
+    Vgs is compared as a mean over the window, because the kit's gate resistance lets the
+    internal gate lag the pin by a few mV at each LO edge, in the probe as in the channel.
+    """
+    time = nets["time"]
+    start, stop = average_window()
+    for probe, (_, drain, gate, source) in PROBES.items():
+        drain_error = np.abs(probe_vector(probes, probe, "vds")) - np.abs(net_vector(nets, drain) - net_vector(nets, source))
+        gate_error = np.abs(probe_vector(probes, probe, "vgs")) - np.abs(net_vector(nets, gate) - net_vector(nets, source))
+        for quantity, error in (
+            ("vds", float(np.max(np.abs(drain_error)))),
+            ("vgs", abs(measure.window_mean(time, gate_error, start, stop))),
+        ):
+            if error > PROBE_BIAS_TOLERANCE_V:
+                raise MeasureError(f"{name}: probe {probe} {quantity} is {error * 1e3:.1f} mV off the channel's nets")
+
+
+def least_margin(time, vds, vdss, start, stop):
     """Least Vds - Vdsat over the window, by magnitude so that PMOS reads like NMOS."""
-    time = columns["time"]
     inside = (time >= start) & (time <= stop)
-    margins = []
-    for device in devices:
-        margin = np.abs(device_vector(columns, device, "vds")) - np.abs(device_vector(columns, device, "vdss"))
-        margins.append(float(np.min(margin[inside])))
-    return measure.worst(margins, "min")
+    margin = np.abs(vds) - np.abs(vdss)
+    return float(np.min(margin[inside]))
+
+
+def least_probe_margin(time, probes, group, start, stop):
+    return measure.worst(
+        (least_margin(time, probe_vector(probes, probe, "vds"), probe_vector(probes, probe, "vdss"), start, stop) for probe in group),
+        "min",
+    )
+
+
+def least_ifamp_margin(columns, start=None, stop=None):
+    if start is None:
+        margins = [np.abs(columns[f"@n.xdut.xcore.{device}[vds]"][0]) - np.abs(columns[f"@n.xdut.xcore.{device}[vdss]"][0]) for device in IF_INPUT_DEVICES]
+        return measure.worst((float(margin) for margin in margins), "min")
+    return measure.worst(
+        (least_margin(columns["time"], columns[f"@n.xdut.xcore.{device}[vds]"], columns[f"@n.xdut.xcore.{device}[vdss]"], start, stop) for device in IF_INPUT_DEVICES),
+        "min",
+    )
+
+
+def switch_state(time, nets, probes, start, stop):
+    """Switch current per output side and the mixer output CM, window means."""
+    sides = [
+        measure.window_mean(time, sum(probe_vector(probes, probe, "ids") for probe in group), start, stop)
+        for group in SWITCH_PROBES.values()
+    ]
+    cm = 0.5 * (net_vector(nets, "mp") + net_vector(nets, "mn"))
+    return sides, measure.window_mean(time, cm, start, stop)
 
 
 def headroom():
     """Margins at 60 mV RF in the low range, least over the LO cycle and the three RF phases."""
     start, stop = average_window()
-    margins = {"gm": [], "switch": [], "bleed": [], "ifamp": []}
-    switch_current, mixer_cm = [], []
+    margins = {"gm": [], "switch": [], "bleed": [], "ifamp_low": []}
+    switch_current, mixer_cm, settles = [], [], []
     for phase in PHASES:
-        name = f"headroom_tran_{phase}.txt"
-        columns = read(name)
-        check_gate_bias(columns, name)
-        check_device_vectors(columns, name)
-        time = columns["time"]
-        margins["gm"].append(least_margin(columns, GM_DEVICES, start, stop))
-        margins["switch"].append(least_margin(columns, sum(SWITCHES.values(), ()), start, stop))
-        margins["bleed"].append(least_margin(columns, BLEED_DEVICES, start, stop))
-        margins["ifamp"].append(least_margin(columns, IF_INPUT_DEVICES, start, stop))
+        nets = read(f"headroom_nets_{phase}.txt")
+        probes = read(f"headroom_probes_{phase}.txt")
+        ifamp = read(f"headroom_ifamp_{phase}.txt")
+        check_gate_bias(nets, f"headroom_nets_{phase}.txt")
+        if not (np.array_equal(nets["time"], probes["time"]) and np.array_equal(nets["time"], ifamp["time"])):
+            raise MeasureError(f"headroom phase {phase}: the files do not share one time axis")
+        check_probe_bias(nets, probes, f"headroom phase {phase}")
+        time = nets["time"]
+        margins["gm"].append(least_probe_margin(time, probes, GM_PROBES, start, stop))
+        margins["switch"].append(least_probe_margin(time, probes, sum(SWITCH_PROBES.values(), ()), start, stop))
+        margins["bleed"].append(least_probe_margin(time, probes, BLEED_PROBES, start, stop))
+        margins["ifamp_low"].append(least_ifamp_margin(ifamp, start, stop))
 
         # the mean of the two sides is the bias; the difference is the converted signal
-        switch_current.extend(
-            measure.window_mean(time, sum(device_vector(columns, device, "ids") for device in devices), start, stop)
-            for devices in SWITCHES.values()
-        )
-        cm = 0.5 * (columns["v(xdut.xcore.mp)"] + columns["v(xdut.xcore.mn)"])
-        mixer_cm.append(measure.window_mean(time, cm, start, stop))
+        sides, cm = switch_state(time, nets, probes, start, stop)
+        earlier_sides, earlier_cm = switch_state(time, nets, probes, *average_window(earlier=1))
+        for latest, earlier in zip(sides + [cm], earlier_sides + [earlier_cm]):
+            settles.append(measure.check_settled(latest, earlier, SETTLE_TOLERANCE, f"headroom phase {phase}"))
+        switch_current.extend(sides)
+        mixer_cm.append(cm)
+    high = least_ifamp_margin(read("headroom_ifamp_high.txt"))
     on_state = read("headroom_range.txt")
     overdrive = abs(on_state["range_vgs"][0]) - abs(on_state["range_vth"][0])
     resistance = 1.0 / on_state["range_gds"][0]
     figures = {f"{group}_margin_v": measure.worst(values, "min") for group, values in margins.items()}
+    figures["ifamp_high_margin_v"] = high
+    figures["ifamp_margin_v"] = measure.worst((figures["ifamp_low_margin_v"], high), "min")
     figures.update({
         "isw_ma": float(np.mean(switch_current)) * 1e3,
         "isw_least_side_ma": measure.worst(switch_current, "min") * 1e3,
         "vm_v": float(np.mean(mixer_cm)),
         "range_overdrive_v": overdrive,
         "range_ron_pct": 100.0 * resistance / RANGE_SWITCH_RB_OHM,
+        "settle_pct": measure.worst(settles, "max") * 100,
     })
     return figures
 
 
-BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
+# RF-side sources of the noise split: the bench's source resistors, the inductor model, and
+# the mixer's Gm pair, gate-bias resistors and bleed halves. The mixer's devices are found by
+# their connections in the run's cell netlist, because an extracted cell's devices are
+# renumbered. Every other device is switch, load, IF side, LO buffer or bias.
+NOISE_FIXED_GROUPS = {
+    "source": re.compile(r"^rrf[pn]$"),
+    "tank": re.compile(r"(^|\.)xdut\.xcore\.xind\."),
+}
+MIXER_PATH = "xdut.xcore.xmix"
+NOISE_IF_HZ = 2e6
+FROZEN_PHASES = 16
+LO_LOW_V, LO_HIGH_V, LO_EDGE_S = 0.6, 1.2, 25e-12
+RESISTOR_NOISE_TOLERANCE = 0.03
+BOLTZMANN = 1.380649e-23
+
+
+def frozen_lo_levels(lo_hz=LO_HZ):
+    """LOP of the bench's square LO at FROZEN_PHASES evenly spaced instants of one period."""
+    period = 1 / lo_hz
+    high_end = 0.5 * period
+    levels = []
+    for index in range(FROZEN_PHASES):
+        time = index * period / FROZEN_PHASES
+        if time < LO_EDGE_S:
+            level = LO_LOW_V + (LO_HIGH_V - LO_LOW_V) * time / LO_EDGE_S
+        elif time < high_end:
+            level = LO_HIGH_V
+        elif time < high_end + LO_EDGE_S:
+            level = LO_HIGH_V - (LO_HIGH_V - LO_LOW_V) * (time - high_end) / LO_EDGE_S
+        else:
+            level = LO_LOW_V
+        levels.append(round(level, 4))
+    return levels
+
+
+def level_label(level):
+    return f"{level:.4f}".rstrip("0").rstrip(".")
+
+
+def netlist_instances(text, cell):
+    """Instances of one subcircuit in a SPICE netlist: name, nets and model, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    inside, ports, instances = False, None, []
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside, ports = True, [field for field in fields[2:] if "=" not in field]
+        elif fields[0].startswith(".ends") and inside:
+            return ports, instances
+        elif inside and fields[0][0] == "x":
+            positional = [field for field in fields[1:] if "=" not in field]
+            instances.append((fields[0], positional[:-1], positional[-1]))
+    raise MeasureError(f"no complete subcircuit {cell} in the run's cell netlist")
+
+
+def mixer_rf_devices(text):
+    """The mixer's RF-side noise sources, by group, found from their connections."""
+    ports, instances = netlist_instances(text, "lobmix_mixer")
+    if not {"rfp", "rfn", "vgrf", "ctp", "ctn", "vdd"} <= set(ports):
+        raise MeasureError("lobmix_mixer lacks one of the ports rfp, rfn, vgrf, ctp, ctn, vdd")
+    groups = {"gm pair": [], "gate bias": [], "bleed": []}
+    for name, nets, model in instances:
+        if model == "sg13_lv_nmos" and len(nets) == 4 and nets[1] in ("rfp", "rfn"):
+            groups["gm pair"].append(name)
+        elif model == "rppd" and len(nets) >= 2 and {nets[0], nets[1]} in ({"rfp", "vgrf"}, {"rfn", "vgrf"}):
+            groups["gate bias"].append(name)
+        elif model == "sg13_lv_pmos" and len(nets) == 4 and {nets[0], nets[2]} in ({"ctp", "vdd"}, {"ctn", "vdd"}):
+            groups["bleed"].append(name)
+    for group, names in groups.items():
+        if not names:
+            raise MeasureError(f"no {group} device found in lobmix_mixer")
+    return groups
+
+
+def rf_side_shares(devices, mixer_groups, name):
+    """Each RF-side group's noise share; a group with no share means that the names do not match."""
+    patterns = dict(NOISE_FIXED_GROUPS)
+    for group, instances in mixer_groups.items():
+        alternatives = "|".join(re.escape(instance) for instance in instances)
+        patterns[group] = re.compile(rf"(^|\.){re.escape(MIXER_PATH)}\.({alternatives})\.")
+    shares = {}
+    for group, pattern in patterns.items():
+        matched = [share for device, share in devices.items() if pattern.search(device)]
+        if not matched:
+            raise MeasureError(f"{name}: no {group} device among the noise shares")
+        shares[group] = sum(matched)
+    return shares
+
+
+def check_resistor_noise():
+    """The lone rppd must make 4kTR within RESISTOR_NOISE_TOLERANCE, or the kit's noise is not trusted."""
+    try:
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_TEMP is not set to a temperature") from error
+    resistance = float(read("nf_rtest_op.txt")["rtest_ohm"][0])
+    density = float(read("nf_rtest_noise.txt")["onoise_spectrum"][0])
+    if not resistance > 0:
+        raise MeasureError(f"the lone resistor reads {resistance:g} Ohm")
+    ratio = density / (4 * BOLTZMANN * kelvin * resistance)
+    if abs(ratio - 1) > RESISTOR_NOISE_TOLERANCE:
+        raise MeasureError(f"the lone rppd makes {ratio:.3f} times 4kTR, so the kit's resistor noise is not trusted")
+    return ratio
+
+
+def nf():
+    """SSB noise figure at the 2 MHz IF, an estimate from .noise at frozen LO phases.
+
+    RF-side noise at X+/X- (held LO, 5.8 GHz) is referred to the pins by the pins-to-X gain and
+    carried to the output by the three-phase conversion gain, from both sidebands. The rest
+    is the output noise at 2 MHz averaged over the frozen phases, less its RF-side shares.
+    The source's own share in the signal sideband is the reference.
+    """
+    ratio = check_resistor_noise()
+    gain, _, _, settle = zero_if_gain("nf_tran", LO_HZ)
+    conversion = gain * held_lo_carry("nf")
+    to_x = abs(held_lo_response("nf_rf_gain.txt", LO_HZ))
+    if not to_x > 0:
+        raise MeasureError("no RF gain from the pins to X+/X-")
+    referred = (conversion / to_x) ** 2
+    try:
+        with open(os.path.join(run_folder(), "cells.spice")) as handle:
+            mixer_groups = mixer_rf_devices(handle.read())
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's cell netlist: {error}") from error
+
+    rf_shares = rf_side_shares(measure.noise_by_device(measure.read_ascii_raw(os.path.join(run_folder(), "nf_rf_noise.raw"))), mixer_groups, "nf_rf_noise.raw")
+    source = referred * rf_shares["source"]
+    rf_side = 2 * referred * sum(rf_shares.values())
+
+    if_side = []
+    for level in frozen_lo_levels():
+        name = f"nf_if_noise_{level_label(level)}.raw"
+        vectors = measure.read_ascii_raw(os.path.join(run_folder(), name))
+        devices = measure.noise_by_device(vectors)
+        if_side.append(vectors["onoise_spectrum"] - sum(rf_side_shares(devices, mixer_groups, name).values()))
+    if_side_mean = float(np.mean(if_side))
+    if not if_side_mean > 0:
+        raise MeasureError("the switch, load and IF-side noise is not positive")
+
+    factor = (rf_side + if_side_mean) / source
+    return {
+        "nf_ssb_db": 10 * math.log10(factor),
+        "rf_side_units": rf_side / source,
+        "if_side_units": if_side_mean / source,
+        "cg_db": measure.db20(conversion),
+        "settle_pct": settle * 100,
+        "rtest_4ktr_ratio": ratio,
+    }
+
+
+BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw, "nf": nf}
 
 
 def main(argv=None):

@@ -172,6 +172,22 @@ def test_settle_time_after_start():
     assert settled == pytest.approx(1e-6 * math.log(50) - 1e-6, rel=0.01)
 
 
+@pytest.mark.parametrize("earlier, passes", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_settle_check_at_its_boundary(earlier, passes):
+    if passes:
+        assert measure.check_settled(1.0, earlier, 0.01, "gain") == pytest.approx(abs(earlier - 1.0))
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            measure.check_settled(1.0, earlier, 0.01, "gain")
+
+
+def test_settle_error_of_zero_or_nan_fails():
+    with pytest.raises(MeasureError):
+        measure.settle_error(0.0, 0.1)
+    with pytest.raises(MeasureError):
+        measure.settle_error(1.0, float("nan"))
+
+
 def test_settle_time_never_settled_fails():
     time = np.linspace(0, 1, 101)
     with pytest.raises(MeasureError):

@@ -25,13 +25,16 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-def zero_if_run(folder, prefix, gain, pin_amplitude, theta=0.4, offset=0.03, gate_error=0.0):
+def zero_if_run(folder, prefix, gain, pin_amplitude, theta=0.4, offset=0.03, gate_error=0.0, drift=0.0):
+    """drift is the gain's relative change from one averaging window to the next."""
     time = np.linspace(0, post.TRAN_S, 30001)
     omega = 2 * math.pi * post.LO_HZ
+    window = post.AVERAGE_PERIODS / post.LO_HZ
+    growth = 1 + drift * (time - post.TRAN_S + window / 2) / window
     for phase in post.PHASES:
         delay = (1 - phase / 360) / post.LO_HZ if phase else 0.0
         rf = np.where(time >= delay, pin_amplitude * np.sin(omega * (time - delay)), 0.0)
-        output = offset + gain * pin_amplitude * math.cos(theta + math.radians(phase)) + 0.01 * np.cos(2 * omega * time)
+        output = offset + gain * growth * pin_amplitude * math.cos(theta + math.radians(phase)) + 0.01 * np.cos(2 * omega * time)
         columns = {
             "time": time,
             "v(rfp)": 0.6 + gate_error + rf / 2,
@@ -46,10 +49,37 @@ def zero_if_run(folder, prefix, gain, pin_amplitude, theta=0.4, offset=0.03, gat
 
 def test_zero_if_gain_recovers_gain_and_current(run_folder):
     zero_if_run(run_folder, "cg_tran", gain=20.0, pin_amplitude=5e-3)
-    gain, pin, supply = post.zero_if_gain("cg_tran", post.LO_HZ)
+    gain, pin, supply, settle = post.zero_if_gain("cg_tran", post.LO_HZ)
     assert gain == pytest.approx(20.0, rel=1e-3)
     assert pin == pytest.approx(5e-3, rel=1e-3)
     assert supply == pytest.approx(6e-3, rel=1e-9)
+    assert settle < 1e-4
+
+
+# SETTLING OF THE ZERO-IF WINDOW
+# The gain of the last window is compared with that of the window before it.
+
+@pytest.mark.parametrize("drift", [0.004, -0.004, 0.0099, -0.0099])
+def test_settled_gain_passes_and_reports_its_change(run_folder, drift):
+    zero_if_run(run_folder, "cg_tran", gain=20.0, pin_amplitude=5e-3, drift=drift)
+    gain, _, _, settle = post.zero_if_gain("cg_tran", post.LO_HZ)
+    assert gain == pytest.approx(20.0, rel=1e-3)
+    assert settle == pytest.approx(abs(drift), rel=0.002)
+
+
+@pytest.mark.parametrize("drift", [0.0101, -0.0101, 0.05])
+def test_unsettled_gain_fails(run_folder, drift):
+    zero_if_run(run_folder, "cg_tran", gain=20.0, pin_amplitude=5e-3, drift=drift)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.zero_if_gain("cg_tran", post.LO_HZ)
+
+
+def test_unsettled_gain_fails_the_cg_bench(run_folder, capsys):
+    zero_if_run(run_folder, "cg_tran", gain=20.0, pin_amplitude=5e-3, drift=0.02)
+    write_columns(run_folder / "cg_ac_ref.txt", {"frequency": np.array([1e4]), "gain_re": np.array([12.0]), "gain_im": np.array([0.0])})
+    write_columns(run_folder / "cg_ac_if.txt", {"frequency": np.array([2e6]), "gain_re": np.array([12.0]), "gain_im": np.array([0.0])})
+    assert post.main(["cg"]) == 1
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_gate_off_bias_fails(run_folder):
@@ -118,16 +148,220 @@ def test_startup_dead_reference_fails(run_folder):
         post.startup()
 
 
-def test_device_vectors_must_match_the_nodes():
-    time = np.linspace(0, 1e-9, 11)
-    mp, mn, xp = 0.85 + 0.01 * time / 1e-9, 0.95 + 0 * time, 0.55 + 0 * time
-    columns = {
-        "v(xdut.xcore.mp)": mp,
-        "v(xdut.xcore.mn)": mn,
-        "@n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[vds]": mp - xp,
-        "@n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds]": mn - xp,
+def probe_columns(time, shift=None):
+    """Channel nets over one LO period and probe vectors that copy them."""
+    wave = np.sin(2 * math.pi * post.LO_HZ * time)
+    nets = {
+        "time": time,
+        "v(rfp)": 0.62 + 0.01 * wave, "v(rfn)": 0.62 - 0.01 * wave, "v(vdd)": 1.2 + 0 * time,
+        "v(xdut.xcore.xp)": 0.45 + 0.02 * wave**2, "v(xdut.xcore.xn)": 0.46 + 0.02 * wave**2,
+        "v(xdut.xcore.mp)": 0.90 + 0.03 * wave, "v(xdut.xcore.mn)": 0.91 - 0.03 * wave,
+        "v(xdut.xcore.logp)": 1.0 + 0.2 * wave, "v(xdut.xcore.logn)": 1.0 - 0.2 * wave,
+        "v(xdut.xcore.ctp)": 0.47 + 0 * time, "v(xdut.xcore.ctn)": 0.48 + 0 * time,
+        "v(xdut.xcore.bleed_gate)": 0.5 + 0 * time,
     }
-    post.check_device_vectors(columns, "good")
-    columns["@n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds]"] = mn - xp + 0.1
-    with pytest.raises(MeasureError, match="disagree"):
-        post.check_device_vectors(columns, "swapped")
+    probes = {}
+    for probe, (kind, drain, gate, source) in post.PROBES.items():
+        sign = -1 if kind == "pmos" else 1
+        for quantity, net in (("vds", drain), ("vgs", gate)):
+            value = sign * (post.net_vector(nets, net) - post.net_vector(nets, source))
+            probes[f"@n.xp{probe}.xm.nsg13_lv_{kind}[{quantity}]"] = value
+    if shift:
+        probes[shift] = probes[shift] + 2e-3
+    return nets, probes
+
+
+def test_probe_bias_matches_the_channel_nets():
+    time = np.linspace(0, post.TRAN_S, 6001)
+    nets, probes = probe_columns(time)
+    post.check_probe_bias(nets, probes, "good")
+
+
+@pytest.mark.parametrize("vector", ["@n.xpsw4.xm.nsg13_lv_nmos[vds]", "@n.xpgm2.xm.nsg13_lv_nmos[vgs]", "@n.xpbl7.xm.nsg13_lv_pmos[vds]"])
+def test_probe_off_the_channel_bias_fails(vector):
+    time = np.linspace(0, post.TRAN_S, 6001)
+    nets, probes = probe_columns(time, shift=vector)
+    with pytest.raises(MeasureError, match="off the channel"):
+        post.check_probe_bias(nets, probes, "shifted")
+
+
+def test_probe_on_swapped_nets_fails():
+    time = np.linspace(0, post.TRAN_S, 6001)
+    nets, probes = probe_columns(time)
+    probes["@n.xpsw3.xm.nsg13_lv_nmos[vds]"], probes["@n.xpsw5.xm.nsg13_lv_nmos[vds]"] = (
+        probes["@n.xpsw5.xm.nsg13_lv_nmos[vds]"], probes["@n.xpsw3.xm.nsg13_lv_nmos[vds]"])
+    with pytest.raises(MeasureError, match="off the channel"):
+        post.check_probe_bias(nets, probes, "swapped")
+
+
+# NOISE FIGURE
+
+def write_noise_raw(path, shares, extra_total=0.0):
+    """An ASCII raw file of a one-point noise run with a summary, as ngspice writes it."""
+    names = ["frequency", "inoise_spectrum"]
+    values = [2e6, 1e-20]
+    for device, share in shares.items():
+        names += [f"onoise_{device}", f"onoise_{device}_thermal", f"onoise_{device}_thermal"]
+        values += [share, share, share]
+    names.append("onoise_spectrum")
+    values.append(sum(shares.values()) + extra_total)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{values[0]:.15e}")
+    lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+RF_SHARES = {
+    "rrfp": 1e-18,
+    "rrfn": 1e-18,
+    "n.xdut.xcore.xmix.xm1.nsg13_lv_nmos": 2e-18,
+    "n.xdut.xcore.xmix.xm2.nsg13_lv_nmos": 2e-18,
+    "n.xdut.xcore.xmix.xr1.nr1": 0.5e-18,
+    "n.xdut.xcore.xmix.xr2.nr1": 0.5e-18,
+    "n.xdut.xcore.xmix.xm7.nsg13_lv_pmos": 0.5e-18,
+    "n.xdut.xcore.xmix.xm8.nsg13_lv_pmos": 0.5e-18,
+    "r.xdut.xcore.xind.r1": 1e-18,
+}
+
+
+MIXER_SCHEMATIC = """* lobmix_mixer
+.subckt lobmix_mixer VDD VSS rfp rfn vgrf logp logn xp xn ctp ctn mp mn bleed_gate
+XM7 ctp bleed_gate VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 m=1
+XM8 ctn bleed_gate VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 m=1
+XR3 VDD mp VSS rppd w=4e-6 l=18.2e-6 m=1 b=0
+XR4 VDD mn VSS rppd w=4e-6 l=18.2e-6 m=1 b=0
+XC1 mp mn cap_cmim w=17.2e-6 l=17.2e-6 m=1
+XM3 mp logp xp VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM4 mn logn xp VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM5 mp logn xn VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM6 mn logp xn VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XR1 rfp vgrf VSS rppd w=0.5e-6 l=19.2e-6 m=1 b=0
+XR2 rfn vgrf VSS rppd w=0.5e-6 l=19.2e-6 m=1 b=0
+XM1 xp rfp VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+XM2 xn rfn VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+.ends lobmix_mixer
+"""
+
+# the same cell as an extraction might write it: renumbered, split fingers, continuation lines
+MIXER_RENUMBERED = """.subckt lobmix_mixer VDD VSS RFP RFN VGRF LOGP LOGN XP XN CTP CTN MP MN BLEED_GATE
+X0 XP RFP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+X1 XP RFP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+X2 XN RFN VSS VSS
++ sg13_lv_nmos w=32u l=0.13u ng=8
+X3 VDD BLEED_GATE CTP VDD sg13_lv_pmos w=80u l=0.5u ng=16
+X4 CTN BLEED_GATE VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
+X5 VGRF RFP VSS rppd w=0.5e-6 l=19.2e-6 b=0
+X6 RFN VGRF VSS rppd w=0.5e-6 l=19.2e-6 b=0
+X7 MP LOGP XP VSS sg13_lv_nmos w=24u l=0.13u ng=6
+C0 XP VSS 3.1f
+.ends
+"""
+
+
+def test_mixer_rf_devices_from_connections():
+    assert post.mixer_rf_devices(MIXER_SCHEMATIC) == {"gm pair": ["xm1", "xm2"], "gate bias": ["xr1", "xr2"], "bleed": ["xm7", "xm8"]}
+    assert post.mixer_rf_devices(MIXER_RENUMBERED) == {"gm pair": ["x0", "x1", "x2"], "gate bias": ["x5", "x6"], "bleed": ["x3", "x4"]}
+
+
+def test_mixer_without_bleed_or_cell_fails():
+    without_bleed = "\n".join(line for line in MIXER_SCHEMATIC.splitlines() if "pmos" not in line)
+    with pytest.raises(MeasureError, match="bleed"):
+        post.mixer_rf_devices(without_bleed)
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        post.mixer_rf_devices(MIXER_SCHEMATIC.replace(".ends lobmix_mixer", ""))
+
+
+def nf_run(folder, monkeypatch, if_side=2e-15, density_ratio=1.0):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (folder / "cells.spice").write_text(MIXER_SCHEMATIC)
+    resistance = 10e3
+    write_columns(folder / "nf_rtest_op.txt", {"index": np.array([0.0]), "rtest_ohm": np.array([resistance])})
+    density = density_ratio * 4 * post.BOLTZMANN * 300.15 * resistance
+    write_columns(folder / "nf_rtest_noise.txt", {"frequency": np.array([2e6]), "onoise_spectrum": np.array([density])})
+    zero_if_run(folder, "nf_tran", gain=20.0, pin_amplitude=5e-3)
+    for name, frequency in (("nf_ac_ref.txt", 1e4), ("nf_ac_if.txt", 2e6)):
+        write_columns(folder / name, {"frequency": np.array([frequency]), "gain_re": np.array([3.0]), "gain_im": np.array([0.0])})
+    write_columns(folder / "nf_rf_gain.txt", {"frequency": np.array([5.8e9]), "gain_re": np.array([0.0]), "gain_im": np.array([2.0])})
+    switch = {"n.xdut.xcore.xmix.xm3.nsg13_lv_nmos": 5e-18}
+    write_noise_raw(folder / "nf_rf_noise.raw", {**RF_SHARES, **switch})
+    for level in set(post.frozen_lo_levels()):
+        shares = {**RF_SHARES, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": if_side}
+        write_noise_raw(folder / f"nf_if_noise_{post.level_label(level)}.raw", shares)
+
+
+def test_frozen_levels_cover_one_lo_period():
+    levels = post.frozen_lo_levels()
+    assert len(levels) == 16
+    assert levels.count(0.6) == 6 and levels.count(1.2) == 6
+    assert sorted(set(levels)) == [0.6, 0.6828, 0.8586, 0.9414, 1.1172, 1.2]
+
+
+def test_noise_figure_of_known_shares(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    figures = post.nf()
+
+    # (20 / 2)^2 refers X to the output; the source gives 2e-16 in one sideband,
+    # the RF side 2 x 9e-18 x 100 = 9 units and the IF side 2e-15 = 10 units
+    assert figures["rf_side_units"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["if_side_units"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["nf_ssb_db"] == pytest.approx(10 * math.log10(19.0), abs=0.01)
+
+
+def test_noiseless_channel_reads_three_db(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    quiet = {"rrfp": 1e-18, "rrfn": 1e-18, **{device: 1e-40 for device in list(RF_SHARES)[2:]}}
+    for path in run_folder.glob("nf_*noise*.raw"):
+        write_noise_raw(path, {**quiet, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": 1e-30})
+    assert post.nf()["nf_ssb_db"] == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("density_ratio", [0.5, 0.96, 1.04, 2.0])
+def test_resistor_without_4ktr_fails_the_noise_figure(run_folder, monkeypatch, density_ratio):
+    nf_run(run_folder, monkeypatch, density_ratio=density_ratio)
+    with pytest.raises(MeasureError, match="4kTR"):
+        post.nf()
+
+
+def test_resistor_near_4ktr_passes(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch, density_ratio=1.02)
+    assert post.nf()["rtest_4ktr_ratio"] == pytest.approx(1.02)
+
+
+def test_renamed_rf_devices_fail(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    shares = {device.replace("xm1", "m17").replace("xm2", "m18"): share for device, share in RF_SHARES.items()}
+    write_noise_raw(run_folder / "nf_rf_noise.raw", shares)
+    with pytest.raises(MeasureError, match="gm pair"):
+        post.nf()
+
+
+def test_missing_cell_netlist_fails(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    (run_folder / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cell netlist"):
+        post.nf()
+
+
+def test_noise_shares_must_add_up(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    write_noise_raw(run_folder / "nf_rf_noise.raw", RF_SHARES, extra_total=1e-17)
+    with pytest.raises(MeasureError, match="add up"):
+        post.nf()
+
+
+def test_missing_frozen_phase_fails(run_folder, monkeypatch):
+    nf_run(run_folder, monkeypatch)
+    (run_folder / "nf_if_noise_0.9414.raw").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.nf()
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    write_noise_raw(path, RF_SHARES)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(MeasureError, match="values for"):
+        post.measure.read_ascii_raw(path)

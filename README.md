@@ -109,29 +109,32 @@ corner and leaves its deck, log and data under build/signoff.
 
 | Bench | Method | Figures |
 |---|---|---|
-| cg | three 60 ns transients at RF = LO with RF phases 0/120/240 degrees, output averaged over the last 20 LO periods; the held-LO .ac from 10 kHz to 2 MHz carries the zero-IF gain to the 2 MHz IF | cg_db, idd_ma |
-| flatness | the zero-IF gain at 5.725, 5.8 and 5.875 GHz, high range | ripple_db |
+| cg | three 60 ns transients at RF = LO with RF phases 0/120/240 degrees, output averaged over the last 20 LO periods; the held-LO .ac from 10 kHz to 2 MHz carries the zero-IF gain to the 2 MHz IF | cg_db, idd_ma, settle_pct |
+| flatness | the zero-IF gain at 5.725, 5.8 and 5.875 GHz, high range | ripple_db, settle_pct |
 | ifbw | .ac from the pins to the output, switches held at one LO phase | bw_mhz |
-| p1db | the zero-IF gain over 10, 60, 90, 120 and 160 mV at the source, low range | p1db_mv |
+| p1db | the zero-IF gain over 10, 60, 90, 120 and 160 mV at the source, low range | p1db_mv, settle_pct |
 | offset | LO running, RF source at zero, 30 mismatch samples at tt | offset_mv |
 | beat | LO chirped 5.725 to 5.875 GHz in 600 ns, echo delayed 8 ns, 2 mV; fit of dc, cos and sin at 2 MHz over the last 500 ns | gain_db |
 | stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
 | startup | supply ramped from 0 V in 1 and 100 us, LO and RF idle; reference is the operating point of the working channel at the same corner | ready_us |
-| headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point | margins, switch current, range switch drive |
+| headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point; the Gm pair, switches and bleed halves are read from probe devices of their schematic sizes (benches/probes.inc) driven at the channel's net voltages, the IF opamps by name in both ranges | margins, switch current, range switch drive, settle_pct |
+| nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; a lone rppd must first read 4kTR within 3 %. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
 in transients, and the output is loaded with 10 kOhm and 2 pF differential. Every bench fails
 when ngspice falls back to a transient operating point, and every transient bench that starts
 from its operating point (all but startup, which starts from 0 V) fails when an RF gate is
-more than 1 mV off V_GRF at t = 0. The figures are computed by lobmix/post.py with the
+more than 1 mV off V_GRF at t = 0. Every zero-IF gain is also taken over the 20 LO periods
+before its window, and fails when the two differ by more than 1 % (printed as settle_pct).
+The figures are computed by lobmix/post.py with the
 functions of lobmix/measure.py; both have tests in tests/.
 
 One planted circuit fault, tests/faults/miller_to_mirror.patch, returns the IF opamp's
 Miller capacitor to the mirror node; signoff plants it in a copy and the row
 if_loop_stability must then fail (it does, in the run above).
 
-The noise figure is an estimate from .noise at frozen LO phases once its bench exists, and
-will be labelled so. Every figure above comes from the schematic (xschem netlists with the
+The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
+periodic noise analysis. Every figure above comes from the schematic (xschem netlists with the
 kit's junction areas and estimated wire loads); no layout is drawn yet.
 
 ## Documents
