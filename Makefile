@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts venv channel test signoff pytest clean
+.PHONY: all setup netlists layouts venv channel rnoise test signoff pytest clean
 
 all: netlists layouts venv
 
@@ -56,6 +56,10 @@ $(VENV)/.done: requirements.txt | setup
 channel: netlists venv
 	signoff sim signoff/lobmix.toml cg --corner tt
 	signoff sim signoff/lobmix.toml beat --corner tt
+
+# KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
+rnoise: venv
+	signoff sim signoff/lobmix.toml rnoise --corner tt
 
 # SIGN-OFF AND TESTS
 test: signoff pytest

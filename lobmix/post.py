@@ -480,20 +480,29 @@ def rf_side_shares(devices, mixer_groups, name):
     return shares
 
 
-def check_resistor_noise():
-    """The lone rppd must make 4kTR within RESISTOR_NOISE_TOLERANCE, or the kit's noise is not trusted."""
+def resistor_noise_ratio(prefix):
+    """Noise density of the lone rppd over 4kTR at the run's temperature."""
     try:
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError) as error:
         raise MeasureError("SIGNOFF_TEMP is not set to a temperature") from error
-    resistance = float(read("nf_rtest_op.txt")["rtest_ohm"][0])
-    density = float(read("nf_rtest_noise.txt")["onoise_spectrum"][0])
+    resistance = float(read(f"{prefix}_op.txt")["rtest_ohm"][0])
+    density = float(read(f"{prefix}_noise.txt")["onoise_spectrum"][0])
     if not resistance > 0:
         raise MeasureError(f"the lone resistor reads {resistance:g} Ohm")
-    ratio = density / (4 * BOLTZMANN * kelvin * resistance)
+    return density / (4 * BOLTZMANN * kelvin * resistance)
+
+
+def check_resistor_noise():
+    """The lone rppd must make 4kTR within RESISTOR_NOISE_TOLERANCE, or the kit's noise is not trusted."""
+    ratio = resistor_noise_ratio("nf_rtest")
     if abs(ratio - 1) > RESISTOR_NOISE_TOLERANCE:
         raise MeasureError(f"the lone rppd makes {ratio:.3f} times 4kTR, so the kit's resistor noise is not trusted")
     return ratio
+
+
+def rnoise():
+    return {"ratio_4ktr": resistor_noise_ratio("rnoise")}
 
 
 def nf():
@@ -542,7 +551,7 @@ def nf():
     }
 
 
-BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw, "nf": nf}
+BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw, "nf": nf, "rnoise": rnoise}
 
 
 def main(argv=None):

@@ -365,3 +365,18 @@ def test_garbled_raw_fails(tmp_path):
     path.write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(MeasureError, match="values for"):
         post.measure.read_ascii_raw(path)
+
+
+@pytest.mark.parametrize("density_ratio", [1.0, 0.5, 2.0])
+def test_rnoise_reports_ratio_to_4ktr(run_folder, monkeypatch, density_ratio):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    write_columns(run_folder / "rnoise_op.txt", {"index": np.array([0.0]), "rtest_ohm": np.array([12e3])})
+    density = density_ratio * 4 * post.BOLTZMANN * 253.15 * 12e3
+    write_columns(run_folder / "rnoise_noise.txt", {"frequency": np.array([2e6]), "onoise_spectrum": np.array([density])})
+    assert post.rnoise()["ratio_4ktr"] == pytest.approx(density_ratio, rel=1e-6)
+
+
+def test_rnoise_without_temperature_fails(run_folder, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        post.rnoise()
