@@ -62,7 +62,7 @@ The specification's rows:
 | cmfb_stability | at least 45 deg | 58.7 deg | ss_cold, high range | 58.7 to 92.0 |
 | bleed_loop_stability | at least 45 deg | 74.8 deg | tt, high range | 74.8 to 83.7 |
 | startup | at most 10 us | 5.30 us | ss_cold, 1 us ramp | 2.36 to 5.30 |
-| noise_figure (stretch) | at most 15 dB | not measured |  | nf bench not built |
+| noise_figure (stretch) | at most 15 dB | not measured in CI |  | nf bench added after this run |
 | flicker_corner (stretch) | at most 200 kHz | not measured |  | model not built |
 | model_agreement | at most 1 dB | not measured |  | model not built |
 | seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured |  | lobmix_seq not built |
@@ -75,11 +75,12 @@ specification's rows do not name:
 | gm_headroom | at least 0.1 V | 0.109 V | ss_cold | 0.109 to 0.290 |
 | switch_headroom | at least 0 V | -0.037 V, missed (on signoff/pending) | ff_hot | -0.037 to 0.117 |
 | bleed_headroom | at least 0.05 V | 0.240 V | ff_hot | 0.240 to 0.437 |
-| if_input_headroom | at least 0.05 V | 0.177 V | ss_cold | 0.177 to 0.192 |
+| if_input_headroom | at least 0.05 V | 0.177 V (low range only) | ss_cold | 0.177 to 0.192; with both ranges since, 0.098 V at tt and 0.095 V at ff_hot (high range) |
 | switch_current | at least 0.15 mA | 0.220 mA | ss_cold | 0.220 to 0.277 |
 | range_switch_drive | at least 0.15 V | 0.322 V | ss_cold | 0.322 to 0.621 |
 | lo_swing_loop_stability | at least 45 deg | 85.7 deg | ss_cold | 85.7 to 95.8 |
 | replica_loop_stability | at least 45 deg | 131.3 deg | ff_hot | 131.3 to 133.0 |
+| resistor_noise | 0.97 to 1.03 times 4kTR | not measured in CI |  | row added after this run |
 
 The whole CI run of that commit took 16 minutes on 8 cores. One 60 ns transient of the
 whole channel at tt takes about 70 s of CPU on one core (37,600 time points with a 2 ps step
@@ -118,6 +119,7 @@ corner and leaves its deck, log and data under build/signoff.
 | stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
 | startup | supply ramped from 0 V in 1 and 100 us, LO and RF idle; reference is the operating point of the working channel at the same corner | ready_us |
 | headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point; the Gm pair, switches and bleed halves are read from probe devices of their schematic sizes (benches/probes.inc) driven at the channel's net voltages, the IF opamps by name in both ranges | margins, switch current, range switch drive, settle_pct |
+| rnoise | .noise of one rppd of the gate-bias size at 2 MHz, against 4kTR at the corner's temperature (`make rnoise` at tt) | ratio_4ktr |
 | nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; a lone rppd must first read 4kTR within 3 %. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
