@@ -122,9 +122,24 @@ Benches and measurement
   stay schematics and are still read by name. The post script checks that each probe's Vds
   equals the nets within 1 mV at every point. Its Vgs is compared as a window mean, because
   the kit's gate resistance lets the internal gate of a switch lag its pin by up to 2.4 mV at
-  each LO edge (in the probe as in the channel).
+  each LO edge (in the probe as in the channel). On the schematic with the 2 ps step, the
+  probe figures match the former device readings within 1 uV for every margin and within
+  1 nA for the switch current, at tt and at ff_hot.
 - **if_input_headroom covered only the low range.** The high range's higher virtual ground
   leaves the input pair less room: 98 mV at tt against 192 mV in the low range. The figure
   is now the least of both ranges, with the high range taken at its operating point.
+- **The noise figure needs each device's share of the noise.** ngspice writes the shares
+  only when a noise run is given summary points, and then names each device and each of
+  its noise sources, with spaces in some names and some names twice. The nf bench writes
+  ASCII raw files, which the post script reads by their tab-separated variable lines, and
+  it keeps the device totals only, which must add up to the total within 1 %.
+- **Frozen-phase .noise at 2 MHz is dominated by the RF side.** With the LO frozen, the
+  gate-bias resistors and the Gm pair reach the output at 2 MHz through the held switches
+  (about 92 % of the output noise at a flat LO level, 75 % at a crossing). A commutating
+  mixer moves that noise away from the IF, so these shares are taken out of the
+  frozen-phase runs and counted only at 5.8 GHz. The RF-side devices are found by their
+  connections in the run's cell netlist (gate on rfp or rfn, resistor to vgrf, PMOS drain on
+  ctp or ctn), because an extracted mixer's devices are renumbered. At tt the estimate is
+  13.4 dB SSB: 6.0 source units from the RF side and 15.9 from the switch, load and IF side.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
