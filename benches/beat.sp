@@ -22,7 +22,7 @@ BRFN rfsn 0 V = time > delay ? -0.5*echo*sin(2*pi*(fstart*(time-delay) + 0.5*rat
 set wr_vecnames
 set wr_singlescale
 save rfp rfn ifp ifn xdut.xcore.vgrf
-tran 2p 600n 0 2p
+tran 10p 600n 0 10p
 wrdata beat_tran.txt v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.vgrf)
 .endc
 .end

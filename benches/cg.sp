@@ -32,7 +32,7 @@ destroy all
 foreach phase 0 120 240
   alterparam rfphase = $phase
   reset
-  tran 2p 60n 0 2p
+  tran 10p 60n 0 10p
   wrdata cg_tran_{$phase}.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
   destroy all
 end

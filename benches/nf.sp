@@ -36,7 +36,7 @@ save rfp rfn ifp ifn vdd#branch xdut.xcore.vgrf xdut.xcore.xp xdut.xcore.xn rtes
 foreach phase 0 120 240
   alterparam rfphase = $phase
   reset
-  tran 2p 60n 0 2p
+  tran 10p 60n 0 10p
   wrdata nf_tran_{$phase}.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
   destroy all
 end

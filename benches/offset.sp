@@ -13,7 +13,7 @@ VRFN rfsn 0 0
 set wr_vecnames
 set wr_singlescale
 save rfp rfn ifp ifn vdd#branch xdut.xcore.vgrf
-tran 2p 60n 0 2p
+tran 10p 60n 0 10p
 wrdata offset_tran.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
 .endc
 .end

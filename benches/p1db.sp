@@ -21,7 +21,7 @@ foreach step 10 60 90 120 160
   foreach phase 0 120 240
     alterparam rfphase = $phase
     reset
-    tran 2p 60n 0 2p
+    tran 10p 60n 0 10p
     wrdata p1db_{$step}_{$phase}.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
     destroy all
   end

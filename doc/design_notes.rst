@@ -141,5 +141,13 @@ Benches and measurement
   connections in the run's cell netlist (gate on rfp or rfn, resistor to vgrf, PMOS drain on
   ctp or ctn), because an extracted mixer's devices are renumbered. At tt the estimate is
   13.4 dB SSB: 6.0 source units from the RF side and 15.9 from the switch, load and IF side.
+- **CI needed 124 CPU-minutes before extraction.** A 10 ps step limit in place of 2 ps moves
+  the gain at tt (high range) from 26.548 dB to 26.539 dB and at ss_cold by a similar
+  amount, and cuts the transient benches by 20 to 25 %. Above 10 ps the local error control
+  sets the step, so 20 ps gives the same 23,460 points per run as 10 ps. The headroom bench
+  keeps 2 ps: its figures are minima over the LO cycle, and at 10 ps they read 1.3 mV high
+  with no saving in CPU. The runs stay 60 ns long, because the high-range gain at ss_cold
+  still rises by 0.06 dB between 50 ns and 60 ns (settle_pct 0.49 % at 50 ns, 0.17 % at
+  60 ns), more than the 0.05 dB allowed for the step.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.

@@ -82,9 +82,11 @@ specification's rows do not name:
 | replica_loop_stability | at least 45 deg | 131.3 deg | ff_hot | 131.3 to 133.0 |
 | resistor_noise | 0.97 to 1.03 times 4kTR | not measured in CI |  | row added after this run |
 
-The whole CI run of that commit took 16 minutes on 8 cores. One 60 ns transient of the
-whole channel at tt takes about 70 s of CPU on one core (37,600 time points with a 2 ps step
-limit), measured with `signoff sim` of the offset bench at tt without mismatch.
+The whole CI run of that commit took 16 minutes on 8 cores and 124 CPU-minutes. The
+transient benches other than headroom now run with a 10 ps step limit in place of 2 ps. One
+60 ns transient of the whole channel at tt then takes about 36 s of CPU on one core (about
+23,460 time points), against 46 s at 2 ps (37,600 points), measured with `signoff sim` of the
+offset bench at tt without mismatch.
 
 ## Running it
 
