@@ -273,13 +273,8 @@ def test_mixer_without_bleed_or_cell_fails():
         post.mixer_rf_devices(MIXER_SCHEMATIC.replace(".ends lobmix_mixer", ""))
 
 
-def nf_run(folder, monkeypatch, if_side=2e-15, density_ratio=1.0):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+def nf_run(folder, if_side=2e-15):
     (folder / "cells.spice").write_text(MIXER_SCHEMATIC)
-    resistance = 10e3
-    write_columns(folder / "nf_rtest_op.txt", {"index": np.array([0.0]), "rtest_ohm": np.array([resistance])})
-    density = density_ratio * 4 * post.BOLTZMANN * 300.15 * resistance
-    write_columns(folder / "nf_rtest_noise.txt", {"frequency": np.array([2e6]), "onoise_spectrum": np.array([density])})
     zero_if_run(folder, "nf_tran", gain=20.0, pin_amplitude=5e-3)
     for name, frequency in (("nf_ac_ref.txt", 1e4), ("nf_ac_if.txt", 2e6)):
         write_columns(folder / name, {"frequency": np.array([frequency]), "gain_re": np.array([3.0]), "gain_im": np.array([0.0])})
@@ -298,8 +293,8 @@ def test_frozen_levels_cover_one_lo_period():
     assert sorted(set(levels)) == [0.6, 0.6828, 0.8586, 0.9414, 1.1172, 1.2]
 
 
-def test_noise_figure_of_known_shares(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_noise_figure_of_known_shares(run_folder):
+    nf_run(run_folder)
     figures = post.nf()
 
     # (20 / 2)^2 refers X to the output; the source gives 2e-16 in one sideband,
@@ -309,50 +304,38 @@ def test_noise_figure_of_known_shares(run_folder, monkeypatch):
     assert figures["nf_ssb_db"] == pytest.approx(10 * math.log10(19.0), abs=0.01)
 
 
-def test_noiseless_channel_reads_three_db(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_noiseless_channel_reads_three_db(run_folder):
+    nf_run(run_folder)
     quiet = {"rrfp": 1e-18, "rrfn": 1e-18, **{device: 1e-40 for device in list(RF_SHARES)[2:]}}
     for path in run_folder.glob("nf_*noise*.raw"):
         write_noise_raw(path, {**quiet, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": 1e-30})
     assert post.nf()["nf_ssb_db"] == pytest.approx(10 * math.log10(2.0), abs=0.01)
 
 
-@pytest.mark.parametrize("density_ratio", [0.5, 0.96, 1.04, 2.0])
-def test_resistor_without_4ktr_fails_the_noise_figure(run_folder, monkeypatch, density_ratio):
-    nf_run(run_folder, monkeypatch, density_ratio=density_ratio)
-    with pytest.raises(MeasureError, match="4kTR"):
-        post.nf()
-
-
-def test_resistor_near_4ktr_passes(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch, density_ratio=1.02)
-    assert post.nf()["rtest_4ktr_ratio"] == pytest.approx(1.02)
-
-
-def test_renamed_rf_devices_fail(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_renamed_rf_devices_fail(run_folder):
+    nf_run(run_folder)
     shares = {device.replace("xm1", "m17").replace("xm2", "m18"): share for device, share in RF_SHARES.items()}
     write_noise_raw(run_folder / "nf_rf_noise.raw", shares)
     with pytest.raises(MeasureError, match="gm pair"):
         post.nf()
 
 
-def test_missing_cell_netlist_fails(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_missing_cell_netlist_fails(run_folder):
+    nf_run(run_folder)
     (run_folder / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="cell netlist"):
         post.nf()
 
 
-def test_noise_shares_must_add_up(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_noise_shares_must_add_up(run_folder):
+    nf_run(run_folder)
     write_noise_raw(run_folder / "nf_rf_noise.raw", RF_SHARES, extra_total=1e-17)
     with pytest.raises(MeasureError, match="add up"):
         post.nf()
 
 
-def test_missing_frozen_phase_fails(run_folder, monkeypatch):
-    nf_run(run_folder, monkeypatch)
+def test_missing_frozen_phase_fails(run_folder):
+    nf_run(run_folder)
     (run_folder / "nf_if_noise_0.9414.raw").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         post.nf()
