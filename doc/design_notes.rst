@@ -141,6 +141,12 @@ Benches and measurement
   connections in the run's cell netlist (gate on rfp or rfn, resistor to vgrf, PMOS drain on
   ctp or ctn), because an extracted mixer's devices are renumbered. At tt the estimate is
   13.4 dB SSB: 6.0 source units from the RF side and 15.9 from the switch, load and IF side.
+- **The nf bench's transient operating point failed at ss_cold.** Its first deck wrote the
+  LO sources with parameters (PULSE({lolow} {lohigh} ...)) so that the frozen levels could
+  be set by alterparam. At ss_cold gmin and source stepping then failed and ngspice fell back
+  to a transient operating point, which the post script rejects, although the same values
+  written as numbers converge by source stepping. The bench now uses the gain bench's
+  literal LO sources and sets their dc values for the frozen levels with alter.
 - **CI needed 124 CPU-minutes before extraction.** A 10 ps step limit in place of 2 ps moves
   the gain at tt (high range) from 26.548 dB to 26.539 dB and at ss_cold by a similar
   amount, and cuts the transient benches by 20 to 25 %. Above 10 ps the local error control
