@@ -492,6 +492,13 @@ def resistor_noise_ratio(prefix):
     return density / (4 * BOLTZMANN * kelvin * resistance)
 
 
+def read_noise(name, frequency):
+    vectors = measure.read_ascii_raw(os.path.join(run_folder(), name))
+    if not math.isclose(vectors.get("frequency", 0.0), frequency, rel_tol=1e-6):
+        raise MeasureError(f"{name}: expected one point at {frequency:g} Hz")
+    return vectors
+
+
 def rnoise():
     return {"ratio_4ktr": resistor_noise_ratio("rnoise")}
 
@@ -517,14 +524,15 @@ def nf():
     except OSError as error:
         raise MeasureError(f"cannot read the run's cell netlist: {error}") from error
 
-    rf_shares = rf_side_shares(measure.noise_by_device(measure.read_ascii_raw(os.path.join(run_folder(), "nf_rf_noise.raw"))), mixer_groups, "nf_rf_noise.raw")
+    rf_vectors = read_noise("nf_rf_noise.raw", LO_HZ)
+    rf_shares = rf_side_shares(measure.noise_by_device(rf_vectors), mixer_groups, "nf_rf_noise.raw")
     source = referred * rf_shares["source"]
     rf_side = 2 * referred * sum(rf_shares.values())
 
     if_side = []
     for level in frozen_lo_levels():
         name = f"nf_if_noise_{level_label(level)}.raw"
-        vectors = measure.read_ascii_raw(os.path.join(run_folder(), name))
+        vectors = read_noise(name, NOISE_IF_HZ)
         devices = measure.noise_by_device(vectors)
         if_side.append(vectors["onoise_spectrum"] - sum(rf_side_shares(devices, mixer_groups, name).values()))
     if_side_mean = float(np.mean(if_side))

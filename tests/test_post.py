@@ -196,10 +196,10 @@ def test_probe_on_swapped_nets_fails():
 
 # NOISE FIGURE
 
-def write_noise_raw(path, shares, extra_total=0.0):
+def write_noise_raw(path, shares, extra_total=0.0, frequency=2e6):
     """An ASCII raw file of a one-point noise run with a summary, as ngspice writes it."""
     names = ["frequency", "inoise_spectrum"]
-    values = [2e6, 1e-20]
+    values = [frequency, 1e-20]
     for device, share in shares.items():
         names += [f"onoise_{device}", f"onoise_{device}_thermal", f"onoise_{device}_thermal"]
         values += [share, share, share]
@@ -280,7 +280,7 @@ def nf_run(folder, if_side=2e-15):
         write_columns(folder / name, {"frequency": np.array([frequency]), "gain_re": np.array([3.0]), "gain_im": np.array([0.0])})
     write_columns(folder / "nf_rf_gain.txt", {"frequency": np.array([5.8e9]), "gain_re": np.array([0.0]), "gain_im": np.array([2.0])})
     switch = {"n.xdut.xcore.xmix.xm3.nsg13_lv_nmos": 5e-18}
-    write_noise_raw(folder / "nf_rf_noise.raw", {**RF_SHARES, **switch})
+    write_noise_raw(folder / "nf_rf_noise.raw", {**RF_SHARES, **switch}, frequency=5.8e9)
     for level in set(post.frozen_lo_levels()):
         shares = {**RF_SHARES, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": if_side}
         write_noise_raw(folder / f"nf_if_noise_{post.level_label(level)}.raw", shares)
@@ -308,14 +308,15 @@ def test_noiseless_channel_reads_three_db(run_folder):
     nf_run(run_folder)
     quiet = {"rrfp": 1e-18, "rrfn": 1e-18, **{device: 1e-40 for device in list(RF_SHARES)[2:]}}
     for path in run_folder.glob("nf_*noise*.raw"):
-        write_noise_raw(path, {**quiet, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": 1e-30})
+        frequency = 5.8e9 if path.name == "nf_rf_noise.raw" else 2e6
+        write_noise_raw(path, {**quiet, "n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos": 1e-30}, frequency=frequency)
     assert post.nf()["nf_ssb_db"] == pytest.approx(10 * math.log10(2.0), abs=0.01)
 
 
 def test_renamed_rf_devices_fail(run_folder):
     nf_run(run_folder)
     shares = {device.replace("xm1", "m17").replace("xm2", "m18"): share for device, share in RF_SHARES.items()}
-    write_noise_raw(run_folder / "nf_rf_noise.raw", shares)
+    write_noise_raw(run_folder / "nf_rf_noise.raw", shares, frequency=5.8e9)
     with pytest.raises(MeasureError, match="gm pair"):
         post.nf()
 
@@ -329,8 +330,15 @@ def test_missing_cell_netlist_fails(run_folder):
 
 def test_noise_shares_must_add_up(run_folder):
     nf_run(run_folder)
-    write_noise_raw(run_folder / "nf_rf_noise.raw", RF_SHARES, extra_total=1e-17)
+    write_noise_raw(run_folder / "nf_rf_noise.raw", RF_SHARES, extra_total=1e-17, frequency=5.8e9)
     with pytest.raises(MeasureError, match="add up"):
+        post.nf()
+
+
+def test_noise_at_the_wrong_frequency_fails(run_folder):
+    nf_run(run_folder)
+    write_noise_raw(run_folder / "nf_if_noise_1.2.raw", RF_SHARES, frequency=1e6)
+    with pytest.raises(MeasureError, match="one point at 2e"):
         post.nf()
 
 
