@@ -110,7 +110,8 @@ Benches and measurement
   averaging window and fails when the two differ by more than 1 %. The three-phase magnitude
   is compared, not a single phase's mean, which can sit near zero. The headroom bench does the
   same with the switch current of each side and V_M. Each bench prints the change as
-  settle_pct.
+  settle_pct. The largest reading met so far is 0.42 % (p1db at ss_cold, over its ladder),
+  with 0.17 % for cg and 0.18 % for flatness in the high range at ss_cold.
 - **The planted Miller fault applied only with fuzz.** Its context had moved when the IF half
   gained its size notes. It was remade against the current schematic and now applies cleanly
   with git apply and GNU patch.

@@ -62,7 +62,7 @@ The specification's rows:
 | cmfb_stability | at least 45 deg | 58.7 deg | ss_cold, high range | 58.7 to 92.0 |
 | bleed_loop_stability | at least 45 deg | 74.8 deg | tt, high range | 74.8 to 83.7 |
 | startup | at most 10 us | 5.30 us | ss_cold, 1 us ramp | 2.36 to 5.30 |
-| noise_figure (stretch) | at most 15 dB | not measured in CI |  | nf bench added after this run |
+| noise_figure (stretch) | at most 15 dB | not measured in CI |  | nf bench added after this run; `signoff sim` gives 13.40 dB at tt, 13.32 dB at ss_cold and 13.61 dB at ff_hot (estimate) |
 | flicker_corner (stretch) | at most 200 kHz | not measured |  | model not built |
 | model_agreement | at most 1 dB | not measured |  | model not built |
 | seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured |  | lobmix_seq not built |
