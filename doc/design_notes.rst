@@ -149,8 +149,9 @@ Benches and measurement
   written as numbers converge by source stepping. The bench now uses the gain bench's
   literal LO sources and sets their dc values for the frozen levels with alter.
 - **CI needed 124 CPU-minutes before extraction.** A 10 ps step limit in place of 2 ps moves
-  the gain at tt (high range) from 26.548 dB to 26.539 dB and at ss_cold by a similar
-  amount, and cuts the transient benches by 20 to 25 %. Above 10 ps the local error control
+  the gain at tt (high range) from 26.548 dB to 26.539 dB, and against the CI run at 2 ps
+  it moves p1db by at most 0.3 mV, the flatness ripple by 0.004 dB and the beat gain by
+  0.01 dB at the corners run. It cuts the transient benches by 20 to 25 %. Above 10 ps the local error control
   sets the step, so 20 ps gives the same 23,460 points per run as 10 ps. The headroom bench
   keeps 2 ps: its figures are minima over the LO cycle, and at 10 ps they read 1.3 mV high
   with no saving in CPU. The runs stay 60 ns long, because the high-range gain at ss_cold
