@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts venv channel test signoff pytest crossings offset200 clean
+.PHONY: all setup netlists layouts venv channel rnoise test signoff pytest crossings offset200 clean
 
 all: netlists layouts venv
 
@@ -69,6 +69,10 @@ crossings: netlists layouts venv
 
 offset200: netlists layouts venv
 	signoff sim signoff/lobmix.toml offset --corner tt --samples 200
+
+# KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
+rnoise: venv
+	signoff sim signoff/lobmix.toml rnoise --corner tt
 
 # SIGN-OFF AND TESTS
 test: signoff pytest

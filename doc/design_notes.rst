@@ -189,5 +189,58 @@ Benches and measurement
 - **A loop that turned the wrong way read a phase margin above 180 degrees** (the planted
   Miller fault in the high range). The margin is now 180 degrees less the lag at crossover,
   with the lag taken between 0 and 360 degrees, so such a loop reads negative.
+- **The zero-IF figures never showed that the output had settled.** At ss_cold in the high
+  range the phase-120 output still moved 0.7 % between the 50 ns and 60 ns windows. Every
+  zero-IF gain (cg, flatness, p1db, nf) is now also taken from the 20 LO periods before the
+  averaging window and fails when the two differ by more than 1 %. The three-phase magnitude
+  is compared, not a single phase's mean, which can sit near zero. The headroom bench does the
+  same with the switch current of each side and V_M. Each bench prints the change as
+  settle_pct. The largest reading met so far is 0.42 % (p1db at ss_cold, over its ladder),
+  with 0.17 % for cg and 0.18 % for flatness in the high range at ss_cold.
+- **The planted Miller fault applied only with fuzz.** Its context had moved when the IF half
+  gained its size notes. It was remade against the current schematic and now applies cleanly
+  with git apply and GNU patch.
+- **The headroom bench read the mixer's devices by instance name.** Extraction renumbers the
+  devices of a drawn cell, so every margin would have failed once the mixer carries its
+  layout. The bench now copies the channel's labelled nets (rfp, xp, mp, logp, ctp,
+  bleed_gate and the others) with bench-side sources onto probe devices of the schematic
+  sizes, which load nothing in the channel, and reads the probes. The IF amplifier halves
+  stay schematics and are still read by name. The post script checks that each probe's Vds
+  equals the nets within 1 mV at every point. Its Vgs is compared as a window mean, because
+  the kit's gate resistance lets the internal gate of a switch lag its pin by up to 2.4 mV at
+  each LO edge (in the probe as in the channel). On the schematic with the 2 ps step, the
+  probe figures match the former device readings within 1 uV for every margin and within
+  1 nA for the switch current, at tt and at ff_hot.
+- **if_input_headroom covered only the low range.** The high range's higher virtual ground
+  leaves the input pair less room: 98 mV at tt against 192 mV in the low range. The figure
+  is now the least of both ranges, with the high range taken at its operating point.
+- **The noise figure needs each device's share of the noise.** ngspice writes the shares
+  only when a noise run is given summary points, and then names each device and each of
+  its noise sources, with spaces in some names and some names twice. The nf bench writes
+  ASCII raw files, which the post script reads by their tab-separated variable lines, and
+  it keeps the device totals only, which must add up to the total within 1 %.
+- **Frozen-phase .noise at 2 MHz is dominated by the RF side.** With the LO frozen, the
+  gate-bias resistors and the Gm pair reach the output at 2 MHz through the held switches
+  (about 92 % of the output noise at a flat LO level, 75 % at a crossing). A commutating
+  mixer moves that noise away from the IF, so these shares are taken out of the
+  frozen-phase runs and counted only at 5.8 GHz. The RF-side devices are found by their
+  connections in the run's cell netlist (gate on rfp or rfn, resistor to vgrf, PMOS drain on
+  ctp or ctn), because an extracted mixer's devices are renumbered. At tt the estimate is
+  13.4 dB SSB: 6.0 source units from the RF side and 15.9 from the switch, load and IF side.
+- **The nf bench's transient operating point failed at ss_cold.** Its first deck wrote the
+  LO sources with parameters (PULSE({lolow} {lohigh} ...)) so that the frozen levels could
+  be set by alterparam. At ss_cold gmin and source stepping then failed and ngspice fell back
+  to a transient operating point, which the post script rejects, although the same values
+  written as numbers converge by source stepping. The bench now uses the gain bench's
+  literal LO sources and sets their dc values for the frozen levels with alter.
+- **CI needed 124 CPU-minutes before extraction.** A 10 ps step limit in place of 2 ps moves
+  the gain at tt (high range) from 26.548 dB to 26.539 dB, and against the CI run at 2 ps
+  it moves p1db by at most 0.3 mV, the flatness ripple by 0.004 dB and the beat gain by
+  0.01 dB at the corners run. It cuts the transient benches by 20 to 25 %. Above 10 ps the local error control
+  sets the step, so 20 ps gives the same 23,460 points per run as 10 ps. The headroom bench
+  keeps 2 ps: its figures are minima over the LO cycle, and at 10 ps they read 1.3 mV high
+  with no saving in CPU. The runs stay 60 ns long, because the high-range gain at ss_cold
+  still rises by 0.06 dB between 50 ns and 60 ns (settle_pct 0.49 % at 50 ns, 0.17 % at
+  60 ns), more than the 0.05 dB allowed for the step.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
