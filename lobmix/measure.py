@@ -268,6 +268,63 @@ def worst(values, bound):
     raise MeasureError(f"unknown bound {bound!r}")
 
 
+# EDGES
+
+def _level_crossings(time, value, level):
+    """Times at which value passes level, from linear interpolation, with +1 rising and -1 falling."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + share * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def transition_times(time, value, start, stop, low=0.1, high=0.9):
+    """10-90 % rise and fall times of a square-like waveform over [start, stop].
+
+    The levels are the window's least and greatest values, because a slow edge may not settle
+    within a half period. Only edges that pass both thresholds inside the window count.
+    """
+    grid, samples = _window(time, value, start, stop)
+    bottom, top = float(np.min(samples)), float(np.max(samples))
+    if not top - bottom > 0:
+        raise MeasureError("the waveform does not move in the window")
+    lower, upper = bottom + low * (top - bottom), bottom + high * (top - bottom)
+    lower_times, lower_sense = _level_crossings(grid, samples, lower)
+    upper_times, upper_sense = _level_crossings(grid, samples, upper)
+    rises, falls = [], []
+    for when, sense in zip(lower_times, lower_sense):
+        if sense > 0:
+            later = upper_times[(upper_times > when) & (upper_sense > 0)]
+            if len(later):
+                rises.append(float(later[0] - when))
+    for when, sense in zip(upper_times, upper_sense):
+        if sense < 0:
+            later = lower_times[(lower_times > when) & (lower_sense < 0)]
+            if len(later):
+                falls.append(float(later[0] - when))
+    if not rises or not falls:
+        raise MeasureError("no complete rising and falling edge in the window")
+    return rises, falls
+
+
+def crossing_dip(time, positive, negative, start, stop):
+    """Greatest drop of the common mode at a crossing of two complementary waveforms.
+
+    Each crossing is compared with the common mode halfway to the crossings before and after it.
+    """
+    grid, plus = _window(time, positive, start, stop)
+    _, minus = _window(time, negative, start, stop)
+    common = 0.5 * (plus + minus)
+    crossings, _ = _level_crossings(grid, plus - minus, 0.0)
+    if len(crossings) < 3:
+        raise MeasureError(f"{len(crossings)} crossings in the window, at least 3 needed")
+    middles = 0.5 * (crossings[1:] + crossings[:-1])
+    at_crossing = np.interp(crossings[1:-1], grid, common)
+    between = 0.5 * (np.interp(middles[:-1], grid, common) + np.interp(middles[1:], grid, common))
+    return float(np.max(between - at_crossing))
+
+
 def settle_time(time, value, target, tolerance, start):
     """Time after start from which value stays within tolerance (relative) of target."""
     time = np.asarray(time, dtype=float)

@@ -233,6 +233,36 @@ def startup():
     return {"ready_us": ready * 1e6}
 
 
+LO_WINDOW_S = (1e-9, 2e-9)
+LO_GATES = ("v(xdut.xcore.logp)", "v(xdut.xcore.logn)")
+LO_PINS = ("v(lop)", "v(lon)")
+
+
+def lo():
+    """Switch-gate edges and crossing dip, worst of both gates and both edges, LO running."""
+    name = "lo_tran.txt"
+    columns = read(name)
+    check_gate_bias(columns, name)
+    time = columns["time"]
+    start, stop = LO_WINDOW_S
+    rises, falls, pin_edges = [], [], []
+    for gate in LO_GATES:
+        gate_rises, gate_falls = measure.transition_times(time, columns[gate], start, stop)
+        rises.extend(gate_rises)
+        falls.extend(gate_falls)
+    for pin in LO_PINS:
+        pin_edges.extend(sum(measure.transition_times(time, columns[pin], start, stop), []))
+    dip = measure.crossing_dip(time, *(columns[gate] for gate in LO_GATES), start, stop)
+    return {
+        "rise_ps": measure.worst(rises, "max") * 1e12,
+        "fall_ps": measure.worst(falls, "max") * 1e12,
+        "dip_mv": dip * 1e3,
+        "pin_edge_ps": measure.worst(pin_edges, "max") * 1e12,
+        "gate_high_v": max(float(np.max(columns[gate][time >= start])) for gate in LO_GATES),
+        "gate_low_v": min(float(np.min(columns[gate][time >= start])) for gate in LO_GATES),
+    }
+
+
 GM_DEVICES = ("xmix.xm1.nsg13_lv_nmos", "xmix.xm2.nsg13_lv_nmos")
 SWITCHES = {"mp": ("xmix.xm3.nsg13_lv_nmos", "xmix.xm5.nsg13_lv_nmos"), "mn": ("xmix.xm4.nsg13_lv_nmos", "xmix.xm6.nsg13_lv_nmos")}
 BLEED_DEVICES = ("xmix.xm7.nsg13_lv_pmos", "xmix.xm8.nsg13_lv_pmos")
@@ -301,7 +331,7 @@ def headroom():
     return figures
 
 
-BENCHES = {"headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
+BENCHES = {"lo": lo, "headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw}
 
 
 def main(argv=None):

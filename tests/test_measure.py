@@ -212,3 +212,67 @@ def test_read_values_rejects_garbage(tmp_path):
     path.write_text("a = nan\n")
     with pytest.raises(MeasureError):
         measure.read_values(path)
+
+
+# LO EDGES
+
+def lo_square(time, period, rise, fall, low=0.7, high=1.1, delay=0.0):
+    """Trapezoid with linear edges: 0-100 % rise over rise and fall over fall."""
+    phase = np.mod(time - delay, period)
+    half = period / 2
+    value = np.where(phase < rise, phase / rise, 1.0)
+    value = np.where(phase >= half, np.maximum(0.0, 1 - (phase - half) / fall), value)
+    return low + (high - low) * value
+
+
+def test_transition_times_of_a_trapezoid():
+    time = uneven_time(2e-9, 20000)
+    value = lo_square(time, 172e-12, rise=50e-12, fall=25e-12)
+    rises, falls = measure.transition_times(time, value, 1e-9, 2e-9)
+    assert len(rises) >= 5 and len(falls) >= 5
+    assert np.allclose(rises, 40e-12, rtol=2e-2)
+    assert np.allclose(falls, 20e-12, rtol=2e-2)
+
+
+def test_transition_times_keep_rise_and_fall_apart():
+    time = uneven_time(2e-9, 20000)
+    rises, falls = measure.transition_times(time, lo_square(time, 172e-12, rise=25e-12, fall=50e-12), 1e-9, 2e-9)
+    assert max(rises) == pytest.approx(20e-12, rel=2e-2)
+    assert max(falls) == pytest.approx(40e-12, rel=2e-2)
+
+
+def test_transition_times_of_a_flat_line_fail():
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.transition_times(time, np.full_like(time, 1.1), 1e-9, 2e-9)
+
+
+def test_transition_times_without_a_whole_edge_fail():
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError, match="no complete"):
+        measure.transition_times(time, 0.7 + 0.4 * time / 2e-9, 1e-9, 2e-9)
+
+
+def test_crossing_dip_of_slow_rise_and_fast_fall():
+    # the rising side starts as the falling one ends, so the common mode drops at the crossing
+    time = uneven_time(2e-9, 40000)
+    period = 172e-12
+    positive = lo_square(time, period, rise=40e-12, fall=10e-12)
+    negative = lo_square(time, period, rise=40e-12, fall=10e-12, delay=period / 2)
+    dip = measure.crossing_dip(time, positive, negative, 1e-9, 2e-9)
+    # crossing where 0.4 t / 40 ps = 0.4 (1 - t / 10 ps): t = 8 ps, each side at 0.78 V, level between 0.9 V
+    assert dip == pytest.approx(0.12, abs=2e-3)
+
+
+def test_crossing_dip_is_signed():
+    time = uneven_time(2e-9, 40000)
+    period = 172e-12
+    positive = lo_square(time, period, rise=10e-12, fall=40e-12)
+    negative = lo_square(time, period, rise=10e-12, fall=40e-12, delay=period / 2)
+    assert measure.crossing_dip(time, positive, negative, 1e-9, 2e-9) == pytest.approx(-0.12, abs=2e-3)
+
+
+def test_crossing_dip_without_crossings_fails():
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError, match="crossings"):
+        measure.crossing_dip(time, np.full_like(time, 1.1), np.full_like(time, 0.7), 1e-9, 2e-9)

@@ -131,3 +131,41 @@ def test_device_vectors_must_match_the_nodes():
     columns["@n.xdut.xcore.xmix.xm4.nsg13_lv_nmos[vds]"] = mn - xp + 0.1
     with pytest.raises(MeasureError, match="disagree"):
         post.check_device_vectors(columns, "swapped")
+
+
+def lo_run(folder, rise_p, rise_n, fall=20e-12):
+    time = np.linspace(0, 2e-9, 20001)
+    period = 1 / post.LO_HZ
+
+    def side(rise, delay):
+        phase = np.mod(time - delay, period)
+        value = np.where(phase < rise, phase / rise, 1.0)
+        value = np.where(phase >= period / 2, np.maximum(0.0, 1 - (phase - period / 2) / fall), value)
+        return 0.7 + 0.4 * value
+
+    columns = {
+        "time": time,
+        "v(rfp)": np.full_like(time, 0.6),
+        "v(rfn)": np.full_like(time, 0.6),
+        "v(xdut.xcore.vgrf)": np.full_like(time, 0.6),
+        "v(lop)": 0.9 + 0.3 * np.sign(np.sin(2 * math.pi * post.LO_HZ * time + 0.1)),
+        "v(lon)": 0.9 - 0.3 * np.sign(np.sin(2 * math.pi * post.LO_HZ * time + 0.1)),
+        "v(xdut.xcore.logp)": side(rise_p, 0.0),
+        "v(xdut.xcore.logn)": side(rise_n, period / 2),
+    }
+    write_columns(folder / "lo_tran.txt", columns)
+
+
+@pytest.mark.parametrize("rise_p, rise_n", [(50e-12, 30e-12), (30e-12, 50e-12)])
+def test_lo_takes_the_slower_gate(run_folder, rise_p, rise_n):
+    lo_run(run_folder, rise_p, rise_n)
+    figures = post.lo()
+    assert figures["rise_ps"] == pytest.approx(40.0, rel=2e-2)
+    assert figures["fall_ps"] == pytest.approx(16.0, rel=2e-2)
+
+
+def test_lo_missing_gate_fails(run_folder):
+    lo_run(run_folder, 30e-12, 30e-12)
+    text = (run_folder / "lo_tran.txt").read_text().replace("v(xdut.xcore.logn)", "v(xdut.xcore.lognx)")
+    (run_folder / "lo_tran.txt").write_text(text)
+    assert post.main(["lo"]) == 1
