@@ -4,7 +4,7 @@ lobmix loop stability: Middlebrook double injection at each loop's break, LO hel
 .include benches/lo_square.inc
 
 VDD vdd 0 {vdd}
-xdut vdd 0 rfp rfn lop lon ifp ifn range ifpf ifnf vrc vr bo bi to ti go gi lobmix_core
+xdut vdd 0 rfp rfn lop lon ifp ifn range ifpf ifnf vrc vr bo bi to ti co ci go gi lobmix_core
 VRFP rfsp 0 0
 VRFN rfsn 0 0
 
@@ -25,6 +25,8 @@ VTB bi bo dc 0 ac 0
 ITB 0 bo dc 0 ac 0
 VTL ti to dc 0 ac 0
 ITL 0 to dc 0 ac 0
+VTH ci co dc 0 ac 0
+ITH 0 co dc 0 ac 0
 VTG gi go dc 0 ac 0
 ITG 0 go dc 0 ac 0
 
@@ -79,6 +81,16 @@ foreach load 1f 2p
   ac dec 20 1 10g
   wrdata stab_lo_{$load}_i.txt real(v(to)) imag(v(to)) real(v(ti)) imag(v(ti)) real(i(vtl)) imag(i(vtl))
   alter @itl[acmag] = 0
+
+  * LO high-level loop
+  alter @vth[acmag] = 1
+  ac dec 20 1 10g
+  wrdata stab_level_{$load}_v.txt real(v(co)) imag(v(co)) real(v(ci)) imag(v(ci)) real(i(vth)) imag(i(vth))
+  alter @vth[acmag] = 0
+  alter @ith[acmag] = 1
+  ac dec 20 1 10g
+  wrdata stab_level_{$load}_i.txt real(v(co)) imag(v(co)) real(v(ci)) imag(v(ci)) real(i(vth)) imag(i(vth))
+  alter @ith[acmag] = 0
 
   * Gm replica loop of the bias cell
   alter @vtg[acmag] = 1

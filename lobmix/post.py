@@ -163,6 +163,7 @@ STAB_LOOPS = {
     "cm": "pm_cm_deg",
     "bleed": "pm_bleed_deg",
     "lo": "pm_lo_deg",
+    "level": "pm_level_deg",
     "replica": "pm_replica_deg",
 }
 STAB_LOADS = ("1f", "2p")

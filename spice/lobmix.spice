@@ -1,11 +1,11 @@
 * lobmix channel, top levels
 
 * CHANNEL WITH LOOP BREAKS
-* Each feedback loop crosses the hierarchy at a pair of nets (ifpf/ifnf, vrc/vr, bo/bi, to/ti, go/gi).
+* Each feedback loop crosses the hierarchy at a pair of nets (ifpf/ifnf, vrc/vr, bo/bi, to/ti, co/ci, go/gi).
 * lobmix joins every pair; the stability bench opens one pair at a time.
-.subckt lobmix_core VDD VSS RFP RFN LOP LON IFP IFN RANGE ifpf ifnf vrc vr bo bi to ti go gi
+.subckt lobmix_core VDD VSS RFP RFN LOP LON IFP IFN RANGE ifpf ifnf vrc vr bo bi to ti co ci go gi
 xbias VDD VSS vbn vbp vgrf vref_m vref_lo vref_cm go gi lobmix_bias
-xlobuf VDD VSS LOP LON vbn vref_lo to ti logp logn lobmix_lobuf
+xlobuf VDD VSS LOP LON vbn vref_lo to ti co ci logp logn lobmix_lobuf
 xmix VDD VSS RFP RFN vgrf logp logn xp xn ctp ctn mp mn vbn vref_m bo bi lobmix_mixer
 xind xp ctp ctn xn VSS lobmix_ind
 xrange VDD VSS RANGE rng rng_b lobmix_rangebuf
@@ -30,5 +30,5 @@ cw_rngb rng_b VSS 10f
 
 * CHANNEL
 .subckt lobmix VDD VSS RFP RFN LOP LON IFP IFN RANGE
-xcore VDD VSS RFP RFN LOP LON IFP IFN RANGE IFP IFN vr vr bi bi ti ti gi gi lobmix_core
+xcore VDD VSS RFP RFN LOP LON IFP IFN RANGE IFP IFN vr vr bi bi ti ti ci ci gi gi lobmix_core
 .ends lobmix
