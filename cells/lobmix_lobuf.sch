@@ -121,12 +121,17 @@ N 1410 -400 1410 -350 {}
 N 1410 -290 1410 140 {}
 C {lab_pin.sym} 1370 -320 0 0 {name=l21 sig_type=std_logic lab=vbn}
 N 1500 -520 1600 -520 {}
-N 1680 -520 1760 -520 {}
-N 1760 -520 1840 -520 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 -440 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {swing loop pole} 1785 -448 0 0 0.2 0.2 {}
-N 1760 -520 1760 -470 {}
-N 1760 -410 1760 140 {}
+N 1680 -520 1720 -520 {}
+N 1720 -520 1780 -520 {}
+N 1780 -520 1840 -520 {}
+C {sg13g2_pr/cap_cmim.sym} 1720 -440 0 0 {name=C1 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
+T {} 1745 -448 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 -440 0 0 {name=C4 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
+T {swing loop pole, two halves} 1805 -448 0 0 0.2 0.2 {}
+N 1720 -520 1720 -470 {}
+N 1720 -410 1720 140 {}
+N 1780 -520 1780 -470 {}
+N 1780 -410 1780 140 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -400 0 0 {name=M16 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {follower: opamp output 0.3 V above the tail gate} 1890 -388 0 0 0.2 0.2 {}

@@ -18,21 +18,16 @@ Mixer and inductor
   LO held, so the mixer output common mode steps when the LO starts (0.897 V to 0.910 V and
   back to 0.899 V by 58 ns). The step is the same in the three phases of a gain
   measurement, so it cancels there.
-- **Open: on switch in triode at the LO peak, ff_hot.** With the LO high level at VDD, the on
-  switch's drain-source margin at the LO peak is about Vth less VDD/4 less the IF swing, and
-  the switch width does not change it to first order. A 25 Ohm common load above both R_LO
-  drops the LO high level by the tail current (55 to 75 mV) and gains that much, but the Gm
-  pair loses the same X-node headroom, which leaves 0.109 V against the 0.1 V needed at
-  ss_cold. With the largest IF swing of three RF phases at 60 mV the switch margin is
-  -37 mV at ff_hot (no load: -52 mV and 20 Ohm: -1 mV, both measured at one RF phase only,
-  which understated the swing). compression_low still reads 144 mV at ff_hot. A fix needs an
-  LO high level that falls with Vth, which this buffer does not have.
-- **Open: the servo and LO-swing opamps run out of output range at ff_hot.** Both outputs sit
-  at their lower limit, the loop gains fall to 10 to 13 dB, V_M sits 25 mV high and the LO
-  low level 25 mV low. A three-mirror opamp with an output near VSS, or a weaker driver
-  stage, is the likely fix.
-- **Open: the LO buffer tail touches triode at each LO crossing** (tail node 0.272 V against
-  a Vdsat of 0.279 V at tt). The mean tail current still follows the replica within 1.2 %.
+- **On switch in triode at the LO peak, ff_hot (closed in the LO buffer).** With the LO high
+  level at VDD, the on switch's drain-source margin at the LO peak is about Vth less VDD/4 less
+  the IF swing, and the switch width does not change it to first order. A 25 Ohm common load
+  above both R_LO dropped the LO high level by 55 to 75 mV, but the Gm pair lost the same
+  X-node headroom and kept 0.109 V against the 0.1 V needed at ss_cold, while the switch
+  margin stayed at -37 mV at ff_hot. The LO buffer now sets its high level from a switch
+  replica (see LO buffer below).
+- **Open: the servo opamp runs out of output range at ff_hot.** Its output sits at the lower
+  limit, the loop gain falls to 10 to 13 dB and V_M sits 25 mV high. A three-mirror opamp
+  with an output near VSS, or a weaker driver stage, is the likely fix.
 
 IF amplifier
 ------------
@@ -68,6 +63,52 @@ Bias
   needs little range.
 - **The replica amplifier has a 13 to 14 mV systematic offset** (4.6 % of the Gm current).
   It is trimmed out at tt through the replica load's length.
+
+LO buffer
+---------
+
+The buffer is a CML pair with rppd loads R_LO (81 Ohm, ten 2 x 6 um units per side) and a
+5 mA tail. A replica of R_LO (four units in series), of the on pair device and of the tail,
+each 1/40 of the real one, holds the swing at VDD/3 as before. The common load above both
+R_LO is now a PMOS in triode (M11), and a second loop sets its gate so that a switch replica
+(M14, one tenth of a switch at the switch's current density) fed from a 1/40 copy of M11 puts
+its source at 4/11 VDD. The LO high level is therefore the target X voltage plus the switch
+Vgs, and falls with the threshold.
+
+- **Switch-gate rise of 62 ps (tt) to 70 ps (ss_cold).** R_LO of 159 Ohm pulled up the switch
+  gates, the wire estimate and the pair's drains. Lowering R_LO to 114 Ohm with a 56 um pair
+  left the rise at 63 ps, because the wider pair added drain and Miller capacitance and turned
+  off more slowly. A 32 um pair (2 um fingers) with 81 Ohm and 5 mA gives 26 to 31 ps rise and
+  18 to 19 ps fall at the three corners. A 24 um pair no longer switched the tail fully (low
+  level 40 mV high).
+- **Gate common mode at the crossing.** The old buffer measured -11 to -12 mV on the lo bench,
+  that is, the common mode rose at the crossing because the pair's input edge couples up
+  through Cgd before the output falls. The new buffer measures -54 to -77 mV: the crossing
+  sits above the level between crossings, which adds to the Gm pair's margin at the crossing.
+- **A fixed common load cannot serve both corners.** With the 5 mA tail and a 17 Ohm common
+  load the LO high level dropped 72 mV at ss_cold and 91 mV at ff_hot. The Gm pair kept
+  0.131 V at ss_cold but the switch margin at ff_hot was -26 mV, and a larger resistor moves
+  both by the same fraction of VDD. A shunt current that rises with the threshold would have
+  needed about 2.5 mA at ff_hot. The switch-replica loop gives a drop of 72 mV at ss_cold and
+  157 mV at ff_hot (operating point of the channel).
+- **Common-load replica in saturation.** With a 200 um M11 and a 5 um replica, the replica
+  sat near saturation at ff_hot and dropped 0.27 V against 0.155 V across M11. M11 went to
+  400 um so that both stay in triode, and the switch replica's drain went to VDD so that its
+  current no longer passes through the common-load replica.
+- **Tail copied 22 % low at ss_cold.** The 400 um tail had 4 um fingers and its replica one
+  10 um finger. Tail, swing replica and common-load sink now all use 20 um fingers.
+- **Swing opamp output in triode.** The opamp output drove the tail gates directly, so it sat
+  at the tail Vgs while its input pair's source sat at 2/3 VDD less one Vgs (42 mV into triode
+  at ff, -20 C, 1.26 V; 89 mV at ff_hot). An NMOS follower (M16, 80 uA from M17) now sits
+  between the loop break ti and the tail gates, and the input pair is 2/2 um. The follower
+  first added a pole near the crossover and left 22 degrees. With 80 uA in the follower and
+  C1 at 40 x 40 um the swing loop has 77 to 79 degrees.
+- **Tail in triode at each crossing.** The tail node fell below the tail's Vdsat at the
+  crossing (-29 mV at ff, -20 C, 1.26 V with a 240 um tail). The tail is 800 um at 0.5 um, and
+  the margin at the crossing is now 12 mV at ss_cold and 24 mV at ff_hot.
+- **Supply current.** The tail went from 2.5 to 5 mA for the faster rise, which is most of
+  the increase. The two replicas, the follower, the second opamp and its divider add about
+  0.3 mA.
 
 Offset
 ------
