@@ -80,7 +80,7 @@ Vgs, and falls with the threshold.
   left the rise at 63 ps, because the wider pair added drain and Miller capacitance and turned
   off more slowly. A 32 um pair (2 um fingers) with 81 Ohm and 5 mA gives 26 to 31 ps rise and
   18 to 19 ps fall at the three corners. A 24 um pair no longer switched the tail fully (low
-  level 40 mV high).
+  level about 35 mV high).
 - **Gate common mode at the crossing.** The old buffer measured -11 to -12 mV on the lo bench,
   that is, the common mode rose at the crossing because the pair's input edge couples up
   through Cgd before the output falls. The new buffer measures -54 to -77 mV: the crossing
@@ -88,8 +88,8 @@ Vgs, and falls with the threshold.
 - **A fixed common load cannot serve both corners.** With the 5 mA tail and a 17 Ohm common
   load the LO high level dropped 72 mV at ss_cold and 91 mV at ff_hot. The Gm pair kept
   0.131 V at ss_cold but the switch margin at ff_hot was -26 mV, and a larger resistor moves
-  both by the same fraction of VDD. A shunt current that rises with the threshold would have
-  needed about 2.5 mA at ff_hot. The switch-replica loop gives a drop of 72 mV at ss_cold and
+  both by the same fraction of VDD. A shunt current that rises with the threshold would by
+  estimate have needed about 2.5 mA at ff_hot. The switch-replica loop gives a drop of 72 mV at ss_cold and
   157 mV at ff_hot (operating point of the channel).
 - **Common-load replica in saturation.** With a 200 um M11 and a 5 um replica, the replica
   sat near saturation at ff_hot and dropped 0.27 V against 0.155 V across M11. M11 went to
@@ -109,6 +109,38 @@ Vgs, and falls with the threshold.
 - **Supply current.** The tail went from 2.5 to 5 mA for the faster rise, which is most of
   the increase. The two replicas, the follower, the second opamp and its divider add about
   0.3 mA.
+
+LO buffer layout
+----------------
+
+The cell is drawn by layout/lobmix_lobuf.tcl from the kit's Magic generators. The devices
+stand in two rows with a channel of Metal3 tracks between them, one track a net, and every
+terminal reaches its track on a Metal4 riser. Multi-finger devices take a riser from every
+source and drain stripe, except the pair units, which are strapped inside. The LO pair (four four-finger units a side in
+abba abba order with a dummy at each end) and the R_LO array (ten units a side interleaved,
+a dummy at each end) form the upper row, so that logp and logn reach their tracks in a few
+microns.
+
+- **Gate vias of long devices.** With gate vias on, the generator leaves the gate-via Metal2
+  0.15 um from the source and drain stripes for every length above 0.13 um (156 M2.b errors).
+  The source and drain vias now cover 80 % of the finger, which shortens the stripes.
+- **Small Metal2 pieces.** The gate bars of one-finger devices and the stripes of the 0.8 um
+  replica are under the Metal2 minimum area; each gets a Metal2 patch.
+- **rppd ends.** The generator already puts Via1 and Metal2 on each resistor end, and an added
+  Via1 overlapped its cuts (V1.a, V1.b). The risers start at that Metal2.
+- **cmim size.** The generator draws at most 30 x 30 um, so the 40 x 40 um swing-loop
+  capacitor came out smaller and LVS failed. It is two 28.3 x 28.3 um capacitors in the
+  schematic and the layout.
+- **Switch-gate wiring.** The first floorplan had one row with the tracks above it, and the
+  pair's drain risers ran 35 um beside its source risers: extraction gave 199 and 205 fF on
+  logp and logn. With the pair and R_LO above the channel and wider spacing around their
+  tracks it gave 55 and 65 fF, and the rise with the extracted buffer was 43.5 ps at ss_cold.
+  Most of the rest was drain risers beside source risers in the pair units, so each unit now
+  joins its drains and its sources on Metal3 straps inside the device and takes one riser for
+  each, at opposite ends: 38 and 42 fF, and 41.5 ps at ss_cold. This is on top of the 25 fF
+  estimate for the route to the mixer, which stays in lobmix_core.
+- **Stale cell.** Magic loads a saved lobmix_lobuf.mag from an earlier run and adds to it,
+  and the GDS write then failed. The script deletes saved cells before it starts.
 
 Offset
 ------

@@ -1,4 +1,4 @@
-# LO buffer layout: one row of devices, every terminal taken up on Metal4 to a Metal3 track per net.
+# LO buffer layout: two rows of devices, every terminal taken on Metal4 to a Metal3 track per net.
 drc off
 snap internal
 
@@ -7,6 +7,7 @@ foreach stale [glob -nocomplain *.mag] {file delete $stale}
 load lobmix_lobuf
 set gap 2.5
 set x 0
+set ybase 0
 set risers {}
 set top 0
 
@@ -25,12 +26,12 @@ proc stack2 {net x y} {
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
-    riser $net $x [expr {$y - 0.2}]
+    riser $net $x $y
 }
 
 proc place {cell name args} {
-    global x
-    box ${x}um 0 ${x}um 0
+    global x ybase
+    box ${x}um ${ybase}um ${x}um ${ybase}um
     magic::gencell sg13g2::$cell $name {*}$args
     select top cell
     edit
@@ -41,14 +42,31 @@ proc place {cell name args} {
 }
 
 # MOS with source, drain and gate vias; terminals: drain, gate, source, bulk
-proc mos {kind name w l nf netd netg nets netb} {
+proc mos {kind name w l nf netd netg nets netb {strap 0}} {
     global x gap top
     set c [place sg13_lv_$kind $name w $w l $l nf $nf guard 1 viasrc 80 viadrn 80 viagate 100 conn_gates 1]
     lassign $c cx cy right upper
     set pitch [expr {$l + 0.38}]
     set x0 [expr {$cx - $nf * $pitch / 2.0}]
     set xlast [expr {$x0 + $nf * $pitch}]
-    for {set i 0} {$i <= $nf} {incr i} {
+
+    # strapped: drains joined on Metal3 above the centre, sources below, one riser each at
+    # opposite ends, so that drain and source risers do not run side by side
+    if {$strap} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xs [expr {$x0 + $i * $pitch}]
+            set dy [expr {$i % 2 ? -1 : 1}]
+            rect via2 [expr {$xs - 0.1}] [expr {$cy + ($dy > 0 ? 0.12 : -0.52)}] [expr {$xs + 0.1}] [expr {$cy + ($dy > 0 ? 0.52 : -0.12)}]
+        }
+        rect metal3 [expr {$x0 - 0.1}] [expr {$cy + 0.12}] [expr {$xlast + 0.1}] [expr {$cy + 0.52}]
+        rect metal3 [expr {$x0 + $pitch - 0.1}] [expr {$cy - 0.52}] [expr {$xlast - $pitch + 0.1}] [expr {$cy - 0.12}]
+        rect via3 [expr {$x0 - 0.1}] [expr {$cy + 0.12}] [expr {$x0 + 0.1}] [expr {$cy + 0.52}]
+        riser $netd $x0 [expr {$cy + 0.32}]
+        set xs [expr {$xlast - $pitch}]
+        rect via3 [expr {$xs - 0.1}] [expr {$cy - 0.52}] [expr {$xs + 0.1}] [expr {$cy - 0.12}]
+        riser $nets $xs [expr {$cy - 0.32}]
+    }
+    for {set i 0} {$i <= $nf && !$strap} {incr i} {
         set xs [expr {$x0 + $i * $pitch}]
         set net [expr {$i % 2 ? $nets : $netd}]
         rect via2 [expr {$xs - 0.1}] [expr {$cy - 0.2}] [expr {$xs + 0.1}] [expr {$cy + 0.2}]
@@ -63,7 +81,7 @@ proc mos {kind name w l nf netd netg nets netb} {
             rect metal3 [expr {$xs - 0.1}] [expr {$cy - 0.4}] [expr {$xs + 0.1}] [expr {$cy + 0.4}]
         }
         rect via3 [expr {$xr - 0.1}] [expr {$cy - 0.2}] [expr {$xr + 0.1}] [expr {$cy + 0.2}]
-        riser $net $xr [expr {$cy - 0.2}]
+        riser $net $xr $cy
     }
 
     # gate from the upper gate bar, taken out to the left
@@ -76,7 +94,7 @@ proc mos {kind name w l nf netd netg nets netb} {
     rect via2 $xv [expr {$gy - 0.1}] [expr {$xv + 0.4}] [expr {$gy + 0.1}]
     rect metal3 [expr {$xg - 0.1}] [expr {$gy - 0.2}] [expr {$xv + 0.4}] [expr {$gy + 0.2}]
     rect via3 [expr {$xg - 0.1}] [expr {$gy - 0.2}] [expr {$xg + 0.1}] [expr {$gy + 0.2}]
-    riser $netg $xg [expr {$gy - 0.2}]
+    riser $netg $xg $gy
 
     # bulk from the guard ring, taken out to the right
     set xb [expr {$xlast + 0.9}]
@@ -86,7 +104,7 @@ proc mos {kind name w l nf netd netg nets netb} {
     rect via2 [expr {$xb - 0.1}] [expr {$cy - 0.2}] [expr {$xb + 0.1}] [expr {$cy + 0.2}]
     rect metal3 [expr {$xb - 0.25}] [expr {$cy - 0.25}] [expr {$xb + 0.25}] [expr {$cy + 0.25}]
     rect via3 [expr {$xb - 0.1}] [expr {$cy - 0.2}] [expr {$xb + 0.1}] [expr {$cy + 0.2}]
-    riser $netb $xb [expr {$cy - 0.2}]
+    riser $netb $xb $cy
 
     set x [expr {$xlast + 0.59 + $gap + 1.2}]
     if {$upper > $top} {set top $upper}
@@ -138,7 +156,7 @@ proc cap {name w netp netm} {
     set yb [expr {$cy + $edge - 1.0}]
     rect via4 [expr {$xb - 0.1}] [expr {$yb - 0.2}] [expr {$xb + 0.1}] [expr {$yb + 0.2}]
     rect metal4 [expr {$xb - 0.1}] [expr {$yb - 0.2}] [expr {$xb + 0.1}] [expr {$yb + 0.2}]
-    riser $netm $xb [expr {$yb - 0.2}]
+    riser $netm $xb $yb
 
     # top plate (TopMetal1) out above the cap, down to Metal4
     set xt [expr {$cx - $edge / 2.0}]
@@ -148,47 +166,10 @@ proc cap {name w netp netm} {
     rect via5 [expr {$xt - 0.5}] [expr {$yt - 0.5}] [expr {$xt + 0.5}] [expr {$yt + 0.5}]
     rect via4 [expr {$xt - 0.1}] [expr {$yt - 0.2}] [expr {$xt + 0.1}] [expr {$yt + 0.2}]
     rect metal4 [expr {$xt - 0.1}] [expr {$yt - 0.2}] [expr {$xt + 0.1}] [expr {$yt + 0.2}]
-    riser $netp $xt [expr {$yt - 0.2}]
+    riser $netp $xt $yt
     if {$yt + 1.0 > $top} {set top [expr {$yt + 1.0}]}
     set x [expr {$right + $gap + 1.0}]
 }
-
-# LO PAIR
-# M1 (a) and M2 (b) as four four-finger units each, abba abba, with a dummy at each end
-mos nmos xdl 2 0.13 2 VSS VSS VSS VSS
-foreach unit {a b b a a b b a} index {0 1 2 3 4 5 6 7} {
-    if {$unit == "a"} {
-        mos nmos xm1_$index 2 0.13 4 logn lop tail VSS
-    } else {
-        mos nmos xm2_$index 2 0.13 4 logp lon tail VSS
-    }
-}
-mos nmos xdr 2 0.13 2 VSS VSS VSS VSS
-
-# R_LO
-# ten units a side interleaved, a dummy at each end; tops joined on Metal1
-set half 0.98
-set units {}
-foreach side {d p n p n p n p n p n p n p n p n p n p n d} index [lsearch -all [lrepeat 22 x] x] {
-    set ends [unit xr_$index 2.0 6.0]
-    lappend units [concat $side $ends]
-    set x [expr {$x + 3.2}]
-}
-set first [lindex $units 1 1]
-set last [lindex $units 20 1]
-set ytop [lindex $units 1 2]
-rect metal1 [expr {$first - $half}] [expr {$ytop - 0.145}] [expr {$last + $half}] [expr {$ytop + 0.145}]
-foreach entry $units {
-    lassign $entry side cx yt yb
-    if {$side == "d"} {
-        stack2 VSS [expr {$cx + 0.5}] $yt
-        stack2 VSS [expr {$cx - 0.5}] $yb
-        continue
-    }
-    stack2 [expr {$side == "p" ? "logp" : "logn"}] [expr {$cx - 0.5}] $yb
-    stack2 lotop [expr {$cx + 0.5}] $yt
-}
-set x [expr {$x + $gap}]
 
 # COMMON LOAD, TAIL AND REPLICAS
 mos pmos xm11 10 0.13 40 lotop ci VDD VDD
@@ -224,6 +205,58 @@ mos nmos xm24 2 2 1 co ota2_mirror VSS VSS
 chain xrk 1.0 12.2 11 VDD VSS {6 vk}
 cap xc3 20.0 ci VSS
 
+# CHANNEL
+# The tracks run above the first row. The pair and R_LO sit above the tracks and to the right
+# of that row, so that the switch-gate nets reach their tracks in a few microns and no riser
+# from above meets one from below.
+set order {vk ota2_mirror ota2_tail vbp2 rx rtop ota_tail ota_mirror replica_tail replica ci co ti to vref_lo vbn tg VDD VSS tail lotop lon lop logn logp}
+set y0 [expr {$top + 3.0}]
+set ytrack {}
+set y $y0
+foreach net $order {
+    dict set ytrack $net $y
+    # wider spacing where the switch-gate nets run
+    set y [expr {$y + ([lsearch -exact {tail lotop lon lop logn logp} $net] >= 0 ? 2.0 : 1.0)}]
+}
+set ybase [expr {$y + 2.0}]
+
+# LO PAIR
+# M1 (a) and M2 (b) as four four-finger units each, abba abba, with a dummy at each end
+mos nmos xdl 2 0.13 2 VSS VSS VSS VSS
+foreach unit {a b b a a b b a} index {0 1 2 3 4 5 6 7} {
+    if {$unit == "a"} {
+        mos nmos xm1_$index 2 0.13 4 logn lop tail VSS 1
+    } else {
+        mos nmos xm2_$index 2 0.13 4 logp lon tail VSS 1
+    }
+}
+mos nmos xdr 2 0.13 2 VSS VSS VSS VSS
+
+# R_LO
+# ten units a side interleaved, a dummy at each end; tops joined on Metal1
+set half 0.98
+set units {}
+foreach side {d p n p n p n p n p n p n p n p n p n p n d} index [lsearch -all [lrepeat 22 x] x] {
+    set ends [unit xr_$index 2.0 6.0]
+    lappend units [concat $side $ends]
+    set x [expr {$x + 3.2}]
+}
+set first [lindex $units 1 1]
+set last [lindex $units 20 1]
+set ytop [lindex $units 1 2]
+rect metal1 [expr {$first - $half}] [expr {$ytop - 0.145}] [expr {$last + $half}] [expr {$ytop + 0.145}]
+foreach entry $units {
+    lassign $entry side cx yt yb
+    if {$side == "d"} {
+        stack2 VSS [expr {$cx + 0.5}] $yt
+        stack2 VSS [expr {$cx - 0.5}] $yb
+        continue
+    }
+    stack2 [expr {$side == "p" ? "logp" : "logn"}] [expr {$cx - 0.5}] $yb
+    stack2 lotop [expr {$cx + 0.5}] $yt
+}
+set x [expr {$x + $gap}]
+
 # TRACKS
 # one Metal3 track a net above the row; each riser ends on its own net's track
 set nets {}
@@ -231,22 +264,18 @@ foreach r $risers {
     set net [lindex $r 0]
     if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
 }
-set order {VDD VSS lop lon logp logn lotop tail tg vbn vref_lo to ti co ci replica replica_tail ota_mirror ota_tail rtop rx vbp2 ota2_tail ota2_mirror vk}
-set pitch 1.0
-set y0 [expr {$top + 3.0}]
 set ports {VDD VSS lop lon vbn vref_lo to ti co ci logp logn}
 foreach net $nets {
     if {[lsearch -exact $order $net] < 0} {error "no track for $net"}
 }
 foreach net $order {
-    set k [lsearch -exact $order $net]
-    set yt [expr {$y0 + $k * $pitch}]
+    set yt [dict get $ytrack $net]
     set xs {}
     foreach r $risers {
         lassign $r rn rx ry rw
         if {$rn != $net} continue
         lappend xs $rx
-        rect metal4 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] [expr {$yt + 0.2}]
+        rect metal4 [expr {$rx - $rw / 2.0}] [expr {min($ry, $yt) - 0.2}] [expr {$rx + $rw / 2.0}] [expr {max($ry, $yt) + 0.2}]
         rect via3 [expr {$rx - 0.1}] [expr {$yt - 0.2}] [expr {$rx + 0.1}] [expr {$yt + 0.2}]
     }
     if {$xs == {}} {error "net $net has no riser"}
