@@ -89,8 +89,10 @@ Vgs, and falls with the threshold.
   load the LO high level dropped 72 mV at ss_cold and 91 mV at ff_hot. The Gm pair kept
   0.131 V at ss_cold but the switch margin at ff_hot was -26 mV, and a larger resistor moves
   both by the same fraction of VDD. A shunt current that rises with the threshold would by
-  estimate have needed about 2.5 mA at ff_hot. The switch-replica loop gives a drop of 72 mV at ss_cold and
-  157 mV at ff_hot (operating point of the channel).
+  estimate have needed about 2.5 mA at ff_hot. The switch-replica loop gives a drop of 72 mV
+  at ss_cold and 157 mV at ff_hot (operating point of the channel). As a further attempt on switch_headroom
+  the headroom bench on the schematic gives a switch margin of +32 mV at ff_hot (met) and a
+  Gm-pair margin of 0.134 V at ss_cold.
 - **Common-load replica in saturation.** With a 200 um M11 and a 5 um replica, the replica
   sat near saturation at ff_hot and dropped 0.27 V against 0.155 V across M11. M11 went to
   400 um so that both stay in triode, and the switch replica's drain went to VDD so that its
@@ -102,13 +104,15 @@ Vgs, and falls with the threshold.
   at ff, -20 C, 1.26 V; 89 mV at ff_hot). An NMOS follower (M16, 80 uA from M17) now sits
   between the loop break ti and the tail gates, and the input pair is 2/2 um. The follower
   first added a pole near the crossover and left 22 degrees. With 80 uA in the follower and
-  C1 at 40 x 40 um the swing loop has 77 to 79 degrees.
+  1600 um2 of cmim on ti (two 28.3 um squares) the swing loop has 75 to 80 degrees and the
+  high-level loop 71 to 91 degrees. The opamp's output devices now keep 59 mV (M7, ff_hot)
+  and 77 mV (M9, ss_cold) above Vdsat.
 - **Tail in triode at each crossing.** The tail node fell below the tail's Vdsat at the
   crossing (-29 mV at ff, -20 C, 1.26 V with a 240 um tail). The tail is 800 um at 0.5 um, and
   the margin at the crossing is now 12 mV at ss_cold and 24 mV at ff_hot.
-- **Supply current.** The tail went from 2.5 to 5 mA for the faster rise, which is most of
-  the increase. The two replicas, the follower, the second opamp and its divider add about
-  0.3 mA.
+- **Supply current.** The channel draws 8.58 mA at tt (cg bench), against 5.89 mA before.
+  The tail went from 2.5 to 5 mA for the faster rise, which is most of the increase. The two
+  replicas, the follower, the second opamp and its divider add about 0.3 mA.
 
 LO buffer layout
 ----------------
