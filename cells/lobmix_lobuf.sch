@@ -35,6 +35,7 @@ C {lab_pin.sym} 320 -280 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {pair: 2 um fingers, fast turn-off} 330 -268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -280 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -280 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {as M1} 530 -268 0 0 0.2 0.2 {}
 N 320 -450 320 -380 {}
 N 320 -380 320 -310 {}
 N 520 -450 520 -380 {}
@@ -71,7 +72,7 @@ N 1100 -600 1100 -580 {}
 N 1100 -520 1100 -500 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -400 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -400 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {1/40 of the on pair device} 1110 -388 0 0 0.2 0.2 {}
+T {1/40 of the on pair device (0.8 um)} 1110 -388 0 0 0.2 0.2 {}
 N 1100 -440 1100 -460 {}
 N 1100 -460 1100 -430 {}
 N 1060 -400 1040 -400 {}
@@ -103,6 +104,7 @@ C {lab_pin.sym} 1320 -460 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {pair: long, so the tail node sits low} 1330 -448 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -460 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -460 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {as M6} 1510 -448 0 0 0.2 0.2 {}
 N 1320 -580 1320 -490 {}
 N 1500 -610 1500 -520 {}
 N 1500 -520 1500 -490 {}
@@ -125,7 +127,7 @@ N 1680 -520 1720 -520 {}
 N 1720 -520 1780 -520 {}
 N 1780 -520 1840 -520 {}
 C {sg13g2_pr/cap_cmim.sym} 1720 -440 0 0 {name=C1 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
-T {} 1745 -448 0 0 0.2 0.2 {}
+T {as C4} 1745 -448 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1780 -440 0 0 {name=C4 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
 T {swing loop pole, two halves} 1805 -448 0 0 0.2 0.2 {}
 N 1720 -520 1720 -470 {}
@@ -199,6 +201,7 @@ N 2720 -580 2780 -580 {}
 N 2780 -580 2900 -580 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=M21 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -480 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {as M22} 2730 -468 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -480 0 0 {name=M22 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 -480 0 1 {name=l37 sig_type=std_logic lab=VDD}
 T {pair, PMOS for inputs near 0.4 V} 2910 -468 0 0 0.2 0.2 {}
@@ -209,6 +212,7 @@ N 2640 -380 2640 -480 {}
 N 2640 -480 2680 -480 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -320 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -320 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {as M24} 2730 -308 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -320 0 0 {name=M24 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {mirror, long L} 2910 -308 0 0 0.2 0.2 {}
@@ -232,27 +236,37 @@ N 2080 -560 2120 -560 {}
 N 2120 -560 2120 -530 {}
 N 2120 -470 2120 140 {}
 C {sg13g2_pr/rppd.sym} 3160 -710 0 0 {name=R30 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -718 0 0 0.2 0.2 {}
 N 3160 -680 3160 -660 {}
 C {sg13g2_pr/rppd.sym} 3160 -630 0 0 {name=R31 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -638 0 0 0.2 0.2 {}
 N 3160 -600 3160 -580 {}
 C {sg13g2_pr/rppd.sym} 3160 -550 0 0 {name=R32 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -558 0 0 0.2 0.2 {}
 N 3160 -520 3160 -500 {}
 C {sg13g2_pr/rppd.sym} 3160 -470 0 0 {name=R33 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -478 0 0 0.2 0.2 {}
 N 3160 -440 3160 -420 {}
 C {sg13g2_pr/rppd.sym} 3160 -390 0 0 {name=R34 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -398 0 0 0.2 0.2 {}
 N 3160 -360 3160 -340 {}
 C {sg13g2_pr/rppd.sym} 3160 -310 0 0 {name=R35 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -318 0 0 0.2 0.2 {}
 N 3160 -280 3160 -260 {}
 C {sg13g2_pr/rppd.sym} 3160 -230 0 0 {name=R36 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -238 0 0 0.2 0.2 {}
 N 3160 -200 3160 -180 {}
 C {sg13g2_pr/rppd.sym} 3160 -150 0 0 {name=R37 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {4/11 VDD: X target at the LO peak} 3185 -158 0 0 0.2 0.2 {}
 N 3160 -120 3160 -100 {}
 C {sg13g2_pr/rppd.sym} 3160 -70 0 0 {name=R38 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 -78 0 0 0.2 0.2 {}
 N 3160 -40 3160 -20 {}
 C {sg13g2_pr/rppd.sym} 3160 10 0 0 {name=R39 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 2 0 0 0.2 0.2 {}
 N 3160 40 3160 60 {}
 C {sg13g2_pr/rppd.sym} 3160 90 0 0 {name=R40 w=1e-6 l=12.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, 35 kOhm in all} 3185 82 0 0 0.2 0.2 {}
 N 3160 -760 3160 -740 {}
 N 3160 120 3160 140 {}
 N 3160 -190 3060 -190 {}
