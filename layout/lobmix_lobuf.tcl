@@ -1,4 +1,3 @@
-# LO buffer layout: two rows of devices, every terminal taken on Metal4 to a Metal3 track per net.
 drc off
 snap internal
 
@@ -16,12 +15,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc riser {net x y {width 0.2}} {
+proc riser {net x y} {
     global risers
-    lappend risers [list $net $x $y $width]
+    lappend risers [list $net $x $y]
 }
 
-# via stack from a resistor end (Metal2 bar of the generator) up to a Metal4 riser
+# via stack from a resistor end (the generator's Metal2) to a Metal4 riser
 proc stack2 {net x y} {
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -258,7 +257,7 @@ foreach entry $units {
 set x [expr {$x + $gap}]
 
 # TRACKS
-# one Metal3 track a net above the row; each riser ends on its own net's track
+# one Metal3 track a net in the channel; each riser ends on its own net's track
 set nets {}
 foreach r $risers {
     set net [lindex $r 0]
@@ -272,10 +271,10 @@ foreach net $order {
     set yt [dict get $ytrack $net]
     set xs {}
     foreach r $risers {
-        lassign $r rn rx ry rw
+        lassign $r rn rx ry
         if {$rn != $net} continue
         lappend xs $rx
-        rect metal4 [expr {$rx - $rw / 2.0}] [expr {min($ry, $yt) - 0.2}] [expr {$rx + $rw / 2.0}] [expr {max($ry, $yt) + 0.2}]
+        rect metal4 [expr {$rx - 0.1}] [expr {min($ry, $yt) - 0.2}] [expr {$rx + 0.1}] [expr {max($ry, $yt) + 0.2}]
         rect via3 [expr {$rx - 0.1}] [expr {$yt - 0.2}] [expr {$rx + 0.1}] [expr {$yt + 0.2}]
     }
     if {$xs == {}} {error "net $net has no riser"}
