@@ -110,6 +110,9 @@ Vgs, and falls with the threshold.
 - **Tail in triode at each crossing.** The tail node fell below the tail's Vdsat at the
   crossing (-29 mV at ff, -20 C, 1.26 V with a 240 um tail). The tail is 800 um at 0.5 um, and
   the margin at the crossing is now 12 mV at ss_cold and 24 mV at ff_hot.
+- **Offset with the faster edges.** The offset bench at tt gives a sigma of 12.3 mV over 30
+  samples (17.7 mV before). The new devices move every later mismatch draw, so the two sample
+  sets differ, and 30 samples fix a sigma only to about 13 %.
 - **Supply current.** The channel draws 8.58 mA at tt (cg bench), against 5.89 mA before.
   The tail went from 2.5 to 5 mA for the faster rise, which is most of the increase. The two
   replicas, the follower, the second opamp and its divider add about 0.3 mA.
