@@ -19,4 +19,6 @@ CRFN rfcn rfn 20p
 RLOAD ifp ifn 10k
 CLOAD ifp ifn 2p
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets the operating point of the extracted cells converge
+* by source stepping at ss_cold, where it otherwise fails and falls back to a transient one.
+.option method=gear reltol=1e-4 rshunt=1e12

@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reading and calculation, in three independent
 passes (ordinary operation, limits and mode changes, budgets), and a second review added the
 cases C1 to C5. Neither review ran a simulation; the runs named below are the project's own.
+The first cut was then reviewed device by device with short runs of its own, which gave
+the cases E1 to E11.
 Each row gives the failing case, its severity, what the design does about it
 and the test or run that covers it. A case whose part is not built yet is on
 signoff/pending under that part.
@@ -115,3 +117,75 @@ signoff/pending under that part.
      - Both loops are opened in the stab bench with the same double injection as the others.
      - project rows lo_swing_loop_stability and replica_loop_stability, both ranges, every
        corner
+   * - E1
+     - The switch quad was said to give about 15 mV of the 17.7 mV output offset sigma, and
+       to be 2 to 3 times more sensitive than a clean LO crossing predicts.
+     - serious
+     - Diagnostic runs (doc/design_notes.rst, Offset) found the conversion at 1.8 times the
+       crossing estimate and nearly independent of the LO edges: the pair's Vth difference
+       stands on its common source as an LO-rate square wave that the X node does not
+       follow. The kit's 2 nm L sigma per instance adds about as much as the Vth term. With
+       mismatch in one block at a time (30 samples each) the quad gives 8.6 mV and all the
+       rest 9.8 mV. The drawn quad is extracted finger by finger, so its L term averages.
+     - OFFSET_RUN
+   * - E2
+     - The LO pull-up was too slow: 69 ps rise against 35 ps fall at the switch gates at
+       ss_cold, and a 64 mV dip of the gate common mode at each crossing.
+     - serious
+     - LO_FIX
+     - project rows lo_rise, lo_fall, lo_dip at every corner (lo bench)
+   * - E3
+     - if_input_headroom covered only the low range.
+     - moderate
+     - The row takes the least of both ranges.
+     - project row if_input_headroom at every corner (headroom bench)
+   * - E4
+     - The zero-IF benches never showed that the output had settled.
+     - moderate
+     - Every zero-IF gain is also taken one 20-period window earlier, and fails when the two
+       differ by more than 1 %; each bench prints settle_pct.
+     - tests test_settle_* in tests/test_measure.py and tests/test_post.py
+   * - E5
+     - The planted Miller fault applied only with fuzz.
+     - moderate
+     - Remade against the current IF half; git apply and GNU patch accept it cleanly.
+     - faults check of signoff/lobmix.toml
+   * - E6
+     - The nf bench was missing, so noise_figure was not measured.
+     - serious
+     - Built as R9 says, with a short .noise of one rppd against 4kTR (project row
+       resistor_noise) before the figure is trusted.
+     - stretch row noise_figure; project row resistor_noise
+   * - E7
+     - The LO-swing opamp's output device sat 42 to 89 mV into triode fast, and the bias
+       cell's opamp tail and the bleed driver 11 to 13 mV slow and hot.
+     - moderate
+     - E7_FIX
+     - crossing runs (make crossings), recorded in doc/design_notes.rst
+   * - E8
+     - The leaf schematics carried a label on every pin and no wires.
+     - moderate
+     - lobmix_mixer, lobmix_servo and lobmix_lobuf are redrawn with wires; their netlists
+       equal the ones before, device for device (sorted comparison). The other leaf cells
+       are still drawn with labels.
+     - netlist comparison before and after each redraw
+   * - E9
+     - CI took 124 CPU-minutes before extraction and the later runs.
+     - serious
+     - A 10 ps step limit on every transient bench but headroom (cg at tt within 0.011 dB of
+       the 2 ps run), validated at the other corners against the 2 ps CI figures.
+     - CPU_RUN
+   * - E10
+     - The headroom bench read devices by instance name, which extraction renumbers.
+     - serious
+     - Probe devices in the bench, driven from the channel's labelled nets, give every
+       margin; they agree with the former device readings within 1 uV at tt and ff_hot.
+     - headroom rows on the extracted cells; tests of a probe off its nets
+   * - E11
+     - The estimated wire loads in lobmix_core were routes between cells, which no
+       single-cell extraction holds.
+     - moderate
+     - Routes between cells stay in lobmix_core. The wiring inside a drawn cell comes from
+       its extraction, or, in a configuration that simulates that cell as a schematic, from
+       an estimate equal to its extracted wiring (spice/wires_*.spice).
+     - lo rows and cg on the extracted cells; the two analog configurations

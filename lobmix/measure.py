@@ -391,11 +391,9 @@ def transition_times(time, value, start, stop, low=0.1, high=0.9):
     return rises, falls
 
 
-def crossing_dip(time, positive, negative, start, stop):
-    """Greatest drop of the common mode at a crossing of two complementary waveforms.
-
-    Each crossing is compared with the common mode halfway to the crossings before and after it.
-    """
+def _crossing_spans(time, positive, negative, start, stop):
+    """Common mode on the window's grid, and the crossings of the two waveforms with the
+    instants halfway between them."""
     grid, plus = _window(time, positive, start, stop)
     _, minus = _window(time, negative, start, stop)
     common = 0.5 * (plus + minus)
@@ -403,9 +401,33 @@ def crossing_dip(time, positive, negative, start, stop):
     if len(crossings) < 3:
         raise MeasureError(f"{len(crossings)} crossings in the window, at least 3 needed")
     middles = 0.5 * (crossings[1:] + crossings[:-1])
-    at_crossing = np.interp(crossings[1:-1], grid, common)
+    return grid, common, crossings[1:-1], middles
+
+
+def crossing_dip(time, positive, negative, start, stop):
+    """Greatest fall of the common mode of two complementary waveforms around a crossing.
+
+    Around each crossing, from the instant halfway to the crossing before to the instant
+    halfway to the one after, the lowest common mode is compared with the mean of the two
+    halfway levels. A common mode that only rises at the crossings has no dip.
+    """
+    grid, common, crossings, middles = _crossing_spans(time, positive, negative, start, stop)
+    dips = []
+    for before, after in zip(middles[:-1], middles[1:]):
+        inside = (grid > before) & (grid < after)
+        edges = np.interp([before, after], grid, common)
+        lowest = min(float(np.min(common[inside])) if np.any(inside) else np.inf, float(np.min(edges)))
+        dips.append(float(np.mean(edges)) - lowest)
+    return max(dips)
+
+
+def crossing_step(time, positive, negative, start, stop):
+    """Common mode at each crossing less the mean of the halfway levels, worst by magnitude (signed)."""
+    grid, common, crossings, middles = _crossing_spans(time, positive, negative, start, stop)
+    at_crossing = np.interp(crossings, grid, common)
     between = 0.5 * (np.interp(middles[:-1], grid, common) + np.interp(middles[1:], grid, common))
-    return float(np.max(between - at_crossing))
+    steps = at_crossing - between
+    return float(steps[np.argmax(np.abs(steps))])
 
 
 def settle_time(time, value, target, tolerance, start):

@@ -275,11 +275,14 @@ def lo():
         falls.extend(gate_falls)
     for pin in LO_PINS:
         pin_edges.extend(sum(measure.transition_times(time, columns[pin], start, stop), []))
-    dip = measure.crossing_dip(time, *(columns[gate] for gate in LO_GATES), start, stop)
+    gates = [columns[gate] for gate in LO_GATES]
+    dip = measure.crossing_dip(time, *gates, start, stop)
+    step = measure.crossing_step(time, *gates, start, stop)
     return {
         "rise_ps": measure.worst(rises, "max") * 1e12,
         "fall_ps": measure.worst(falls, "max") * 1e12,
         "dip_mv": dip * 1e3,
+        "crossing_cm_mv": step * 1e3,
         "pin_edge_ps": measure.worst(pin_edges, "max") * 1e12,
         "gate_high_v": max(float(np.max(columns[gate][time >= start])) for gate in LO_GATES),
         "gate_low_v": min(float(np.min(columns[gate][time >= start])) for gate in LO_GATES),

@@ -16,8 +16,8 @@ xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
 * Routes between cells. The wiring inside a drawn cell comes from its extraction, or from
 * lobmix_inner_wires while that cell is simulated as a schematic; each configuration
 * includes the lobmix_inner_wires that fits the cells it extracts.
-cw_logp logp VSS 25f
-cw_logn logn VSS 25f
+cw_logp logp VSS 5f        ; 15 um on Metal3 from the LO buffer to the mixer core
+cw_logn logn VSS 5f
 cw_xp xp VSS 10f
 cw_xn xn VSS 10f
 cw_ctp ctp VSS 10f

@@ -276,16 +276,19 @@ def test_crossing_dip_of_slow_rise_and_fast_fall():
     positive = lo_square(time, period, rise=40e-12, fall=10e-12)
     negative = lo_square(time, period, rise=40e-12, fall=10e-12, delay=period / 2)
     dip = measure.crossing_dip(time, positive, negative, 1e-9, 2e-9)
-    # crossing where 0.4 t / 40 ps = 0.4 (1 - t / 10 ps): t = 8 ps, each side at 0.78 V, level between 0.9 V
-    assert dip == pytest.approx(0.12, abs=2e-3)
+    # lowest where the fall ends, 10 ps after both edges start: 0.8 V and 0.7 V, level between 0.9 V
+    assert dip == pytest.approx(0.15, abs=2e-3)
+    # at the crossing itself (8 ps) each side is at 0.78 V
+    assert measure.crossing_step(time, positive, negative, 1e-9, 2e-9) == pytest.approx(-0.12, abs=2e-3)
 
 
-def test_crossing_dip_is_signed():
+def test_a_rise_at_the_crossing_is_no_dip():
     time = uneven_time(2e-9, 40000)
     period = 172e-12
     positive = lo_square(time, period, rise=10e-12, fall=40e-12)
     negative = lo_square(time, period, rise=10e-12, fall=40e-12, delay=period / 2)
-    assert measure.crossing_dip(time, positive, negative, 1e-9, 2e-9) == pytest.approx(-0.12, abs=2e-3)
+    assert measure.crossing_dip(time, positive, negative, 1e-9, 2e-9) == pytest.approx(0.0, abs=2e-3)
+    assert measure.crossing_step(time, positive, negative, 1e-9, 2e-9) == pytest.approx(0.12, abs=2e-3)
 
 
 def test_crossing_dip_without_crossings_fails():

@@ -1,7 +1,6 @@
-* lobmix inner wiring of the drawn cells, both simulated as schematics
-* Values are the extracted wiring of each drawn cell.
+* lobmix inner wiring while the LO buffer is extracted and the mixer core is a schematic
+* The values are the mixer core's extracted wiring.
 .subckt lobmix_inner_wires VSS logp logn xp xn mp mn
-* mixer core
 cm_logp logp VSS 17.3f
 cm_logn logn VSS 16.8f
 cm_xp xp VSS 45.9f
