@@ -100,18 +100,18 @@ C {lab_pin.sym} 1580 -380 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1620 -410 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1620 -380 0 1 {name=l60 lab=VDD}
 T {unit tail, 10 uA} 1660 -344 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -240 0 0 {name=M16 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -240 0 0 {name=M16 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -210 0 1 {name=l61 lab=mirror}
 C {lab_pin.sym} 1500 -240 0 0 {name=l62 lab=replica_shift}
 C {lab_pin.sym} 1540 -270 0 1 {name=l63 lab=tail}
 C {lab_pin.sym} 1540 -240 0 1 {name=l64 lab=VDD}
-T {weak inversion for gain} 1580 -204 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -240 0 0 {name=M17 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32u: deep weak inversion, a low Vsg leaves the tail in saturation at ss, 85 C} 1580 -204 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -240 0 0 {name=M17 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -210 0 1 {name=l65 lab=vgrf}
 C {lab_pin.sym} 1700 -240 0 0 {name=l66 lab=reference_shift}
 C {lab_pin.sym} 1740 -270 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 1740 -240 0 1 {name=l68 lab=VDD}
-T {weak inversion for gain} 1780 -204 0 0 0.2 0.2 {}
+T {32u: deep weak inversion, a low Vsg leaves the tail in saturation at ss, 85 C} 1780 -204 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -60 0 0 {name=M18 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -90 0 1 {name=l69 lab=mirror}
 C {lab_pin.sym} 1500 -60 0 0 {name=l70 lab=mirror}

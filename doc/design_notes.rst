@@ -25,9 +25,34 @@ Mixer and inductor
   X-node headroom and kept 0.109 V against the 0.1 V needed at ss_cold, while the switch
   margin stayed at -37 mV at ff_hot. The LO buffer now sets its high level from a switch
   replica (see LO buffer below).
-- **Open: the servo opamp runs out of output range at ff_hot.** Its output sits at the lower
-  limit, the loop gain falls to 10 to 13 dB and V_M sits 25 mV high. A three-mirror opamp
-  with an output near VSS, or a weaker driver stage, is the likely fix.
+- **Open: the servo's output range does not cover the corners.** The OTA has an NMOS input
+  pair at V_M, so its output cannot fall below about 0.65 V at ff_hot, while the degenerated
+  driver needs its gate lower there. At ss, 85 C the same driver is short of drain voltage.
+  Widening the driver only trades one against the other (operating points of the channel
+  with both drawn cells extracted):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Driver M10
+       - Driver margin, ss 85 C / ss bcs -20 C
+       - OTA output margin, ff_hot / ff wcs 85 C
+       - V_M above target, ff_hot / ff wcs 85 C
+     * - 4u (kept)
+       - -9 / -18 mV
+       - -48 / -87 mV
+       - 9 / 20 mV
+     * - 6u
+       - 14 / 5 mV
+       - -102 / -138 mV
+       - 25 / 45 mV
+     * - 8u
+       - 27 / 17 mV
+       - -139 / -173 mV
+       - 43 / 69 mV
+
+  The fix is an OTA with a PMOS input pair behind NMOS followers, as in the bias cell's
+  replica amplifier, whose output can reach both levels. It is not built yet.
 
 - **Servo nets lost their names in the redrawn schematic.** xschem names a net that
   carries no label net1, net2 and so on, so the wired servo netlisted sense, servo_mirror,
@@ -90,6 +115,11 @@ IF amplifier
 Bias
 ----
 
+- **Replica amplifier tail in triode at ss, 85 C, 1.14 V.** The PMOS input pair (8u/1u) needed
+  so much Vsg that its tail (M15) sat 11 mV into triode there (operating point of the channel
+  with both drawn cells extracted). The pair is now 32u/1u, deeper in weak inversion, and the
+  tail keeps 67 mV at ss, 85 C and at least 89 mV at the other corners and crossings.
+
 - **The amplifier that sets V_GRF could not reach it at ff_hot.** An NMOS input pair at the
   replica drain (about 0.6 V) cannot pull its output down to 0.55 V. NMOS followers now
   shift both inputs down into a PMOS pair's range.
@@ -117,10 +147,15 @@ Vgs, and falls with the threshold.
   off more slowly. A 32 um pair (2 um fingers) with 81 Ohm and 5 mA gives 26 to 31 ps rise and
   18 to 19 ps fall at the three corners. A 24 um pair no longer switched the tail fully (low
   level about 35 mV high).
-- **Gate common mode at the crossing.** The old buffer measured -11 to -12 mV on the lo bench,
-  that is, the common mode rose at the crossing because the pair's input edge couples up
-  through Cgd before the output falls. The new buffer measures -54 to -77 mV: the crossing
-  sits above the level between crossings, which adds to the Gm pair's margin at the crossing.
+- **Gate common mode at the crossing.** The old buffer's common mode rose 11 to 12 mV at the
+  crossing, because the pair's input edge couples up through Cgd before the output falls.
+  With the new buffer the crossing sits 50 to 65 mV above the level between crossings
+  (crossing_cm_mv of the lo bench, both cells extracted), which adds to the Gm pair's margin
+  there. The row lo_dip holds the lowest common mode around each crossing against the level
+  halfway to the neighbouring crossings; it reads 0.4 to 0.5 mV at the three corners.
+- **Rise and fall are fast but not alike.** With both cells extracted the rise is 35 to 43 ps
+  and the fall 25 to 27 ps, so the rise at ss_cold keeps only 1.5 ps of its 45 ps limit. The
+  rise is set by R_LO and the gate load, the fall by the pair's current.
 - **A fixed common load cannot serve both corners.** With the 5 mA tail and a 17 Ohm common
   load the LO high level dropped 72 mV at ss_cold and 91 mV at ff_hot. The Gm pair kept
   0.131 V at ss_cold but the switch margin at ff_hot was -26 mV, and a larger resistor moves
