@@ -132,7 +132,11 @@ signoff/pending under that part.
      - The LO pull-up was too slow: 69 ps rise against 35 ps fall at the switch gates at
        ss_cold, and a 64 mV dip of the gate common mode at each crossing.
      - serious
-     - LO_FIX
+     - R_LO of 81 Ohm with a 5 mA tail and a 32 um pair; the common load is a PMOS whose
+       gate a second loop sets from a switch replica, so the LO high level falls with the
+       switch Vgs (72 mV below VDD at ss_cold, 157 mV at ff_hot). With both drawn cells
+       extracted the gates rise in 35 to 43 ps and fall in 25 to 27 ps. The edges are fast
+       but not alike, and the crossing now sits above the level between crossings.
      - project rows lo_rise, lo_fall, lo_dip at every corner (lo bench)
    * - E3
      - if_input_headroom covered only the low range.
@@ -160,7 +164,11 @@ signoff/pending under that part.
      - The LO-swing opamp's output device sat 42 to 89 mV into triode fast, and the bias
        cell's opamp tail and the bleed driver 11 to 13 mV slow and hot.
      - moderate
-     - E7_FIX
+     - The LO-swing opamp drives the tail through a follower (M7 keeps 59 mV at ff_hot),
+       and the replica amplifier's input pair is 32u/1u, so its tail keeps 67 mV at ss,
+       85 C. The bleed driver is still 9 to 18 mV short at ss, 85 C, and the servo OTA's
+       output 48 mV short at ff_hot: widening the driver trades one against the other, and
+       the OTA needs a PMOS input pair behind followers (open, on signoff/pending).
      - crossing runs (make crossings), recorded in doc/design_notes.rst
    * - E8
      - The leaf schematics carried a label on every pin and no wires.

@@ -10,8 +10,10 @@ model for its inductor.
 The core is a tail-less double-balanced Gilbert cell. A PMOS bleed carries most of the Gm
 current through a centre-tapped inductor that tunes out the switch-source capacitance, so
 the load drop stays small and every device stays saturated at 1.14 V. A servo holds that drop
-at VDD/4. Around the core sit a CML LO buffer whose swing is held at VDD/3, a constant-gm
-bias with start-up, and a pseudo-differential resistive-feedback IF amplifier with CMFB.
+at VDD/4. Around the core sit a CML LO buffer whose swing is held at VDD/3 and whose high
+level follows a switch replica, a constant-gm bias with start-up, and a pseudo-differential
+resistive-feedback IF amplifier with CMFB. The mixer core and the LO buffer are drawn in
+Magic and signed off on their extracted netlists.
 
 ## Block diagram
 
@@ -23,21 +25,22 @@ bias with start-up, and a pseudo-differential resistive-feedback IF amplifier wi
                    L1 L2             │           └── bleed servo     │
                   CTP─Cmid─CTN       │                │           CMFB (output CM)
                   bleed/2 bleed/2 ◄──┼────────────────┘
- LOP/LON ──► LO buffer (CML, swing held at VDD/3) ──► switch gates
+ LOP/LON ──► LO buffer (CML, swing VDD/3, high level from a switch replica) ──► switch gates
  bias (constant-gm, start-up): vbn, vbp, V_GRF from a Gm replica, VDD fractions
 ```
 
 | Cell | Source | Content |
 |---|---|---|
 | lobmix_bias | cells/lobmix_bias.sch | beta multiplier (K = 4), start-up, Gm replica loop for V_GRF, reference divider |
-| lobmix_lobuf | cells/lobmix_lobuf.sch | CML pair, R_LO, replica loop holding the swing at VDD/3 |
-| lobmix_mixer | cells/lobmix_mixer.sch | the RF core: Gm pair with gate bias, switch quad, RL and Cpole, two bleed halves |
+| lobmix_lobuf | cells/lobmix_lobuf.sch, layout/lobmix_lobuf.tcl | CML pair, R_LO, replica loop holding the swing at VDD/3, common PMOS load set from a switch replica |
+| lobmix_mixer | cells/lobmix_mixer.sch, layout/lobmix_mixer.tcl | the RF core: Gm pair with gate bias, switch quad, RL and Cpole, two bleed halves |
 | lobmix_servo | cells/lobmix_servo.sch | bleed servo: senses the M+/M- common mode, drives the bleed gate through a mirror |
 | lobmix_ind | spice/lobmix_ind.spice | lumped centre-tapped inductor, Q = 10, split tap with Cmid |
 | lobmix_ifhalf | cells/lobmix_ifhalf.sch | two-stage Miller opamp, Rf, Rin_a, switched Rin_b |
 | lobmix_cmfb | cells/lobmix_cmfb.sch | output CM sense and amplifier driving both halves |
 | lobmix_rangebuf | cells/lobmix_rangebuf.sch | two inverters |
-| lobmix_ifamp, lobmix_core, lobmix | spice/ | levels above the leaf cells, wire load estimates |
+| lobmix_ifamp, lobmix_core, lobmix | spice/ | levels above the leaf cells, estimates of the routes between cells |
+| lobmix_inner_wires | spice/wires_*.spice | the drawn cells' own wiring, taken from their extraction, for a configuration that simulates a drawn cell as a schematic |
 
 ## Results
 
