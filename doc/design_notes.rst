@@ -267,10 +267,59 @@ Offset
   with a 2 nm sigma for each instance, not for each finger and not scaled with W*L. At
   L = 0.13 um that gives 3.3 mV at the output for one switch, against 4.2 mV from its Vth
   sigma of 2.2 mV (24 um by 0.13 um). The quad's share is therefore about
-  2 * sqrt(4.2^2 + 3.3^2) = 10.8 mV, which agrees with the 10.6 mV that the first cut
-  measured for the whole mixer alone. The 15 mV in the review of the first cut was read
-  from one sample (sample 20 at tt). Longer switches cut the L term (1.7 mV at 0.2 um), and
-  so does drawing a switch as separate devices, because the model then draws L for each.
+  2 * sqrt(4.2^2 + 3.3^2) = 10.8 mV by these sensitivities, and 8.6 mV from 30 samples with
+  mismatch in the quad alone (below), not the 15 mV that the review of the first cut gave.
+  Longer switches cut the L term (1.7 mV at 0.2 um), and so does drawing a switch as
+  separate devices, because the model then draws L for each.
+
+- **Split of the offset by block.** With mismatch left on in one block at a time (the kit's
+  mismatch models with the other devices' mm_ok set to 0, 30 samples at tt each, one 60 ns
+  run a sample, the schematic after the servo split with the first-cut LO buffer), the output
+  offset sigma is:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mismatch in
+       - Sigma
+     * - switch quad
+       - 8.6 mV
+     * - Gm pair and its gate-bias resistors
+       - 0.55 mV
+     * - RL pair
+       - 2.8 mV
+     * - bleed halves and the servo
+       - 0.04 mV (13 samples)
+     * - every block but the quad
+       - 9.8 mV
+     * - every block
+       - 14.2 mV
+
+  The IF amplifier, the bias cell and the LO buffer were not run one at a time; together
+  they give about 9.4 mV (every block but the quad, less the Gm, RL and bleed terms in
+  quadrature). The Gm pair's mismatch is a DC current at X, which the quad moves to the LO
+  frequency, so it hardly reaches the output.
+
+- **200 samples on the drawn channel: 13.7 mV.** `make offset200` (signoff sim of the offset
+  bench at tt with 200 samples, on commit 628b26c with both drawn cells extracted) gives a
+  sigma of 13.70 mV, under the 15 mV this work aimed at and the 14 mV of the plan. CI's
+  30-sample row read 14.6 mV on the same netlists. No device was resized for it. Magic
+  extracts each finger of the quad as a device of its own, and the kit draws L for each
+  device, so the quad's L term averages over its six fingers in the drawn channel, where
+  the schematic holds one draw a switch. The replica amplifier's input pair was widened
+  after this run (Bias above); it sets only common-mode levels.
+
+- **Open: the drawn mixer core has a systematic offset of 7.8 mV.** The same bench without
+  mismatch gives 7.79 mV at tt with both cells extracted (the mean of the 200 samples is
+  9.5 mV), against under 0.1 mV on the schematic. With the mixer core as a schematic and the
+  LO buffer extracted it reads -0.05 mV, and with the LO buffer as a schematic and the mixer
+  extracted 7.94 mV, so the mixer's layout holds the cause. Its extraction couples logn to
+  xp with 2.98 fF against 1.06 fF from logp, and logp to mn with 2.93 fF against 1.02 fF from
+  logn: in the track channel between the two quad rows the LO pair lies between mn and xp
+  (mp, mn, lop, lon, xp, xn from bottom to top). The LO then reaches X+ and M- unevenly and
+  the quad mixes it with itself. VSS tracks on both sides of the LO pair, or a symmetric
+  track order, should remove it. The sigma row does not count a mean, so it does not show
+  this offset.
 
 - **Output offset sigma at the 20 mV limit.** The first whole run gave 18.1 mV over 30
   samples, and the run after the LO common load was added gave 20.1 mV. Adding a device

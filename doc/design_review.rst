@@ -127,7 +127,9 @@ signoff/pending under that part.
        follow. The kit's 2 nm L sigma per instance adds about as much as the Vth term. With
        mismatch in one block at a time (30 samples each) the quad gives 8.6 mV and all the
        rest 9.8 mV. The drawn quad is extracted finger by finger, so its L term averages.
-     - OFFSET_RUN
+     - make offset200: 13.70 mV over 200 samples with both drawn cells extracted; row
+       offset_sigma_high (30 samples in CI). A systematic offset of 7.8 mV from the
+       mixer's LO track order is open (doc/design_notes.rst, Offset).
    * - E2
      - The LO pull-up was too slow: 69 ps rise against 35 ps fall at the switch gates at
        ss_cold, and a 64 mV dip of the gate common mode at each crossing.
@@ -182,7 +184,8 @@ signoff/pending under that part.
      - serious
      - A 10 ps step limit on every transient bench but headroom (cg at tt within 0.011 dB of
        the 2 ps run), validated at the other corners against the 2 ps CI figures.
-     - CPU_RUN
+     - Not met: a whole CI run took 338 CPU-minutes with both drawn cells extracted, whose
+       netlists hold one device per finger (open, on signoff/pending as ci_cpu).
    * - E10
      - The headroom bench read devices by instance name, which extraction renumbers.
      - serious
