@@ -44,57 +44,43 @@ Magic and signed off on their extracted netlists.
 
 ## Results
 
-Figures from the CI run of commit e78f2fe (`signoff run signoff/lobmix.toml`, 2026-12-21,
-verdict SIGNOFF OPEN). Every figure is from the schematic at the corners tt, ss_cold
-(ss, 1.14 V, -20 C) and ff_hot (ff, 1.26 V, 85 C); none is from a layout or the model yet.
+Figures from the CI run of commit 6d16c12 (`bash .ci/run` on a fresh clone with an empty
+HOME, `signoff run signoff/lobmix.toml`, 2026-12-22, verdict SIGNOFF OPEN). The mixer core
+and the LO buffer are extracted from their layouts (capacitance only) and every other
+block is its schematic, at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and
+ff_hot (ff, 1.26 V, 85 C, bcs passives). None is from the model, which is not built yet.
 
 The specification's rows:
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| conversion_gain_high | at least 22 dB | 25.98 dB | ff_hot | 25.98 to 27.02 |
-| conversion_gain_low | 5 to 11 dB | 9.02 dB | ss_cold | 7.83 to 9.02 |
-| gain_flatness | at most 1 dB | 0.067 dB | ss_cold | 0.067 to 0.067 |
-| if_bandwidth | at least 10 MHz | 15.3 MHz | ss_cold, high range | 15.3 to 43.7 |
-| compression_low | at least 60 mV | 132.2 mV | ss_cold | 132.2 to 144.0 |
-| offset_sigma_high | at most 20 mV | 17.7 mV | tt, sigma of 30 samples | 17.7 |
-| supply_current | at most 14 mA | 5.89 mA | tt | 5.89 |
-| beat_typical | at least 22 dB | 26.58 dB | tt | 26.58 |
-| beat_corners | at least 22 dB | 26.00 dB | ff_hot | 26.00 to 27.09 |
-| if_loop_stability | at least 45 deg | 54.9 deg | ff_hot, low range | 54.9 to 79.5 |
-| cmfb_stability | at least 45 deg | 58.7 deg | ss_cold, high range | 58.7 to 92.0 |
-| bleed_loop_stability | at least 45 deg | 74.8 deg | tt, high range | 74.8 to 83.7 |
-| startup | at most 10 us | 5.30 us | ss_cold, 1 us ramp | 2.36 to 5.30 |
-| noise_figure (stretch) | at most 15 dB | not measured in CI |  | nf bench added after this run; `signoff sim` gives 13.40 dB at tt, 13.32 dB at ss_cold and 13.61 dB at ff_hot (estimate) |
-| flicker_corner (stretch) | at most 200 kHz | not measured |  | model not built |
-| model_agreement | at most 1 dB | not measured |  | model not built |
-| seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured |  | lobmix_seq not built |
+RESULTS_SPEC
 
-The project's own rows, which hold the margins of the DC plan and the two loops that the
-specification's rows do not name:
+The project's own rows, which hold the margins of the DC plan, the loops that the
+specification's rows do not name, the LO edges and the kit check behind the noise figure:
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| gm_headroom | at least 0.1 V | 0.109 V | ss_cold | 0.109 to 0.290 |
-| switch_headroom | at least 0 V | -0.037 V, missed (on signoff/pending) | ff_hot | -0.037 to 0.117 |
-| bleed_headroom | at least 0.05 V | 0.240 V | ff_hot | 0.240 to 0.437 |
-| if_input_headroom | at least 0.05 V | 0.177 V (low range only) | ss_cold | 0.177 to 0.192; with both ranges since, 0.098 V at tt and 0.095 V at ff_hot (high range) |
-| switch_current | at least 0.15 mA | 0.220 mA | ss_cold | 0.220 to 0.277 |
-| range_switch_drive | at least 0.15 V | 0.322 V | ss_cold | 0.322 to 0.621 |
-| lo_swing_loop_stability | at least 45 deg | 85.7 deg | ss_cold | 85.7 to 95.8 |
-| replica_loop_stability | at least 45 deg | 131.3 deg | ff_hot | 131.3 to 133.0 |
-| resistor_noise | 0.97 to 1.03 times 4kTR | not measured in CI |  | row added after this run |
+RESULTS_PROJECT
 
-The whole CI run of that commit took 16 minutes on 8 cores and 124 CPU-minutes. The
-transient benches other than headroom now run with a 10 ps step limit in place of 2 ps. One
-60 ns transient of the whole channel at tt then takes about 36 s of CPU on one core (about
-23,460 time points), against 46 s at 2 ps (37,600 points), measured with `signoff sim` of the
-offset bench at tt without mismatch.
+The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
+periodic noise analysis. The offset row is a sigma about the mean: the drawn mixer core also
+has a systematic offset of 7.8 mV at tt (open, see signoff/pending).
+
+Each drawn cell also signs off alone in its own configuration, with the other blocks as
+schematics: ANALOG_RESULTS
+
+Records outside CI:
+
+| Record | Command | Result |
+|---|---|---|
+| offset sigma over 200 samples, tt, both cells extracted | `make offset200` on commit 628b26c | 13.70 mV (mean 9.5 mV) |
+| one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
+| crossings (ss 85 C 1.14 V; ff -20 C 1.26 V; ss with bcs passives; ff with wcs passives) | `make crossings` | not run on this design yet |
+
+CI_TIME
 
 ## Running it
 
 The project needs the machine's EDA installation: `signoff` (the project's sign-off
-command), ngspice 45 with OSDI, xschem and the ihp-sg13g2 kit under `$PDK_ROOT`. Make and
+command), ngspice 45 with OSDI, xschem, Magic, the EDA Python with KLayout's module
+(`$PYTHON_EXE`) and the ihp-sg13g2 kit under `$PDK_ROOT`. Make and
 Python's venv come from Debian's packages and numpy and pytest from PyPI; the Makefile
 installs them when they are missing (make itself comes with `apt-get install make`). On a
 fresh machine:
@@ -102,7 +88,7 @@ fresh machine:
 | Command | What it does |
 |---|---|
 | `make channel` | the main job: netlists the cells and runs the channel at the typical corner, printing its conversion gain (`cg`) and its FMCW beat (`beat`) |
-| `make test` | netlists the cells, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
+| `make test` | netlists the cells, draws the two layouts, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
 
 `.ci/run` prints the open items and calls `make test`. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -110,6 +96,26 @@ is listed in signoff/pending, which holds every unmet row and every part not bui
 
 While designing, `signoff sim signoff/lobmix.toml BENCH --corner tt` runs one bench at one
 corner and leaves its deck, log and data under build/signoff.
+
+## Layout
+
+The mixer core and the LO buffer are drawn by short Magic Tcl scripts in layout/ from the
+kit's device generators; `make layouts` writes build/gds/CELL.gds. In the mixer core the
+switch quad is a two-row common centroid with dummies (D M3 M4 M5 M6 D over D M6 M5 M4 M3 D),
+the Gm pair is interdigitated, RL and the bleed halves are interleaved with dummies, the LO
+enters the quad from one side, and the X and M wiring of the two halves are mirror images.
+In the LO buffer the pair is drawn in ABBA units and R_LO is interleaved with end dummies.
+signoff checks DRC with the kit's KLayout deck, LVS with Magic and Netgen, and extracts
+capacitance.
+
+| Cell | Size | Extracted wiring |
+|---|---|---|
+| lobmix_mixer | 60.4 x 61.6 um | 287 fF in all; X nodes 44 to 46 fF, LO 17 fF |
+| lobmix_lobuf | 488.6 x 76.4 um | 1,520 fF in all; LO outputs 38 and 42 fF |
+
+![mixer core](doc/lobmix_mixer_layout.png)
+
+![LO buffer](doc/lobmix_lobuf_layout.png)
 
 ## Benches
 
@@ -121,9 +127,10 @@ corner and leaves its deck, log and data under build/signoff.
 | p1db | the zero-IF gain over 10, 60, 90, 120 and 160 mV at the source, low range | p1db_mv, settle_pct |
 | offset | LO running, RF source at zero, 30 mismatch samples at tt | offset_mv |
 | beat | LO chirped 5.725 to 5.875 GHz in 600 ns, echo delayed 8 ns, 2 mV; fit of dc, cos and sin at 2 MHz over the last 500 ns | gain_db |
-| stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
+| stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, LO high level, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
 | startup | supply ramped from 0 V in 1 and 100 us, LO and RF idle; reference is the operating point of the working channel at the same corner | ready_us |
 | headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point; the Gm pair, switches and bleed halves are read from probe devices of their schematic sizes (benches/probes.inc) driven at the channel's net voltages, the IF opamps by name in both ranges | margins, switch current, range switch drive, settle_pct |
+| lo | 2 ns of the channel with the LO running, high range: 10-90 % rise and fall at the switch gates, the lowest gate common mode around a crossing, the LO pin edge | rise_ps, fall_ps, dip_mv, crossing_cm_mv, pin_edge_ps |
 | rnoise | .noise of one rppd of the gate-bias size at 2 MHz, against 4kTR at the corner's temperature (`make rnoise` at tt) | ratio_4ktr |
 | nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; the rnoise bench holds the kit's rppd to 4kTR at each corner. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
 
@@ -136,17 +143,18 @@ before its window, and fails when the two differ by more than 1 % (printed as se
 The figures are computed by lobmix/post.py with the
 functions of lobmix/measure.py; both have tests in tests/.
 
-One planted circuit fault, tests/faults/miller_to_mirror.patch, returns the IF opamp's
-Miller capacitor to the mirror node; signoff plants it in a copy and the row
-if_loop_stability must then fail (it does, in the run above).
+Two planted faults: tests/faults/miller_to_mirror.patch returns the IF opamp's Miller
+capacitor to the mirror node, and the row if_loop_stability must then fail;
+tests/faults/quad_column_wrong_phase.patch takes one column of the drawn quad to the wrong LO
+phase, and LVS of lobmix_mixer must then fail. signoff plants each in a copy.
 
-The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
-periodic noise analysis. Every figure above comes from the schematic (xschem netlists with the
-kit's junction areas and estimated wire loads); no layout is drawn yet.
+Benches that a configuration runs on a drawn cell simulate signoff's extraction of it. Routes
+between cells keep their estimates in lobmix_core; a drawn cell simulated as a schematic
+carries its own extracted wiring as an estimate (spice/wires_*.spice).
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
 - doc/design_notes.rst: design failures met so far, with their causes and fixes.
-- doc/lobmix_mixer_layout.png: picture of the drawn mixer core, generated from
-  build/gds/lobmix_mixer.gds by `$PYTHON_EXE tools/layout_png.py build/gds/lobmix_mixer.gds doc/lobmix_mixer_layout.png`.
+- doc/lobmix_mixer_layout.png and doc/lobmix_lobuf_layout.png: pictures of the drawn cells,
+  generated from build/gds/CELL.gds by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL_layout.png`.
