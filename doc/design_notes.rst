@@ -335,6 +335,25 @@ Offset
 Benches and measurement
 -----------------------
 
+- **The p1db ladder ended below the compression point at ff_hot.** With the new LO buffer the
+  low range at ff_hot lost less than 1 dB at 160 mV, and the bench failed with no figure
+  (CI run of commit 9529261; tt gave 148.5 mV and ss_cold 137.8 mV). The ladder now goes on to
+  220 and 300 mV.
+- **The extracted drawn cells make every channel run about five times slower.** Magic
+  extracts one device for each finger, so the channel holds about 700 transistors with both
+  drawn cells extracted against about 100 on the schematic. A 60 ns run costs about
+  2.9 CPU-minutes against 0.6 at the same 10 ps step (the flatness bench at tt, five runs in
+  14.5 minutes). One whole run of lobmix.toml with both layout keys (a fresh clone of commit
+  3669061, on a machine loaded by other runs) took 338 CPU-minutes before flatness, p1db and
+  beat reached their 30-minute limit; the estimate for a whole run is about 590
+  CPU-minutes, four times the 150 that CI allows. lobmix.toml therefore simulates both drawn
+  cells as schematics with their extracted wiring as estimates, and each drawn cell is
+  extracted in its own analog configuration. A netlist of the project's own with the
+  parallel fingers merged is the next step.
+- **The operating point with both drawn cells extracted failed at ss_cold.** Gmin and source
+  stepping failed and ngspice fell back to a transient operating point, which the post
+  scripts reject. A 1 TOhm shunt from every node to ground (rshunt in the fixture's options)
+  lets source stepping converge.
 - **Gate bias shifted for the whole run.** A sine source with a phase starts at a nonzero
   value, so the operating point charges the 20 pF coupling capacitors to it, and that charge
   decays with 0.2 us. Each RF tone now starts at zero, with its phase set by a start delay

@@ -96,9 +96,12 @@ signoff/pending under that part.
    * - C2
      - No bench runs the binding rows on the extracted core.
      - serious
-     - The gain, flatness, bandwidth and compression rows are to run on the channel with
-       both extracted cells at every corner, counted in the CI budget.
-     - not built yet (the drawn mixer core and LO buffer are on signoff/pending)
+     - Both cells are drawn and each has an analog configuration that runs the gain row on
+       the channel with that cell extracted. With both extracted in lobmix.toml a whole run
+       costs about four times CI's CPU budget, so lobmix.toml keeps them as schematics with
+       their extracted wiring for now (open, extracted_channel on signoff/pending).
+     - signoff/lobmix_mixer.toml and signoff/lobmix_lobuf.toml; one whole run of
+       lobmix.toml with both extracted (README, Results)
    * - C3
      - ready rises 1.28 us after reset while the channel may take up to 10 us to settle.
      - serious

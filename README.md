@@ -44,11 +44,11 @@ Magic and signed off on their extracted netlists.
 
 ## Results
 
-Figures from the CI run of commit 6d16c12 (`bash .ci/run` on a fresh clone with an empty
-HOME, `signoff run signoff/lobmix.toml`, 2026-12-22, verdict SIGNOFF OPEN). The mixer core
-and the LO buffer are extracted from their layouts (capacitance only) and every other
-block is its schematic, at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and
-ff_hot (ff, 1.26 V, 85 C, bcs passives). None is from the model, which is not built yet.
+Figures from the CI run of commit CI3_COMMIT (`bash .ci/run` on a fresh clone with an empty
+HOME, 2026-12-22, verdict SIGNOFF OPEN) at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs
+passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In signoff/lobmix.toml every block is
+its schematic, and the two drawn cells carry their extracted wiring as estimates. None is
+from the model, which is not built yet.
 
 The specification's rows:
 
@@ -60,11 +60,45 @@ specification's rows do not name, the LO edges and the kit check behind the nois
 RESULTS_PROJECT
 
 The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
-periodic noise analysis. The offset row is a sigma about the mean: the drawn mixer core also
-has a systematic offset of 7.8 mV at tt (open, see signoff/pending).
+periodic noise analysis. The offset row is a sigma about the mean.
 
-Each drawn cell also signs off alone in its own configuration, with the other blocks as
-schematics: ANALOG_RESULTS
+Each drawn cell signs off extracted in its own configuration, with the other blocks as
+schematics (same CI run):
+
+ANALOG_RESULTS
+
+With both drawn cells extracted in lobmix.toml, one whole run (a fresh clone of commit
+3669061, which has the same circuits, on a machine loaded by other runs) measured these rows
+before flatness, p1db and beat reached their 30-minute limit. The extracted cells make each
+run about five times slower, which is why lobmix.toml keeps them as schematics for now (open,
+on signoff/pending):
+
+| Row | Limit | Worst, both drawn cells extracted | Where | Range over corners |
+|---|---|---|---|---|
+| conversion_gain_high | at least 22 dB | 25.6 dB | ff_hot hirange=1 | 25.6 to 26.9 |
+| conversion_gain_low | 5 to 11 dB | 8.87 dB | ss_cold hirange=0 | 7.44 to 8.87 |
+| if_bandwidth | at least 10 MHz | 15.2 MHz | ss_cold hirange=1 | 15.2 to 43.3 |
+| offset_sigma_high | at most 20 mV | 14.6 mV | tt hirange=1, sigma of 30 samples | 14.6 |
+| supply_current | at most 14 mA | 8.61 mA | tt hirange=1 | 8.61 |
+| noise_figure | at most 15 dB | 14.0 dB | ff_hot hirange=1 | 13.6 to 14.0 |
+| if_loop_stability | at least 45 deg | 54.9 deg | ff_hot hirange=0 | 54.9 to 79.5 |
+| cmfb_stability | at least 45 deg | 58.9 deg | ss_cold hirange=1 | 58.9 to 91.8 |
+| bleed_loop_stability | at least 45 deg | 74.4 deg | tt hirange=1 | 74.4 to 86.6 |
+| startup | at most 10 us | 4.72 us | ss_cold ramp_us=1 | 1.75 to 4.72 |
+| gm_headroom | at least 0.1 V | 0.129 V | ss_cold | 0.129 to 0.248 |
+| switch_headroom | at least 0 V | 0.0523 V | ff_hot | 0.0523 to 0.136 |
+| bleed_headroom | at least 0.05 V | 0.322 V | ff_hot | 0.322 to 0.443 |
+| if_input_headroom | at least 0.05 V | 0.0926 V | ff_hot | 0.0926 to 0.0983 |
+| switch_current | at least 0.15 mA | 0.222 mA | ss_cold | 0.222 to 0.276 |
+| range_switch_drive | at least 0.15 V | 0.321 V | ss_cold | 0.321 to 0.624 |
+| lo_swing_loop_stability | at least 45 deg | 73.3 deg | ff_hot hirange=0 | 73.3 to 77.8 |
+| lo_level_loop_stability | at least 45 deg | 62.6 deg | ff_hot hirange=1 | 62.6 to 90.1 |
+| replica_loop_stability | at least 45 deg | 140.8 deg | tt hirange=1 | 140.8 to 142.9 |
+| lo_rise | at most 45 ps | 43.5 ps | ss_cold | 35.2 to 43.5 |
+| lo_fall | at most 45 ps | 27.5 ps | ss_cold | 25.4 to 27.5 |
+
+The drawn mixer core has a systematic offset of 7.8 mV at tt without mismatch, from the
+uneven coupling of its LO tracks (open, on signoff/pending).
 
 Records outside CI:
 
@@ -75,27 +109,6 @@ Records outside CI:
 | crossings (ss 85 C 1.14 V; ff -20 C 1.26 V; ss with bcs passives; ff with wcs passives) | `make crossings` | not run on this design yet |
 
 CI_TIME
-
-## Running it
-
-The project needs the machine's EDA installation: `signoff` (the project's sign-off
-command), ngspice 45 with OSDI, xschem, Magic, the EDA Python with KLayout's module
-(`$PYTHON_EXE`) and the ihp-sg13g2 kit under `$PDK_ROOT`. Make and
-Python's venv come from Debian's packages and numpy and pytest from PyPI; the Makefile
-installs them when they are missing (make itself comes with `apt-get install make`). On a
-fresh machine:
-
-| Command | What it does |
-|---|---|
-| `make channel` | the main job: netlists the cells and runs the channel at the typical corner, printing its conversion gain (`cg`) and its FMCW beat (`beat`) |
-| `make test` | netlists the cells, draws the two layouts, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
-
-`.ci/run` prints the open items and calls `make test`. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending, which holds every unmet row and every part not built yet.
-
-While designing, `signoff sim signoff/lobmix.toml BENCH --corner tt` runs one bench at one
-corner and leaves its deck, log and data under build/signoff.
 
 ## Layout
 
@@ -124,7 +137,7 @@ capacitance.
 | cg | three 60 ns transients at RF = LO with RF phases 0/120/240 degrees, output averaged over the last 20 LO periods; the held-LO .ac from 10 kHz to 2 MHz carries the zero-IF gain to the 2 MHz IF | cg_db, idd_ma, settle_pct |
 | flatness | the zero-IF gain at 5.725, 5.8 and 5.875 GHz, high range | ripple_db, settle_pct |
 | ifbw | .ac from the pins to the output, switches held at one LO phase | bw_mhz |
-| p1db | the zero-IF gain over 10, 60, 90, 120 and 160 mV at the source, low range | p1db_mv, settle_pct |
+| p1db | the zero-IF gain over 10, 60, 90, 120, 160, 220 and 300 mV at the source, low range | p1db_mv, settle_pct |
 | offset | LO running, RF source at zero, 30 mismatch samples at tt | offset_mv |
 | beat | LO chirped 5.725 to 5.875 GHz in 600 ns, echo delayed 8 ns, 2 mV; fit of dc, cos and sin at 2 MHz over the last 500 ns | gain_db |
 | stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, LO high level, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
