@@ -44,7 +44,7 @@ Magic and signed off on their extracted netlists.
 
 ## Results
 
-Figures from the CI run of commit CI3_COMMIT (`bash .ci/run` on a fresh clone with an empty
+Figures from the CI run of commit 9529261 (`bash .ci/run` on a fresh clone with an empty
 HOME, 2026-12-22, verdict SIGNOFF OPEN) at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs
 passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In signoff/lobmix.toml every block is
 its schematic, and the two drawn cells carry their extracted wiring as estimates. None is
@@ -52,20 +52,55 @@ from the model, which is not built yet.
 
 The specification's rows:
 
-RESULTS_SPEC
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| conversion_gain_high | at least 22 dB | 25.6 dB | ff_hot hirange=1 | 25.6 to 26.9 |
+| conversion_gain_low | 5 to 11 dB | 8.91 dB | ss_cold hirange=0 | 7.48 to 8.91 |
+| gain_flatness | at most 1 dB | 0.0734 dB | ff_hot hirange=1 | 0.0643 to 0.0734 |
+| if_bandwidth | at least 10 MHz | 15.2 MHz | ss_cold hirange=1 | 15.2 to 43.3 |
+| compression_low | at least 60 mV | 137.8 mV | ss_cold hirange=0 | 137.8 to 148.5 at ss_cold and tt; ff_hot gave no figure, because it lost less than 1 dB at 160 mV, the top of the ladder then (now 300 mV) |
+| offset_sigma_high | at most 20 mV | 16.2 mV | tt hirange=1, sigma of 30 samples | 16.2 |
+| supply_current | at most 14 mA | 8.62 mA | tt hirange=1 | 8.62 |
+| beat_typical | at least 22 dB | 26.3 dB | tt | 26.3 |
+| beat_corners | at least 22 dB | 25.6 dB | ff_hot | 25.6 to 27.0 |
+| if_loop_stability | at least 45 deg | 54.9 deg | ff_hot hirange=0 | 54.9 to 79.5 |
+| cmfb_stability | at least 45 deg | 58.9 deg | ss_cold hirange=1 | 58.9 to 91.8 |
+| bleed_loop_stability | at least 45 deg | 74.3 deg | tt hirange=1 | 74.3 to 86.4 |
+| startup | at most 10 us | 4.72 us | ss_cold ramp_us=1 | 1.75 to 4.72 |
+| noise_figure (stretch, estimate) | at most 15 dB | 13.9 dB | ff_hot hirange=1 | 13.5 to 13.9 |
+| flicker_corner (stretch) | at most 200 kHz | not measured | | the model is not built yet |
+| model_agreement, seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | | not measured | | the model and lobmix_seq are not built yet (signoff/pending) |
 
 The project's own rows, which hold the margins of the DC plan, the loops that the
 specification's rows do not name, the LO edges and the kit check behind the noise figure:
 
-RESULTS_PROJECT
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| gm_headroom | at least 0.1 V | 0.132 V | ss_cold | 0.132 to 0.25 |
+| switch_headroom | at least 0 V | 0.043 V | ff_hot | 0.043 to 0.126 |
+| bleed_headroom | at least 0.05 V | 0.315 V | ff_hot | 0.315 to 0.436 |
+| if_input_headroom | at least 0.05 V | 0.0927 V | ff_hot | 0.0927 to 0.0983 |
+| switch_current | at least 0.15 mA | 0.222 mA | ss_cold | 0.222 to 0.275 |
+| range_switch_drive | at least 0.15 V | 0.321 V | ss_cold | 0.321 to 0.624 |
+| resistor_noise | 0.97 to 1.03 | 1  | tt | 1 to 1 |
+| lo_swing_loop_stability | at least 45 deg | 75.2 deg | ff_hot hirange=0 | 75.2 to 79.7 |
+| lo_level_loop_stability | at least 45 deg | 70.6 deg | ff_hot hirange=1 | 70.6 to 91.0 |
+| replica_loop_stability | at least 45 deg | 140.7 deg | tt hirange=1 | 140.7 to 142.9 |
+| lo_rise | at most 45 ps | 34.8 ps | ss_cold | 30.2 to 34.8 |
+| lo_fall | at most 45 ps | 22.9 ps | ss_cold | 22.4 to 22.9 |
+| lo_dip | at most 30 mV | 0.962 mV | ss_cold | 0.793 to 0.962 |
 
 The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
-periodic noise analysis. The offset row is a sigma about the mean.
+periodic noise analysis. The offset row is a sigma about the mean. That run was stopped after
+lobmix.toml's spec check, so it did not reach the faults, the two analog configurations or
+pytest; commit 80b64b3 extends the p1db ladder and is the commit whose whole CI run decides.
 
-Each drawn cell signs off extracted in its own configuration, with the other blocks as
-schematics (same CI run):
-
-ANALOG_RESULTS
+Each drawn cell signs off extracted in its own configuration (signoff/lobmix_mixer.toml and
+signoff/lobmix_lobuf.toml), with the other blocks as schematics. Their last whole runs ended
+SIGNOFF PASS before the branches were merged: the mixer core at 25.76 to 26.77 dB (commit
+d880a1b, area 3,723 um2, 287 fF of wiring) and the LO buffer at 25.87 to 27.14 dB (commit
+9260062, area 37,329 um2, 1,520 fF). After the merge, the tank was retuned to the extracted
+core and the wiring estimates changed, so they have not been run whole again.
 
 With both drawn cells extracted in lobmix.toml, one whole run (a fresh clone of commit
 3669061, which has the same circuits, on a machine loaded by other runs) measured these rows
@@ -108,7 +143,10 @@ Records outside CI:
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
 | crossings (ss 85 C 1.14 V; ff -20 C 1.26 V; ss with bcs passives; ff with wcs passives) | `make crossings` | not run on this design yet |
 
-CI_TIME
+The first cut's CI took 124 CPU-minutes. Here a 60 ns transient of the channel takes about
+36 s of CPU at tt with the 10 ps step limit (46 s at 2 ps), and about 2.9 CPU-minutes with
+both drawn cells extracted. The CPU time of a whole CI run of the current commit has not been
+measured on an idle machine.
 
 ## Layout
 
