@@ -141,8 +141,8 @@ Records outside CI:
 |---|---|---|
 | offset sigma over 200 samples, tt, both cells extracted | `make offset200` on commit 628b26c | 13.70 mV (mean 9.5 mV) |
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
-| crossings: headroom, stab and startup at ss, 85 C, 1.14 V | `make crossings` on commit 9529261, stopped after its first corner | every row met; least margins 55 mV (if_input_headroom), 97 mV (switch_headroom), 0.138 V (gm_headroom); least phase margin 60.6 deg (cmfb); startup 4.12 us |
-| crossings at ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C | `make crossings` | not run; the operating points of these corners are in doc/design_notes.rst (Bias, servo) |
+| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C | `make crossings` on commit 9529261 | every row met; least margins: gm_headroom 0.115 V (ss, bcs, -20 C), switch_headroom 64 mV (ff, -20 C), if_input_headroom 55 mV (ss, 85 C); least phase margin 53.6 deg (if_loop_stability, ff, -20 C, low range); startup at most 4.17 us |
+| crossing ff devices with wcs passives at 1.26 V, 85 C | same run, stopped during its stab bench | headroom rows met (switch_headroom 36 mV the least); stab and startup not run |
 
 The first cut's CI took 124 CPU-minutes. Here a 60 ns transient of the channel takes about
 36 s of CPU at tt with the 10 ps step limit (46 s at 2 ps), and about 2.9 CPU-minutes with
