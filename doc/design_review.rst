@@ -187,8 +187,11 @@ signoff/pending under that part.
      - serious
      - A 10 ps step limit on every transient bench but headroom (cg at tt within 0.011 dB of
        the 2 ps run), validated at the other corners against the 2 ps CI figures.
-     - Not met: a whole CI run took 338 CPU-minutes with both drawn cells extracted, whose
-       netlists hold one device per finger (open, on signoff/pending as ci_cpu).
+     - Not shown: with both drawn cells extracted in lobmix.toml a run took 338 CPU-minutes
+       before three benches hit their time limit, because the extraction holds one device per
+       finger; lobmix.toml keeps the drawn cells as schematics for now (open, on
+       signoff/pending as extracted_channel). The CPU of a whole CI run on an idle machine has
+       not been measured.
    * - E10
      - The headroom bench read devices by instance name, which extraction renumbers.
      - serious
