@@ -58,7 +58,7 @@ The specification's rows:
 | conversion_gain_low | 5 to 11 dB | 8.91 dB | ss_cold hirange=0 | 7.48 to 8.91 |
 | gain_flatness | at most 1 dB | 0.0734 dB | ff_hot hirange=1 | 0.0643 to 0.0734 |
 | if_bandwidth | at least 10 MHz | 15.2 MHz | ss_cold hirange=1 | 15.2 to 43.3 |
-| compression_low | at least 60 mV | 137.8 mV | ss_cold hirange=0 | 137.8 to 148.5 at ss_cold and tt; ff_hot gave no figure, because it lost less than 1 dB at 160 mV, the top of the ladder then (now 300 mV) |
+| compression_low | at least 60 mV | 137.8 mV | ss_cold hirange=0 | 137.8 to 148.5 at ss_cold and tt; ff_hot gave no figure in this run, because it lost less than 1 dB at 160 mV, the top of the ladder then; with the ladder to 300 mV the CI run of commit 80b64b3 gave 159.0 mV at ff_hot |
 | offset_sigma_high | at most 20 mV | 16.2 mV | tt hirange=1, sigma of 30 samples | 16.2 |
 | supply_current | at most 14 mA | 8.62 mA | tt hirange=1 | 8.62 |
 | beat_typical | at least 22 dB | 26.3 dB | tt | 26.3 |
