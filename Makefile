@@ -15,9 +15,9 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts venv channel rnoise test signoff pytest crossings offset200 clean
+.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean
 
-all: netlists layouts venv
+all: netlists layouts extracted venv
 
 setup:
 	tools/setup
@@ -44,6 +44,18 @@ build/gds/%.gds: layout/%.tcl | setup
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
 	$(PYTHON_EXE) tools/extblock.py $@
 
+# EXTRACTED NETLISTS
+# Magic's extraction has one device per finger. Merging the parallel fingers keeps every
+# wiring capacitance and makes a transient of the channel about three times cheaper.
+MERGED := $(LAYOUTS:%=build/merged/%.spice)
+
+extracted: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON_EXE) tools/merge_fingers.py build/extracted/$*.spice $@
+
 # PYTHON
 venv: $(VENV)/.done
 
@@ -53,7 +65,7 @@ $(VENV)/.done: requirements.txt | setup
 	touch $@
 
 # MAIN JOB: the channel at the typical corner
-channel: netlists venv
+channel: netlists layouts extracted venv
 	signoff sim signoff/lobmix.toml cg --corner tt
 	signoff sim signoff/lobmix.toml beat --corner tt
 
@@ -62,12 +74,12 @@ channel: netlists venv
 CROSSINGS := ss_hot ff_cold ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := headroom stab startup
 
-crossings: netlists layouts venv
+crossings: netlists layouts extracted venv
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; signoff sim crossings/lobmix_crossings.toml $$bench --corner $$corner || status=1; \
 	done; done; exit $$status
 
-offset200: netlists layouts venv
+offset200: netlists layouts extracted venv
 	signoff sim signoff/lobmix.toml offset --corner tt --samples 200
 
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
@@ -80,7 +92,7 @@ test: signoff pytest
 # every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layouts venv
+signoff: netlists layouts extracted venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pytest: venv
