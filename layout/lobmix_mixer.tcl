@@ -65,8 +65,10 @@ set y_xpa [expr {$y_gm + $gm_half + 1.67}];  set y_xna [expr {$y_xpa + 0.8}]
 set y_q1 [expr {$y_xna + 0.8 + $sw_half + 0.77}]
 set y_mpb [expr {$y_q1 + $sw_half + 1.67}]
 set y_mnb [expr {$y_mpb + 0.8}]
-set y_lop [expr {$y_mpb + 1.6}];  set y_lon [expr {$y_mpb + 2.4}]
-set y_xpb [expr {$y_mpb + 3.2}];  set y_xnb [expr {$y_mpb + 4.0}]
+set y_shield_low [expr {$y_mpb + 1.6}]
+set y_lop [expr {$y_mpb + 2.4}];  set y_lon [expr {$y_mpb + 3.2}]
+set y_shield_high [expr {$y_mpb + 4.0}]
+set y_xpb [expr {$y_mpb + 4.8}];  set y_xnb [expr {$y_mpb + 5.6}]
 set y_q2 [expr {$y_xnb + 0.8 + $sw_half + 0.77}]
 set y_mpc [expr {$y_q2 + $sw_half + 1.67}];  set y_mnc [expr {$y_mpc + 0.8}]
 set y_rl [expr {$y_mnc + 1.0 + $rl_l / 2.0 + 0.61}]
@@ -87,6 +89,15 @@ track $y_vss -$x_spine-0.3 [expr {$x_spine + 0.3}] 0.6
 foreach y [list $y_rfp $y_rfn $y_lop $y_lon] { track $y -$x_edge 5.5 }
 foreach y [list $y_xpa $y_xna $y_mpb $y_mnb $y_xpb $y_xnb] { track $y -12.9 12.9 }
 foreach y [list $y_mpc $y_mnc] { track $y -26.0 26.0 }
+
+# LO shields
+# The LO pair lies between VSS tracks over its whole run, so that logp and logn have the
+# same neighbours. With mn and xp next to it, the uneven coupling was mixed down to a
+# systematic output offset.
+foreach y [list $y_shield_low $y_shield_high] {
+    track $y -$x_edge 12.9
+    foreach side {-1 1} { via {via1 via2} [expr {$side * $x_spine}] $y }
+}
 foreach y [list $y_ctp $y_ctn $y_bg] { track $y -$x_wide $x_wide }
 track $y_vdd -$x_wide $x_wide 0.6
 
