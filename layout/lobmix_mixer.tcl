@@ -89,17 +89,16 @@ track $y_vss -$x_spine-0.3 [expr {$x_spine + 0.3}] 0.6
 foreach y [list $y_rfp $y_rfn $y_lop $y_lon] { track $y -$x_edge 5.5 }
 foreach y [list $y_xpa $y_xna $y_mpb $y_mnb $y_xpb $y_xnb] { track $y -12.9 12.9 }
 foreach y [list $y_mpc $y_mnc] { track $y -26.0 26.0 }
+foreach y [list $y_ctp $y_ctn $y_bg] { track $y -$x_wide $x_wide }
+track $y_vdd -$x_wide $x_wide 0.6
 
-# LO shields
-# The LO pair lies between VSS tracks over its whole run, so that logp and logn have the
-# same neighbours. With mn and xp next to it, the uneven coupling was mixed down to a
-# systematic output offset.
+# LO SHIELDS
+# VSS tracks run beside the LO pair over its whole length, so logp and logn see the same
+# X and M wiring. An uneven coupling there is mixed down to an output offset.
 foreach y [list $y_shield_low $y_shield_high] {
     track $y -$x_edge 12.9
     foreach side {-1 1} { via {via1 via2} [expr {$side * $x_spine}] $y }
 }
-foreach y [list $y_ctp $y_ctn $y_bg] { track $y -$x_wide $x_wide }
-track $y_vdd -$x_wide $x_wide 0.6
 
 # MOS UNIT
 # Stripes D S D ... carry Metal2 from the generator. Drains join on a Metal3 bar above the
