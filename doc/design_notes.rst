@@ -89,6 +89,51 @@ Mixer and inductor
   extraction. Each configuration now includes its own lobmix_inner_wires
   (spice/wires_*.spice), which holds the extracted wiring of every drawn cell that this
   configuration simulates as a schematic.
+- **The LO tracks coupled unevenly to X+ and M-.** The channel between the two quad rows
+  held its tracks in the order mp, mn, logp, logn, xp, xn, so logp ran beside mn and logn
+  beside xp for 18 um. The LO then reached X+ and M- with a component at the LO frequency,
+  which the quad mixed down to DC. With the mixer core extracted and the LO buffer as a
+  schematic, the offset bench without mismatch read 7.94 mV at tt. The LO pair now lies
+  between two VSS tracks over its whole run, tied to the substrate spines on both sides of
+  the quad, so both phases have the same neighbours. The channel grew by 1.6 um and the cell
+  is 60.4 x 63.2 um.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Coupling (fF)
+       - logp before
+       - logn before
+       - logp after
+       - logn after
+     * - to xp
+       - 1.06
+       - 2.98
+       - 1.06
+       - 1.05
+     * - to xn
+       - 1.05
+       - 1.04
+       - 1.05
+       - 1.04
+     * - to mp
+       - 1.10
+       - 1.13
+       - 1.10
+       - 1.13
+     * - to mn
+       - 2.93
+       - 1.02
+       - 1.00
+       - 1.02
+
+  The couplings come from ``signoff extract signoff/lobmix_mixer.toml lobmix_mixer``. The
+  offset was read with ``signoff sim CONFIG offset --corner tt --samples 0``, where CONFIG is a
+  copy of signoff/lobmix.toml that gives lobmix_mixer a layout key (the GDS of the old script
+  for the value before) and includes spice/wires_mixer_drawn.spice. It went from 7.94 mV to
+  -0.01 mV. The cg bench in the same configuration (``--corner tt --at hirange=1``) gives
+  26.309 dB before and 26.306 dB after. The shields add 1.7 fF to each LO net (19.0 and
+  18.5 fF in all) and 0.9 and 0.3 fF to xp and xn (46.7 and 44.6 fF).
 
 IF amplifier
 ------------
@@ -309,7 +354,7 @@ Offset
   the schematic holds one draw a switch. The replica amplifier's input pair was widened
   after this run (Bias above); it sets only common-mode levels.
 
-- **Open: the drawn mixer core has a systematic offset of 7.8 mV.** The same bench without
+- **The drawn mixer core had a systematic offset of 7.8 mV.** The same bench without
   mismatch gives 7.79 mV at tt with both cells extracted (the mean of the 200 samples is
   9.5 mV), against under 0.1 mV on the schematic. With the mixer core as a schematic and the
   LO buffer extracted it reads -0.05 mV, and with the LO buffer as a schematic and the mixer
@@ -317,9 +362,10 @@ Offset
   xp with 2.98 fF against 1.06 fF from logp, and logp to mn with 2.93 fF against 1.02 fF from
   logn: in the track channel between the two quad rows the LO pair lies between mn and xp
   (mp, mn, lop, lon, xp, xn from bottom to top). The LO then reaches X+ and M- unevenly and
-  the quad mixes it with itself. VSS tracks on both sides of the LO pair, or a symmetric
-  track order, should remove it. The sigma row does not count a mean, so it does not show
-  this offset.
+  the quad mixes it with itself. The sigma row does not count a mean, so it does not show
+  this offset. The LO pair now runs between VSS tracks (Mixer and inductor above), and the
+  configuration with the mixer extracted reads -0.01 mV. The channel with both cells
+  extracted has not been run again.
 
 - **Output offset sigma at the 20 mV limit.** The first whole run gave 18.1 mV over 30
   samples, and the run after the LO common load was added gave 20.1 mV. Adding a device
