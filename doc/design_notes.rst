@@ -131,9 +131,13 @@ Mixer and inductor
   offset was read with ``signoff sim CONFIG offset --corner tt --samples 0``, where CONFIG is a
   copy of signoff/lobmix.toml that gives lobmix_mixer a layout key (the GDS of the old script
   for the value before) and includes spice/wires_mixer_drawn.spice. It went from 7.94 mV to
-  -0.01 mV. The cg bench in the same configuration (``--corner tt --at hirange=1``) gives
-  26.309 dB before and 26.306 dB after. The shields add 1.7 fF to each LO net (19.0 and
-  18.5 fF in all) and 0.9 and 0.3 fF to xp and xn (46.7 and 44.6 fF).
+  -0.01 mV. With both drawn cells extracted (layout keys for both, and a lobmix_inner_wires
+  with no capacitors) it went from 7.79 mV to -0.08 mV. The cg bench in the first
+  configuration (``--corner tt --at hirange=1``) gives 26.309 dB before and 26.306 dB after.
+  The shields add 1.7 fF to each LO net (19.0 and 18.5 fF in all) and 0.9 and 0.3 fF to xp
+  and xn (46.7 and 44.6 fF), 298 fF of wiring in all. ``signoff run
+  signoff/lobmix_mixer.toml`` ends SIGNOFF PASS with 25.62 to 26.90 dB over the three
+  corners, and the planted quad fault is still caught by LVS.
 
 IF amplifier
 ------------
@@ -364,8 +368,7 @@ Offset
   (mp, mn, lop, lon, xp, xn from bottom to top). The LO then reaches X+ and M- unevenly and
   the quad mixes it with itself. The sigma row does not count a mean, so it does not show
   this offset. The LO pair now runs between VSS tracks (Mixer and inductor above), and the
-  configuration with the mixer extracted reads -0.01 mV. The channel with both cells
-  extracted has not been run again.
+  channel reads -0.08 mV with both cells extracted.
 
 - **Output offset sigma at the 20 mV limit.** The first whole run gave 18.1 mV over 30
   samples, and the run after the LO common load was added gave 20.1 mV. Adding a device
