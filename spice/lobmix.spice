@@ -7,7 +7,7 @@
 xbias VDD VSS vbn vbp vgrf vref_m vref_lo vref_cm go gi lobmix_bias
 xlobuf VDD VSS LOP LON vbn vref_lo to ti co ci logp logn lobmix_lobuf
 xmix VDD VSS RFP RFN vgrf logp logn xp xn ctp ctn mp mn bleed_gate lobmix_mixer
-xservo VDD VSS mp mn vref_m vbn bleed_gate bo bi lobmix_servo
+xservo VDD VSS mp mn vref_m vbn vbp bleed_gate bo bi lobmix_servo
 xind xp ctp ctn xn VSS lobmix_ind
 xrange VDD VSS RANGE rng rng_b lobmix_rangebuf
 xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
