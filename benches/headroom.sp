@@ -1,4 +1,4 @@
-lobmix headroom: saturation margins at 60 mV RF in the low range, switch current, range switch drive
+lobmix headroom: saturation margins at 60 mV RF in the low range, switch current, range switch drive, bleed servo
 .param flo=5.8g frf=5.8g ampl=60m rfphase=0 hirange=0
 .param rfdelay={rfphase > 0 ? (1 - rfphase/360)/frf : 0}
 .include benches/fixture.inc
@@ -27,6 +27,16 @@ BCTP c_ctp 0 V = v(xdut.xcore.ctp)
 BCTN c_ctn 0 V = v(xdut.xcore.ctn)
 BBLEED c_bleed_gate 0 V = v(xdut.xcore.bleed_gate)
 BVDD c_vdd 0 V = v(vdd)
+BVREFM c_vref_m 0 V = v(xdut.xcore.vref_m)
+BVBN c_vbn 0 V = v(xdut.xcore.vbn)
+BVBP c_vbp 0 V = v(xdut.xcore.vbp)
+BSENSE c_sense 0 V = v(xdut.xcore.xservo.sense)
+BSENSESHIFT c_sense_shift 0 V = v(xdut.xcore.xservo.sense_shift)
+BREFSHIFT c_reference_shift 0 V = v(xdut.xcore.xservo.reference_shift)
+BTAIL c_servo_tail 0 V = v(xdut.xcore.xservo.servo_tail)
+BMIRROR c_servo_mirror 0 V = v(xdut.xcore.xservo.servo_mirror)
+BBI c_bi 0 V = v(xdut.bi)
+BDRIVER c_driver_source 0 V = v(xdut.xcore.xservo.driver_source)
 
 * MIXER PROBES
 XPGM1 c_xp c_rfp 0 0 probe_gm
@@ -37,6 +47,20 @@ XPSW5 c_mp c_logn c_xn 0 probe_switch
 XPSW6 c_mn c_logp c_xn 0 probe_switch
 XPBL7 c_ctp c_bleed_gate c_vdd c_vdd probe_bleed
 XPBL8 c_ctn c_bleed_gate c_vdd c_vdd probe_bleed
+
+* SERVO PROBES
+* bo and bi are one net (bi) in the channel.
+XPSV11 c_vdd c_sense c_sense_shift 0 probe_servo_follower
+XPSV12 c_vdd c_vref_m c_reference_shift 0 probe_servo_follower
+XPSV13 c_sense_shift c_vbn 0 0 probe_servo_sink
+XPSV14 c_reference_shift c_vbn 0 0 probe_servo_sink
+XPSV15 c_servo_tail c_vbp c_vdd c_vdd probe_servo_tail
+XPSV16 c_servo_mirror c_reference_shift c_servo_tail c_servo_tail probe_servo_pair
+XPSV17 c_bi c_sense_shift c_servo_tail c_servo_tail probe_servo_pair
+XPSV18 c_servo_mirror c_servo_mirror 0 0 probe_servo_mirror
+XPSV19 c_bi c_servo_mirror 0 0 probe_servo_mirror
+XPSV10 c_bleed_gate c_bi c_driver_source 0 probe_servo_driver
+XPSV9 c_bleed_gate c_bleed_gate c_vdd c_vdd probe_servo_diode
 
 .control
 set wr_vecnames
@@ -58,6 +82,19 @@ foreach phase 0 120 240
   save @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids]
   save @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss]
   save @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
+  save xdut.xcore.vref_m xdut.xcore.vbn xdut.xcore.vbp xdut.xcore.xservo.sense xdut.xcore.xservo.sense_shift xdut.xcore.xservo.reference_shift
+  save xdut.xcore.xservo.servo_tail xdut.xcore.xservo.servo_mirror xdut.bi xdut.xcore.xservo.driver_source
+  save @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids]
+  save @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids]
+  save @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids]
+  save @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids]
+  save @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
   save @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss]
@@ -68,6 +105,7 @@ foreach phase 0 120 240
   wrdata headroom_nets_{$phase}.txt v(rfp) v(rfn) v(vdd) v(xdut.xcore.vgrf) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.logp) v(xdut.xcore.logn) v(xdut.xcore.ctp) v(xdut.xcore.ctn) v(xdut.xcore.bleed_gate)
   wrdata headroom_probes_{$phase}.txt @n.xpgm1.xm.nsg13_lv_nmos[vds] @n.xpgm1.xm.nsg13_lv_nmos[vgs] @n.xpgm1.xm.nsg13_lv_nmos[vdss] @n.xpgm2.xm.nsg13_lv_nmos[vds] @n.xpgm2.xm.nsg13_lv_nmos[vgs] @n.xpgm2.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[vds] @n.xpsw3.xm.nsg13_lv_nmos[vgs] @n.xpsw3.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[ids] @n.xpsw4.xm.nsg13_lv_nmos[vds] @n.xpsw4.xm.nsg13_lv_nmos[vgs] @n.xpsw4.xm.nsg13_lv_nmos[vdss] @n.xpsw4.xm.nsg13_lv_nmos[ids] @n.xpsw5.xm.nsg13_lv_nmos[vds] @n.xpsw5.xm.nsg13_lv_nmos[vgs] @n.xpsw5.xm.nsg13_lv_nmos[vdss] @n.xpsw5.xm.nsg13_lv_nmos[ids] @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids] @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss] @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
   wrdata headroom_ifamp_{$phase}.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+  wrdata headroom_servo_{$phase}.txt v(xdut.xcore.vref_m) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xservo.sense) v(xdut.xcore.xservo.sense_shift) v(xdut.xcore.xservo.reference_shift) v(xdut.xcore.xservo.servo_tail) v(xdut.xcore.xservo.servo_mirror) v(xdut.bi) v(xdut.xcore.xservo.driver_source) @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids] @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids] @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids] @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids] @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids] @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids] @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids] @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids] @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids] @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids] @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
   destroy all
 end
 
@@ -80,6 +118,7 @@ let range_vgs = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vgs]
 let range_vth = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vth]
 let range_gds = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[gds]
 wrdata headroom_range.txt range_vgs range_vth range_gds
+wrdata headroom_servo_high.txt v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.bleed_gate) v(vdd) v(xdut.xcore.vref_m) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xservo.sense) v(xdut.xcore.xservo.sense_shift) v(xdut.xcore.xservo.reference_shift) v(xdut.xcore.xservo.servo_tail) v(xdut.xcore.xservo.servo_mirror) v(xdut.bi) v(xdut.xcore.xservo.driver_source) @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids] @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids] @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids] @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids] @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids] @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids] @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids] @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids] @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids] @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids] @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
 wrdata headroom_ifamp_high.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
 .endc
 .end

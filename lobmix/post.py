@@ -301,6 +301,22 @@ PROBES = {
     "bl7": ("pmos", "ctp", "bleed_gate", "vdd"),
     "bl8": ("pmos", "ctn", "bleed_gate", "vdd"),
 }
+# The bleed servo stays a schematic, but its devices are read the same way, from its labelled
+# nets. bo and bi are one net (bi) in the channel.
+SERVO_PROBES = {
+    "sv11": ("nmos", "vdd", "xservo.sense", "xservo.sense_shift"),
+    "sv12": ("nmos", "vdd", "vref_m", "xservo.reference_shift"),
+    "sv13": ("nmos", "xservo.sense_shift", "vbn", None),
+    "sv14": ("nmos", "xservo.reference_shift", "vbn", None),
+    "sv15": ("pmos", "xservo.servo_tail", "vbp", "vdd"),
+    "sv16": ("pmos", "xservo.servo_mirror", "xservo.reference_shift", "xservo.servo_tail"),
+    "sv17": ("pmos", "bi", "xservo.sense_shift", "xservo.servo_tail"),
+    "sv18": ("nmos", "xservo.servo_mirror", "xservo.servo_mirror", None),
+    "sv19": ("nmos", "bi", "xservo.servo_mirror", None),
+    "sv10": ("nmos", "bleed_gate", "bi", "xservo.driver_source"),
+    "sv9": ("pmos", "bleed_gate", "bleed_gate", "vdd"),
+}
+SERVO_SUPPLY_PROBES = ("sv11", "sv12", "sv15", "sv9")
 GM_PROBES = ("gm1", "gm2")
 SWITCH_PROBES = {"mp": ("sw3", "sw5"), "mn": ("sw4", "sw6")}
 BLEED_PROBES = ("bl7", "bl8")
@@ -314,28 +330,35 @@ def net_vector(nets, net):
         return 0.0
     if net in ("rfp", "rfn", "vdd"):
         return nets[f"v({net})"]
+    if net == "bi":
+        return nets["v(xdut.bi)"]
     return nets[f"v(xdut.xcore.{net})"]
 
 
 def probe_vector(probes, probe, quantity):
-    kind = PROBES[probe][0]
+    kind = (PROBES.get(probe) or SERVO_PROBES[probe])[0]
     return probes[f"@n.xp{probe}.xm.nsg13_lv_{kind}[{quantity}]"]
 
 
-def check_probe_bias(nets, probes, name):
+def check_probe_bias(nets, probes, name, table=PROBES):
     """Each probe's Vds and Vgs must equal the channel's net voltages, or it does not copy its device.
 
     Vgs is compared as a mean over the window, because the kit's gate resistance lets the
     internal gate lag the pin by a few mV at each LO edge, in the probe as in the channel.
+    An operating point has no time axis and is compared as it stands.
     """
-    time = nets["time"]
+    time = nets.get("time")
     start, stop = average_window()
-    for probe, (_, drain, gate, source) in PROBES.items():
+    for probe, (_, drain, gate, source) in table.items():
         drain_error = np.abs(probe_vector(probes, probe, "vds")) - np.abs(net_vector(nets, drain) - net_vector(nets, source))
         gate_error = np.abs(probe_vector(probes, probe, "vgs")) - np.abs(net_vector(nets, gate) - net_vector(nets, source))
+        if time is None:
+            gate_mismatch = float(np.max(np.abs(gate_error)))
+        else:
+            gate_mismatch = abs(measure.window_mean(time, gate_error, start, stop))
         for quantity, error in (
             ("vds", float(np.max(np.abs(drain_error)))),
-            ("vgs", abs(measure.window_mean(time, gate_error, start, stop))),
+            ("vgs", gate_mismatch),
         ):
             if error > PROBE_BIAS_TOLERANCE_V:
                 raise MeasureError(f"{name}: probe {probe} {quantity} is {error * 1e3:.1f} mV off the channel's nets")
@@ -365,6 +388,22 @@ def least_ifamp_margin(columns, start=None, stop=None):
     )
 
 
+def servo_operating_point(columns, name):
+    """Least margin of the servo's devices and V_M less vref_m, at an operating point."""
+    check_probe_bias(columns, columns, name, SERVO_PROBES)
+    margin = measure.worst(
+        (float(np.min(np.abs(probe_vector(columns, probe, "vds")) - np.abs(probe_vector(columns, probe, "vdss")))) for probe in SERVO_PROBES),
+        "min",
+    )
+    error = float(np.mean(0.5 * (net_vector(columns, "mp") + net_vector(columns, "mn")) - net_vector(columns, "vref_m")))
+    return margin, error
+
+
+def servo_supply(time, probes, start, stop):
+    """Current that the servo draws from VDD: its followers, tail and bleed mirror diode."""
+    return sum(abs(measure.window_mean(time, probe_vector(probes, probe, "ids"), start, stop)) for probe in SERVO_SUPPLY_PROBES)
+
+
 def switch_state(time, nets, probes, start, stop):
     """Switch current per output side and the mixer output CM, window means."""
     sides = [
@@ -378,21 +417,29 @@ def switch_state(time, nets, probes, start, stop):
 def headroom():
     """Margins at 60 mV RF in the low range, least over the LO cycle and the three RF phases."""
     start, stop = average_window()
-    margins = {"gm": [], "switch": [], "bleed": [], "ifamp_low": []}
-    switch_current, mixer_cm, settles = [], [], []
+    margins = {"gm": [], "switch": [], "bleed": [], "ifamp_low": [], "servo": []}
+    switch_current, mixer_cm, settles, servo_errors, servo_currents = [], [], [], [], []
     for phase in PHASES:
         nets = read(f"headroom_nets_{phase}.txt")
         probes = read(f"headroom_probes_{phase}.txt")
         ifamp = read(f"headroom_ifamp_{phase}.txt")
+        servo = read(f"headroom_servo_{phase}.txt")
         check_gate_bias(nets, f"headroom_nets_{phase}.txt")
-        if not (np.array_equal(nets["time"], probes["time"]) and np.array_equal(nets["time"], ifamp["time"])):
+        if not all(np.array_equal(nets["time"], columns["time"]) for columns in (probes, ifamp, servo)):
             raise MeasureError(f"headroom phase {phase}: the files do not share one time axis")
+        nets = {**nets, **servo}
+        probes = {**probes, **servo}
         check_probe_bias(nets, probes, f"headroom phase {phase}")
+        check_probe_bias(nets, probes, f"headroom phase {phase}", SERVO_PROBES)
         time = nets["time"]
         margins["gm"].append(least_probe_margin(time, probes, GM_PROBES, start, stop))
         margins["switch"].append(least_probe_margin(time, probes, sum(SWITCH_PROBES.values(), ()), start, stop))
         margins["bleed"].append(least_probe_margin(time, probes, BLEED_PROBES, start, stop))
         margins["ifamp_low"].append(least_ifamp_margin(ifamp, start, stop))
+        margins["servo"].append(least_probe_margin(time, probes, SERVO_PROBES, start, stop))
+        cm_error = 0.5 * (net_vector(nets, "mp") + net_vector(nets, "mn")) - net_vector(nets, "vref_m")
+        servo_errors.append(measure.window_mean(time, cm_error, start, stop))
+        servo_currents.append(servo_supply(time, probes, start, stop))
 
         # the mean of the two sides is the bias; the difference is the converted signal
         sides, cm = switch_state(time, nets, probes, start, stop)
@@ -402,6 +449,9 @@ def headroom():
         switch_current.extend(sides)
         mixer_cm.append(cm)
     high = least_ifamp_margin(read("headroom_ifamp_high.txt"))
+    servo_high_margin, servo_high_error = servo_operating_point(read("headroom_servo_high.txt"), "headroom high range")
+    margins["servo"].append(servo_high_margin)
+    servo_errors.append(servo_high_error)
     on_state = read("headroom_range.txt")
     overdrive = abs(on_state["range_vgs"][0]) - abs(on_state["range_vth"][0])
     resistance = 1.0 / on_state["range_gds"][0]
@@ -412,6 +462,8 @@ def headroom():
         "isw_ma": float(np.mean(switch_current)) * 1e3,
         "isw_least_side_ma": measure.worst(switch_current, "min") * 1e3,
         "vm_v": float(np.mean(mixer_cm)),
+        "servo_error_mv": max(servo_errors, key=abs) * 1e3,
+        "servo_supply_ua": float(np.mean(servo_currents)) * 1e6,
         "range_overdrive_v": overdrive,
         "range_ron_pct": 100.0 * resistance / RANGE_SWITCH_RB_OHM,
         "settle_pct": measure.worst(settles, "max") * 100,

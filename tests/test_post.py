@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -192,6 +194,98 @@ def test_probe_on_swapped_nets_fails():
         probes["@n.xpsw5.xm.nsg13_lv_nmos[vds]"], probes["@n.xpsw3.xm.nsg13_lv_nmos[vds]"])
     with pytest.raises(MeasureError, match="off the channel"):
         post.check_probe_bias(nets, probes, "swapped")
+
+
+SERVO_NETS = {
+    "v(vdd)": 1.2, "v(xdut.xcore.vref_m)": 0.9, "v(xdut.xcore.vbn)": 0.42, "v(xdut.xcore.vbp)": 0.61,
+    "v(xdut.xcore.xservo.sense)": 0.901, "v(xdut.xcore.xservo.sense_shift)": 0.381,
+    "v(xdut.xcore.xservo.reference_shift)": 0.38, "v(xdut.xcore.xservo.servo_tail)": 0.82,
+    "v(xdut.xcore.xservo.servo_mirror)": 0.40, "v(xdut.bi)": 0.47, "v(xdut.xcore.xservo.driver_source)": 0.06,
+    "v(xdut.xcore.bleed_gate)": 0.50, "v(xdut.xcore.mp)": 0.903, "v(xdut.xcore.mn)": 0.899,
+}
+
+
+def servo_columns(margins=None, time=None):
+    """Servo nets and probe vectors that copy them; margins sets |Vds| - |Vdsat| of chosen probes (0.2 V otherwise)."""
+    margins = margins or {}
+    shape = np.ones(1) if time is None else np.ones_like(time)
+    columns = {name: value * shape for name, value in SERVO_NETS.items()}
+    if time is not None:
+        columns["time"] = time
+    for probe, (kind, drain, gate, source) in post.SERVO_PROBES.items():
+        sign = -1 if kind == "pmos" else 1
+        prefix = f"@n.xp{probe}.xm.nsg13_lv_{kind}"
+        for quantity, net in (("vds", drain), ("vgs", gate)):
+            columns[f"{prefix}[{quantity}]"] = sign * (post.net_vector(columns, net) - post.net_vector(columns, source))
+        columns[f"{prefix}[vdss]"] = sign * (np.abs(columns[f"{prefix}[vds]"]) - margins.get(probe, 0.2))
+        columns[f"{prefix}[ids]"] = sign * 5e-6 * shape
+    return columns
+
+
+def test_servo_probes_match_the_servo_nets():
+    time = np.linspace(0, post.TRAN_S, 601)
+    columns = servo_columns(time=time)
+    post.check_probe_bias(columns, columns, "good", post.SERVO_PROBES)
+
+
+@pytest.mark.parametrize("vector", ["@n.xpsv17.xm.nsg13_lv_pmos[vds]", "@n.xpsv10.xm.nsg13_lv_nmos[vgs]", "@n.xpsv13.xm.nsg13_lv_nmos[vds]"])
+def test_servo_probe_off_the_servo_bias_fails(vector):
+    columns = servo_columns()
+    columns[vector] = columns[vector] + 2e-3
+    with pytest.raises(MeasureError, match="off the channel"):
+        post.check_probe_bias(columns, columns, "shifted", post.SERVO_PROBES)
+
+
+def test_servo_probe_on_the_wrong_output_net_fails():
+    columns = servo_columns()
+    columns["@n.xpsv17.xm.nsg13_lv_pmos[vds]"] = columns["@n.xpsv16.xm.nsg13_lv_pmos[vds]"]
+    with pytest.raises(MeasureError, match="probe sv17 vds"):
+        post.check_probe_bias(columns, columns, "swapped", post.SERVO_PROBES)
+
+
+@pytest.mark.parametrize("margins, least", [
+    ({"sv17": 0.08, "sv13": 0.12}, 0.08),
+    ({"sv17": 0.12, "sv13": 0.08}, 0.08),
+    ({"sv15": -0.03, "sv9": 0.04}, -0.03),
+])
+def test_servo_margin_is_the_least_over_its_devices(margins, least):
+    margin, error = post.servo_operating_point(servo_columns(margins), "op")
+    assert margin == pytest.approx(least, abs=1e-9)
+    assert error == pytest.approx(1e-3, abs=1e-9)
+
+
+def test_servo_margin_over_a_window_takes_its_lowest_point():
+    """A dip inside the averaging window counts; a deeper one before it does not."""
+    time = np.linspace(0, post.TRAN_S, 6001)
+    columns = servo_columns(time=time)
+    dip = np.where(np.abs(time - 58e-9) < 0.5e-9, 0.03, 0.0) + np.where(np.abs(time - 30e-9) < 0.5e-9, 0.1, 0.0)
+    columns["@n.xpsv19.xm.nsg13_lv_nmos[vdss]"] = columns["@n.xpsv19.xm.nsg13_lv_nmos[vdss]"] + 0.15 + dip
+    start, stop = post.average_window()
+    assert post.least_probe_margin(time, columns, post.SERVO_PROBES, start, stop) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_servo_supply_counts_only_the_devices_on_vdd():
+    time = np.linspace(0, post.TRAN_S, 601)
+    columns = servo_columns(time=time)
+    columns["@n.xpsv9.xm.nsg13_lv_pmos[ids]"] = -45e-6 * np.ones_like(time)
+    start, stop = post.average_window()
+    assert post.servo_supply(time, columns, start, stop) == pytest.approx(60e-6, rel=1e-9)
+
+
+def test_servo_without_a_probe_fails():
+    columns = servo_columns()
+    del columns["@n.xpsv12.xm.nsg13_lv_nmos[vdss]"]
+    with pytest.raises(KeyError):
+        post.servo_operating_point(columns, "op")
+
+
+def test_headroom_without_the_servo_file_fails(run_folder, capsys):
+    time = np.linspace(0, post.TRAN_S, 61)
+    for phase in post.PHASES:
+        for name in ("nets", "probes", "ifamp"):
+            write_columns(run_folder / f"headroom_{name}_{phase}.txt", {"time": time, "v(rfp)": 0.6 + 0 * time})
+    assert post.main(["headroom"]) == 1
+    assert "headroom_servo_0.txt" in capsys.readouterr().err
 
 
 # NOISE FIGURE
@@ -409,3 +503,37 @@ def test_lo_missing_gate_fails(run_folder):
     text = (run_folder / "lo_tran.txt").read_text().replace("v(xdut.xcore.logn)", "v(xdut.xcore.lognx)")
     (run_folder / "lo_tran.txt").write_text(text)
     assert post.main(["lo"]) == 1
+
+
+# PROBE SIZES
+
+PROBE_DEVICES = {
+    "probe_gm": ("lobmix_mixer", ("M1", "M2")),
+    "probe_switch": ("lobmix_mixer", ("M3", "M4", "M5", "M6")),
+    "probe_bleed": ("lobmix_mixer", ("M7", "M8")),
+    "probe_servo_follower": ("lobmix_servo", ("M11", "M12")),
+    "probe_servo_sink": ("lobmix_servo", ("M13", "M14")),
+    "probe_servo_tail": ("lobmix_servo", ("M15",)),
+    "probe_servo_pair": ("lobmix_servo", ("M16", "M17")),
+    "probe_servo_mirror": ("lobmix_servo", ("M18", "M19")),
+    "probe_servo_driver": ("lobmix_servo", ("M10",)),
+    "probe_servo_diode": ("lobmix_servo", ("M9",)),
+}
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def device_sizes(text, pattern):
+    """Name, model and w, l, ng of every device that pattern finds."""
+    sizes = {}
+    for name, model, fields in re.findall(pattern, text, flags=re.M):
+        sizes[name] = {"model": model, **{key: value for key, value in re.findall(r"(\w+)=(\S+)", fields) if key in ("w", "l", "ng")}}
+    return sizes
+
+
+def test_every_probe_has_the_size_of_its_devices():
+    probes = device_sizes((ROOT / "benches/probes.inc").read_text(), r"^\.subckt (\w+) d g s b\nXM d g s b (\w+) (.*)$")
+    assert set(probes) == set(PROBE_DEVICES)
+    for probe, (cell, devices) in PROBE_DEVICES.items():
+        schematic = device_sizes((ROOT / f"cells/{cell}.sch").read_text(), r"\{name=(M\d+) (?=.*model=(\w+))(.*)\}")
+        for device in devices:
+            assert schematic[device] == probes[probe], f"{probe} differs from {device} of {cell}"
