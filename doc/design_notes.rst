@@ -7,10 +7,10 @@ entries say so.
 Mixer and inductor
 ------------------
 
-- **Bleed servo could not reach the bleed gates.** The servo opamp has an NMOS input pair at
-  the mixer output common mode (0.9 V), so its output cannot fall to the bleed gate level
-  (about 0.49 V at tt). The opamp now drives a degenerated NMOS into a 1:16 PMOS mirror that
-  sets both bleed halves, and the dominant-pole capacitor sits on the opamp output.
+- **Bleed servo could not reach the bleed gates.** The first servo opamp had an NMOS input
+  pair at the mixer output common mode (0.9 V), so its output could not fall to the bleed
+  gate level (about 0.49 V at tt). The opamp now drives a degenerated NMOS into a 1:16 PMOS
+  mirror that sets both bleed halves, and the dominant-pole capacitor sits on the opamp output.
 - **Tank resonated at 5.65 GHz.** The X node carries 86 fF in the circuit, not the 82 fF
   first estimated. Each inductor half went from 5.74 nH to 5.45 nH, which puts the
   differential resonance at 5.80 GHz at tt (5.71 GHz ss_cold, 5.89 GHz ff_hot).
@@ -25,34 +25,107 @@ Mixer and inductor
   X-node headroom and kept 0.109 V against the 0.1 V needed at ss_cold, while the switch
   margin stayed at -37 mV at ff_hot. The LO buffer now sets its high level from a switch
   replica (see LO buffer below).
-- **Open: the servo's output range does not cover the corners.** The OTA has an NMOS input
-  pair at V_M, so its output cannot fall below about 0.65 V at ff_hot, while the degenerated
-  driver needs its gate lower there. At ss, 85 C the same driver is short of drain voltage.
-  Widening the driver only trades one against the other (operating points of the channel
-  with both drawn cells extracted):
+- **The servo's output range did not cover the corners.** The first OTA had an NMOS input
+  pair at V_M, so its output could not fall below about 0.65 V at ff_hot, where the
+  degenerated driver M10 needed its gate lower. Its output device sat 48 mV into triode there
+  and V_M ended 9 mV high (87 mV and 20 mV at ff devices, wcs passives, 85 C, 1.26 V). At ss,
+  85 C and at ss devices with bcs passives at -20 C, the driver's source sat 0.24 V up on a
+  5 kOhm R5 and the driver was 9 to 18 mV short of saturation. Widening the driver only traded
+  one case against the other.
+
+  The OTA now has a PMOS input pair behind NMOS followers. M11 and M12 shift the sensed
+  common mode and vref_m down by one Vgs into the pair's range. The pair M16/M17 sits in its
+  own n-well on the tail and works into the NMOS mirror M18/M19, and its tail M15 is fed from
+  the bias cell's vbp, which is a new port of lobmix_servo. The OTA output now reaches from
+  about 0.2 V up to the pair's source less its Vdsat, which covers the driver gate (0.41 to
+  0.54 V) at every corner. The driver is 8u/1u over a 1.3 kOhm R5, so its source sits about
+  60 mV up and it keeps at least 0.15 V above its Vdsat.
+
+  The headroom bench holds the servo with the project row servo_headroom (at least 50 mV).
+  Its figure is the least |Vds| - |Vdsat| of the eleven servo devices, read from probe
+  devices at the servo's net voltages over the low range's three 60 ns runs and at the high
+  range's operating point. The bench also prints V_M less vref_m (the larger of the last 20 LO
+  periods of each run and the high range's operating point) and the servo's supply current.
 
   .. list-table::
      :header-rows: 1
 
-     * - Driver M10
-       - Driver margin, ss 85 C / ss bcs -20 C
-       - OTA output margin, ff_hot / ff wcs 85 C
-       - V_M above target, ff_hot / ff wcs 85 C
-     * - 4u (kept)
-       - -9 / -18 mV
-       - -48 / -87 mV
-       - 9 / 20 mV
-     * - 6u
-       - 14 / 5 mV
-       - -102 / -138 mV
-       - 25 / 45 mV
-     * - 8u
-       - 27 / 17 mV
-       - -139 / -173 mV
-       - 43 / 69 mV
+     * - Corner
+       - servo_headroom
+       - V_M less vref_m
+       - bleed_loop_stability
+       - Servo supply
+     * - tt
+       - 175 mV
+       - -1.48 mV
+       - 66.3 deg
+       - 59 uA
+     * - ss_cold
+       - 174 mV
+       - -2.24 mV
+       - 68.5 deg
+       - 51 uA
+     * - ff_hot
+       - 130 mV
+       - -0.70 mV
+       - 63.7 deg
+       - 71 uA
+     * - ss, 85 C, 1.14 V
+       - 113 mV
+       - -0.69 mV
+       - 71.6 deg
+       - 52 uA
+     * - ff, -20 C, 1.26 V
+       - 192 mV
+       - -0.96 mV
+       - 59.4 deg
+       - 68 uA
+     * - ss, bcs, -20 C, 1.14 V
+       - 148 mV
+       - -1.34 mV
+       - 64.0 deg
+       - 62 uA
+     * - ff, wcs, 85 C, 1.26 V
+       - 116 mV
+       - -0.90 mV
+       - 68.4 deg
+       - 58 uA
 
-  The fix is an OTA with a PMOS input pair behind NMOS followers, as in the bias cell's
-  replica amplifier, whose output can reach both levels. It is not built yet.
+  The first three rows come from `signoff sim signoff/lobmix.toml headroom --corner C` and
+  the same for stab, the others from `signoff sim crossings/lobmix_crossings.toml` with the
+  crossing corners, all on the schematic. The phase margin is the worse of both ranges and
+  both loads.
+
+  V_M is still settling at the end of each 60 ns run, because the LO start steps it at t = 0
+  and the servo crosses over near 4 MHz. The same deck run for 400 ns at ss_cold (phase 0,
+  ngspice outside signoff) reads -1.90 mV over the last 20 LO periods before 60 ns, -1.23 mV
+  before 100 ns and -1.00 mV from 200 ns on, which is the -1.0 mV of the operating point with
+  the LO held. At the seven corners V_M settles 0.6 to 1.0 mV below vref_m (operating points of
+  the stab bench's netlist, low range, LO held), so only the 60 ns reading at ss_cold passes
+  2 mV.
+
+  The servo draws 4 uA more than the old one at tt (55 uA), most of it the 45 uA of the bleed
+  mirror diode. The cg bench at tt in the high range gives 26.326 dB and 8.621 mA, against
+  26.332 dB and 8.618 mA with the old servo (base commit fd8678b, same command).
+
+  With V_M now held, the switches lose the extra drain voltage that the old servo's error
+  gave them at the fast corners: switch_headroom reads 36 mV at ff_hot and 20 mV at ff, wcs,
+  85 C (against 43 mV and 36 mV on commit 9529261), still above its 0 V limit.
+
+- **Lighter degeneration tripled the servo's loop gain.** The servo's loop gain goes with the
+  driver's degenerated gm over M9's gm, that is with M9's overdrive over the drop across R5.
+  With R5 cut from 5 kOhm to 1.3 kOhm the bleed loop crossed at 14 MHz with 22 degrees at tt.
+  A 1:32 bleed mirror with half the driver current changed it little, because M9's gm fell
+  with the current. The OTA's tail is now 1/8 of the vbp unit (1u/2u, about 1.2 uA), which
+  puts the crossover near 4 MHz with 59 to 72 degrees over the seven corners.
+- **The new OTA's mirror gave a systematic offset.** With 2u/4u mirror devices at 0.6 uA each
+  the diode sat 0.15 to 0.2 V below the OTA output, and with the kit's low Early voltage V_M
+  sat 3.2 to 4.5 mV below vref_m at every corner (operating point with the LO held). Narrow
+  long devices (0.5u/4u) lift the diode to within 48 to 93 mV of the output, and V_M then
+  sits 0.6 to 1.0 mV low at the operating point.
+- **A wide single-finger PMOS has a higher threshold.** A 64 um pair drawn as one finger
+  showed |Vth| of 0.59 V at ss, 85 C against 0.49 V for 32 um in one finger (body on the
+  source in both), and its tail lost its margin. The pair is 32 um in eight 4 um fingers.
 
 - **Servo nets lost their names in the redrawn schematic.** xschem names a net that
   carries no label net1, net2 and so on, so the wired servo netlisted sense, servo_mirror,
