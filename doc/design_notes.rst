@@ -110,7 +110,9 @@ Mixer and inductor
 
   With V_M now held, the switches lose the extra drain voltage that the old servo's error
   gave them at the fast corners: switch_headroom reads 36 mV at ff_hot and 20 mV at ff, wcs,
-  85 C (against 43 mV and 36 mV on commit 9529261), still above its 0 V limit.
+  85 C (against 43 mV and 36 mV on commit 9529261), still above its 0 V limit. At ss, 85 C the
+  old servo left V_M about 8 mV low, which lowered the IF virtual ground. With V_M held,
+  if_input_headroom there reads 50.4 mV against its 50 mV limit (55 mV on commit 9529261).
 
 - **Lighter degeneration tripled the servo's loop gain.** The servo's loop gain goes with the
   driver's degenerated gm over M9's gm, that is with M9's overdrive over the drop across R5.
@@ -123,6 +125,12 @@ Mixer and inductor
   sat 3.2 to 4.5 mV below vref_m at every corner (operating point with the LO held). Narrow
   long devices (0.5u/4u) lift the diode to within 48 to 93 mV of the output, and V_M then
   sits 0.6 to 1.0 mV low at the operating point.
+- **Centring V_M cost the IF input pair its margin at ss, 85 C.** A 0.5u/6u mirror moves the
+  diode closer to the OTA output and puts V_M 0.6 mV low to 0.1 mV high at the operating
+  points (60 ns reading at most 1.92 mV, at ss_cold, over the six corners run before the
+  seventh was stopped). The higher V_M lifts the IF virtual
+  ground, and if_input_headroom at ss, 85 C fell to 49.98 mV against its 50 mV limit. The
+  mirror stays at 0.5u/4u, which keeps that row at 50.4 mV and V_M 0.6 to 1.0 mV low.
 - **A wide single-finger PMOS has a higher threshold.** A 64 um pair drawn as one finger
   showed |Vth| of 0.59 V at ss, 85 C against 0.49 V for 32 um in one finger (body on the
   source in both), and its tail lost its margin. The pair is 32 um in eight 4 um fingers.
