@@ -47,17 +47,14 @@ build/gds/%.gds: layout/%.tcl | setup
 # EXTRACTED NETLISTS
 # Magic's extraction has one device per finger. Merging the parallel fingers keeps every
 # wiring capacitance and makes a transient of the channel about three times cheaper.
-# The switch quad keeps its fingers, because its offset rests on the kit's L mismatch,
-# which is drawn once per instance.
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
-SEPARATE_lobmix_mixer := --separate logp,logn
 
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
-	$(PYTHON_EXE) tools/merge_fingers.py $(SEPARATE_$*) build/extracted/$*.spice $@
+	$(PYTHON_EXE) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # PYTHON
 venv: $(VENV)/.done

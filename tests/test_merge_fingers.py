@@ -57,9 +57,3 @@ def test_unknown_parameter_fails():
 def test_unreadable_number_fails():
     with pytest.raises(ValueError):
         merge_fingers.value("4uu")
-
-
-def test_separate_gate_keeps_its_fingers():
-    merged, _ = merge_fingers.merge(EXTRACTED.splitlines(), separate={"g"})
-    assert len(devices(merged)) == 3
-    assert EXTRACTED.splitlines()[2] in merged

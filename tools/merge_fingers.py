@@ -1,6 +1,6 @@
 """Merge the parallel MOS fingers of a Magic extraction into one device each.
 
-Usage: python tools/merge_fingers.py [--separate NET,...] IN.spice OUT.spice
+Usage: python tools/merge_fingers.py IN.spice OUT.spice
 
 Magic writes one sg13_lv device per finger, which makes a transient of the channel about five
 times slower than the schematic. Fingers that share gate, bulk, the same pair of diffusion
@@ -8,13 +8,8 @@ nets, length and finger width become one device with w and ng summed and the dif
 and perimeters added (the kit's model takes given areas as totals). Dummies, whose four
 terminals sit on one net, carry no current and are left out. Every other line, the wiring
 capacitance included, is copied unchanged.
-
-The kit draws its L and W mismatch once per instance, whatever the finger count. Devices
-whose gate is on a net given with --separate keep one instance per finger, as drawn, where a
-row rests on that mismatch.
 """
 
-import argparse
 import re
 import sys
 from collections import OrderedDict
@@ -46,7 +41,7 @@ def parse_device(line):
     return {"name": name, "d": drain, "g": gate, "s": source, "b": bulk, "model": model, "params": params}
 
 
-def merge(lines, separate=()):
+def merge(lines):
     out = []
     groups = OrderedDict()
     dropped = 0
@@ -60,9 +55,6 @@ def merge(lines, separate=()):
             continue
         if len({device["d"], device["g"], device["s"], device["b"]}) == 1:
             dropped += 1
-            continue
-        if device["g"] in separate:
-            out.append(line)
             continue
 
         params = device["params"]
@@ -106,28 +98,19 @@ def emit(groups):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="merge parallel MOS fingers")
-    parser.add_argument("--separate", default="", help="gate nets whose fingers stay separate")
-    parser.add_argument("source")
-    parser.add_argument("target")
-    args = parser.parse_args()
-    separate = {net for net in args.separate.split(",") if net}
-
-    with open(args.source) as handle:
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py IN.spice OUT.spice")
+    with open(sys.argv[1]) as handle:
         lines = handle.read().splitlines()
     if any(line.startswith("+") for line in lines):
         sys.exit("continuation lines are not read")
-    gates = {parse_device(line)["g"] for line in lines if line[:1] in "Xx" and parse_device(line)}
-    if separate - gates:
-        sys.exit(f"no device has its gate on {sorted(separate - gates)}")
-
     before = sum(1 for line in lines if line[:1] in "Xx" and parse_device(line))
-    merged, dropped = merge(lines, separate)
+    merged, dropped = merge(lines)
     after = sum(1 for line in merged if line[:1] in "Xx" and parse_device(line))
-    with open(args.target, "w") as handle:
-        handle.write(f"* written by tools/merge_fingers.py from {args.source}\n")
+    with open(sys.argv[2], "w") as handle:
+        handle.write(f"* written by tools/merge_fingers.py from {sys.argv[1]}\n")
         handle.write("\n".join(merged) + "\n")
-    print(f"{args.source}: {before} MOS fingers, {dropped} dummies left out, {after} devices")
+    print(f"{sys.argv[1]}: {before} MOS fingers, {dropped} dummies left out, {after} devices")
 
 
 if __name__ == "__main__":
