@@ -469,17 +469,27 @@ Benches and measurement
   low range at ff_hot lost less than 1 dB at 160 mV, and the bench failed with no figure
   (CI run of commit 9529261; tt gave 148.5 mV and ss_cold 137.8 mV). The ladder now goes on to
   220 and 300 mV.
-- **The extracted drawn cells make every channel run about five times slower.** Magic
-  extracts one device for each finger, so the channel holds about 700 transistors with both
-  drawn cells extracted against about 100 on the schematic. A 60 ns run costs about
-  2.9 CPU-minutes against 0.6 at the same 10 ps step (the flatness bench at tt, five runs in
-  14.5 minutes). One whole run of lobmix.toml with both layout keys (a fresh clone of commit
-  3669061, on a machine loaded by other runs) took 338 CPU-minutes before flatness, p1db and
-  beat reached their 30-minute limit; the estimate for a whole run is about 590
-  CPU-minutes, four times the 150 that CI allows. lobmix.toml therefore simulates both drawn
-  cells as schematics with their extracted wiring as estimates, and each drawn cell is
-  extracted in its own analog configuration. A netlist of the project's own with the
-  parallel fingers merged is the next step.
+- **The extracted drawn cells made every channel run about five times slower.** Magic
+  extracts one device for each finger, so the channel held about 300 transistors with both
+  drawn cells extracted against 85 on the schematic. A 60 ns run cost about 2.9 CPU-minutes
+  against 0.6 at the same 10 ps step (the flatness bench at tt, five runs in 14.5 minutes),
+  and one whole run of lobmix.toml with both layout keys (a fresh clone of commit 3669061, on
+  a machine loaded by other runs) took 338 CPU-minutes before flatness, p1db and beat reached
+  their 30-minute limit. lobmix.toml now takes each drawn cell's netlist from
+  tools/merge_fingers.py, which merges the fingers that share gate, bulk, diffusion nets,
+  length and finger width into one device (w and ng summed, diffusion areas and perimeters
+  added) and leaves out the dummies, whose terminals all sit on one rail. Every wiring
+  capacitance is kept. The cg bench at tt (both ranges, both cells extracted, before the
+  servo and shield changes) gives 26.300 and 8.184 dB merged against 26.294 and 8.177 dB with
+  one device per finger, and 8.616 against 8.613 mA, for 284 CPU-seconds against 809 on the
+  same loaded machine.
+- **Separate quad fingers cost three quarters more CPU.** The kit draws its L and W mismatch
+  once per instance, so a merged switch carries the whole 2 nm L sigma where six separate
+  fingers average it. Keeping the quad's 24 fingers separate and merging the rest gave an
+  offset sigma of 13.2 mV over 30 samples at tt, but the cg bench at tt took 399 CPU-seconds
+  against 225 with every finger merged (idle machine, one job). CI cannot carry that, so the
+  quad is merged like the rest, and the offset row is judged with the schematic's mismatch
+  (see Offset).
 - **The operating point with both drawn cells extracted failed at ss_cold.** Gmin and source
   stepping failed and ngspice fell back to a transient operating point, which the post
   scripts reject. A 1 TOhm shunt from every node to ground (rshunt in the fixture's options)
