@@ -21,4 +21,4 @@ CLOAD ifp ifn 2p
 
 * 1 TOhm from every node to ground lets the operating point of the extracted cells converge
 * by source stepping at ss_cold, where it otherwise fails and falls back to a transient one.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=2e-4 rshunt=1e12

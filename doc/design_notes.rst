@@ -490,6 +490,23 @@ Benches and measurement
   against 225 with every finger merged (idle machine, one job). CI cannot carry that, so the
   quad is merged like the rest, and the offset row is judged with the schematic's mismatch
   (see Offset).
+- **A merged device has a third less gate capacitance.** The kit's model gives one 24 um
+  switch written with ng=6 and the extraction's diffusion areas (pre_layout=0) 16.4 fF of gate
+  capacitance at tt, against 24.3 fF for the same six fingers written apart, and 22.9 fF for
+  the schematic device (pre_layout=1). Written as one finger of 24 um it has the gate
+  capacitance of the six fingers but 61 % more drain current, so ng must stay. With both cells
+  merged the LO rise at the switch gates read 33.5 ps at tt and 36.9 ps at ss_cold, against
+  38.8 and 43.5 ps on Magic's netlist; the mixer and the LO buffer each give about half of
+  the difference. The gain, which hardly depends on the LO edges, agrees within 0.01 dB. The
+  lo rows therefore run in signoff/lobmix_fingers.toml, on Magic's netlist of both cells,
+  where the 2 ns lo bench costs little, and lobmix.toml runs every other row merged.
+- **Gear integration took a quarter more CPU than needed.** With both cells merged, the
+  trapezoidal method at reltol 2e-4 in place of gear at 1e-4 takes the cg bench at tt from
+  300 to 225 CPU-seconds (one job, idle machine) and the p1db, flatness, beat, headroom, lo
+  and nf benches at tt from 2425 to 1713. The figures move by at most 0.009 dB (cg 26.298 to
+  26.301 dB, beat 26.316 to 26.325 dB, flatness ripple 0.070 to 0.074 dB), 0.3 mV in p1db
+  (149.97 to 150.26 mV), 0.002 dB in the noise figure, 1.8 mV in a headroom margin and
+  0.04 ps in the LO rise. At reltol 1e-3 the gain fell by 0.17 dB, which is too much.
 - **The operating point with both drawn cells extracted failed at ss_cold.** Gmin and source
   stepping failed and ngspice fell back to a transient operating point, which the post
   scripts reject. A 1 TOhm shunt from every node to ground (rshunt in the fixture's options)
