@@ -96,12 +96,13 @@ signoff/pending under that part.
    * - C2
      - No bench runs the binding rows on the extracted core.
      - serious
-     - Both cells are drawn and each has an analog configuration that runs the gain row on
-       the channel with that cell extracted. With both extracted in lobmix.toml a whole run
-       costs about four times CI's CPU budget, so lobmix.toml keeps them as schematics with
-       their extracted wiring for now (open, extracted_channel on signoff/pending).
-     - signoff/lobmix_mixer.toml and signoff/lobmix_lobuf.toml; one whole run of
-       lobmix.toml with both extracted (README, Results)
+     - Both cells are drawn, and every row of lobmix.toml runs with both extracted. Its
+       netlists are Magic's with the parallel fingers merged (tools/merge_fingers.py), which
+       costs a third of the CPU. The kit's model gives merged devices less gate capacitance,
+       so the LO edge rows run on Magic's own netlist in lobmix_fingers.toml. Each cell also
+       has an analog configuration that runs the gain row with that cell alone extracted.
+     - every row of signoff/lobmix.toml; signoff/lobmix_fingers.toml,
+       signoff/lobmix_mixer.toml and signoff/lobmix_lobuf.toml
    * - C3
      - ready rises 1.28 us after reset while the channel may take up to 10 us to settle.
      - serious
@@ -140,9 +141,10 @@ signoff/pending under that part.
      - R_LO of 81 Ohm with a 5 mA tail and a 32 um pair; the common load is a PMOS whose
        gate a second loop sets from a switch replica, so the LO high level falls with the
        switch Vgs (72 mV below VDD at ss_cold, 157 mV at ff_hot). With both drawn cells
-       extracted the gates rise in 35 to 43 ps and fall in 25 to 27 ps. The edges are fast
+       extracted the gates rise in 35 to 44 ps and fall in 25 to 28 ps. The edges are fast
        but not alike, and the crossing now sits above the level between crossings.
-     - project rows lo_rise, lo_fall, lo_dip at every corner (lo bench)
+     - project rows lo_rise, lo_fall, lo_dip at every corner (lo bench), judged on Magic's
+       netlist of both drawn cells in signoff/lobmix_fingers.toml
    * - E3
      - if_input_headroom covered only the low range.
      - moderate
@@ -171,10 +173,11 @@ signoff/pending under that part.
      - moderate
      - The LO-swing opamp drives the tail through a follower (M7 keeps 59 mV at ff_hot),
        and the replica amplifier's input pair is 32u/1u, so its tail keeps 67 mV at ss,
-       85 C. The bleed driver is still 9 to 18 mV short at ss, 85 C, and the servo OTA's
-       output 48 mV short at ff_hot: widening the driver trades one against the other, and
-       the OTA needs a PMOS input pair behind followers (open, on signoff/pending).
-     - crossing runs (make crossings), recorded in doc/design_notes.rst
+       85 C. The bleed servo's OTA is now a PMOS input pair behind NMOS followers, fed
+       from vbp, with a lightly degenerated driver, so every servo device keeps at least
+       113 mV above saturation at the seven corners run (schematic).
+     - project row servo_headroom (headroom bench); crossing runs (make crossings),
+       recorded in doc/design_notes.rst
    * - E8
      - The leaf schematics carried a label on every pin and no wires.
      - moderate
@@ -203,6 +206,7 @@ signoff/pending under that part.
        single-cell extraction holds.
      - moderate
      - Routes between cells stay in lobmix_core. The wiring inside a drawn cell comes from
-       its extraction, or, in a configuration that simulates that cell as a schematic, from
-       an estimate equal to its extracted wiring (spice/wires_*.spice).
+       its extraction, or, in an analog configuration that simulates the other drawn cell as
+       a schematic, from an estimate equal to that cell's extracted wiring
+       (spice/wires_*_drawn.spice).
      - lo rows and cg on the extracted cells; the two analog configurations
