@@ -79,8 +79,10 @@ crossings: netlists layouts extracted venv
 	  echo "== $$bench at $$corner"; signoff sim crossings/lobmix_crossings.toml $$bench --corner $$corner || status=1; \
 	done; done; exit $$status
 
+# offset over 200 samples on the merged netlists that CI runs, and on Magic's netlists
 offset200: netlists layouts extracted venv
 	signoff sim signoff/lobmix.toml offset --corner tt --samples 200
+	signoff sim records/lobmix_offset_fingers.toml offset --corner tt --samples 200
 
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
 rnoise: venv

@@ -350,6 +350,67 @@ microns.
 - **Stale cell.** Magic loads a saved lobmix_lobuf.mag from an earlier run and adds to it,
   and the GDS write then failed. The script deletes saved cells before it starts.
 
+Crossings
+---------
+
+`make crossings` on commit f5754b2 ran the headroom, stab and startup benches once, with both
+drawn cells extracted (merged), at ss, 85 C, 1.14 V (ss_hot); ff, -20 C, 1.26 V (ff_cold); ss
+devices with bcs passives at -20 C, 1.14 V (ss_bcs_cold); and ff devices with wcs passives at
+85 C, 1.26 V (ff_wcs_hot). Every row was met. The least figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_hot
+     - ff_cold
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - gm_headroom
+     - 0.139 V
+     - 0.243 V
+     - 0.115 V
+     - 0.268 V
+   * - switch_headroom
+     - 0.104 V
+     - 0.063 V
+     - 0.146 V
+     - 0.021 V
+   * - if_input_headroom
+     - 0.050 V
+     - 0.142 V
+     - 0.087 V
+     - 0.110 V
+   * - servo_headroom
+     - 0.113 V
+     - 0.192 V
+     - 0.148 V
+     - 0.116 V
+   * - if_loop_stability
+     - 64.5 deg
+     - 53.6 deg
+     - 57.6 deg
+     - 61.5 deg
+   * - bleed_loop_stability
+     - 71.9 deg
+     - 59.9 deg
+     - 64.3 deg
+     - 68.7 deg
+   * - lo_level_loop_stability
+     - 85.3 deg
+     - 65.0 deg
+     - 94.0 deg
+     - 59.4 deg
+   * - startup
+     - 4.11 us
+     - 3.99 us
+     - 4.16 us
+     - 3.86 us
+
+The IF input pair at ss_hot (50.4 mV against 50 mV) and the switches at ff_wcs_hot (21 mV)
+have the least room. Both shrank when the new servo put V_M on its target; the IF input pair
+in lobmix_ifhalf is the place to add margin.
+
 Offset
 ------
 
@@ -430,14 +491,16 @@ Offset
   quadrature). The Gm pair's mismatch is a DC current at X, which the quad moves to the LO
   frequency, so it hardly reaches the output.
 
-- **200 samples on the drawn channel: 13.7 mV.** `make offset200` (signoff sim of the offset
-  bench at tt with 200 samples, on commit 628b26c with both drawn cells extracted) gives a
-  sigma of 13.70 mV, under the 15 mV this work aimed at and the 14 mV of the plan. CI's
-  30-sample row read 14.6 mV on the same netlists. No device was resized for it. Magic
-  extracts each finger of the quad as a device of its own, and the kit draws L for each
-  device, so the quad's L term averages over its six fingers in the drawn channel, where
-  the schematic holds one draw a switch. The replica amplifier's input pair was widened
-  after this run (Bias above); it sets only common-mode levels.
+- **200 samples on the drawn channel: 15.4 mV merged, 13.4 mV as drawn.** `make offset200`
+  (signoff sim of the offset bench at tt with 200 samples, both drawn cells extracted, commit
+  f5754b2 with the shielded mixer and the new servo) gives 15.36 mV on the merged netlists
+  that CI runs and 13.38 mV on Magic's netlists (records/lobmix_offset_fingers.toml). The
+  kit draws L once per instance, so as drawn each of the quad's six fingers per switch has a
+  draw of its own and the L term averages, while the merged switch carries the schematic's
+  single draw. The figure as drawn meets the 15 mV this work aimed at, and the merged one,
+  which CI's 30-sample row sees (14.98 mV), is 0.36 mV above it. An earlier run on commit
+  628b26c (old servo, unshielded mixer, Magic's netlists) gave 13.70 mV. No device was
+  resized for either.
 
 - **The drawn mixer core had a systematic offset of 7.8 mV.** The same bench without
   mismatch gives 7.79 mV at tt with both cells extracted (the mean of the 200 samples is

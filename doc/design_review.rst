@@ -130,10 +130,12 @@ signoff/pending under that part.
        stands on its common source as an LO-rate square wave that the X node does not
        follow. The kit's 2 nm L sigma per instance adds about as much as the Vth term. With
        mismatch in one block at a time (30 samples each) the quad gives 8.6 mV and all the
-       rest 9.8 mV. The drawn quad is extracted finger by finger, so its L term averages.
-     - make offset200: 13.70 mV over 200 samples with both drawn cells extracted; row
-       offset_sigma_high (30 samples in CI). A systematic offset of 7.8 mV from the
-       mixer's LO track order is open (doc/design_notes.rst, Offset).
+       rest 9.8 mV. As drawn, each quad finger has its own L draw, so the L term averages.
+       The mixer's LO tracks run between VSS shields, which took its systematic offset from
+       7.8 mV to -0.08 mV.
+     - make offset200: 13.38 mV over 200 samples on Magic's netlists of both drawn cells,
+       15.36 mV on the merged netlists that CI runs; row offset_sigma_high (30 samples in
+       CI, 14.98 mV)
    * - E2
      - The LO pull-up was too slow: 69 ps rise against 35 ps fall at the switch gates at
        ss_cold, and a 64 mV dip of the gate common mode at each crossing.
@@ -190,11 +192,11 @@ signoff/pending under that part.
      - serious
      - A 10 ps step limit on every transient bench but headroom (cg at tt within 0.011 dB of
        the 2 ps run), validated at the other corners against the 2 ps CI figures.
-     - Not shown: with both drawn cells extracted in lobmix.toml a run took 338 CPU-minutes
-       before three benches hit their time limit, because the extraction holds one device per
-       finger; lobmix.toml keeps the drawn cells as schematics for now (open, on
-       signoff/pending as extracted_channel). The CPU of a whole CI run on an idle machine has
-       not been measured.
+       lobmix.toml runs Magic's netlists with the parallel fingers merged, a third of the
+       CPU of one device per finger, and transients use the trapezoidal method at reltol
+       2e-4 (cg at tt within 0.003 dB of gear at 1e-4, a quarter less CPU).
+     - CI run of commit f5754b2: 111 CPU-minutes and 27 minutes wall on a fresh clone with
+       an empty HOME, every configuration whole and pytest
    * - E10
      - The headroom bench read devices by instance name, which extraction renumbers.
      - serious
