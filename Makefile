@@ -15,7 +15,8 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean
+.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean \
+	seq_bench seq_reset seq_sim seq_flow
 
 all: netlists layouts extracted venv
 
@@ -87,6 +88,33 @@ offset200: netlists layouts extracted venv
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
 rnoise: venv
 	signoff sim signoff/lobmix.toml rnoise --corner tt
+
+# LOGIC
+# Each simulation prints its figure last. A run that stops before it fails here, so a
+# crash never reads as a pass.
+SEQ_DIR ?= build/seq
+SEQ_RTL := rtl/lobmix_seq.sv
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+seq_sim: seq_bench seq_reset
+
+seq_bench:
+	@mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -o $(SEQ_DIR)/bench.vvp tb/lobmix_seq_tb.sv tb/lobmix_seq_model.sv $(SEQ_RTL)
+	@vvp -n $(SEQ_DIR)/bench.vvp > $(SEQ_DIR)/bench.log; status=$$?; cat $(SEQ_DIR)/bench.log; \
+	  test $$status -eq 0 && grep -Eq '^failures = [0-9]+$$' $(SEQ_DIR)/bench.log \
+	  || { echo "seq_bench: the simulation did not finish"; exit 1; }
+
+seq_reset:
+	@mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -o $(SEQ_DIR)/reset.vvp tb/lobmix_seq_reset_tb.sv $(SEQ_RTL)
+	@vvp -n $(SEQ_DIR)/reset.vvp > $(SEQ_DIR)/reset.log; status=$$?; cat $(SEQ_DIR)/reset.log; \
+	  test $$status -eq 0 && grep -Eq '^unknown_outputs = [0-9]+$$' $(SEQ_DIR)/reset.log \
+	  || { echo "seq_reset: the simulation did not finish"; exit 1; }
+
+# stock OpenROAD-flow-scripts at the slow and fast corners, in build/seq_flow
+seq_flow: venv
+	$(PYTHON) flow/seq_flow.py --work build/seq_flow
 
 # SIGN-OFF AND TESTS
 test: signoff pytest
