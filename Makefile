@@ -113,8 +113,8 @@ seq_reset:
 	  || { echo "seq_reset: the simulation did not finish"; exit 1; }
 
 # stock OpenROAD-flow-scripts at the slow and fast corners, in build/seq_flow
-seq_flow: venv
-	$(PYTHON) flow/seq_flow.py --work build/seq_flow
+seq_flow:
+	$(PYTHON_SYSTEM) flow/seq_flow.py --work build/seq_flow
 
 # SIGN-OFF AND TESTS
 test: signoff pytest
