@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the stock OpenROAD-flow-scripts flow on lobmix_seq and prints its violations and slack."""
 
 import argparse
 import json
@@ -112,6 +111,26 @@ def worst(slack, check):
     return min(slack[(corner, check)] for corner in CORNERS)
 
 
+def figures(route, finish, block_drc, chip_drc, slack, problems):
+    """Printed figures, in order. Chip density markers are shown but are not violations."""
+    drv = sum(finish.values())
+    result = {
+        "route_drc": route["detailedroute__route__drc_errors"],
+        "antenna_nets": route["detailedroute__antenna__violating__nets"],
+        "drv": drv,
+        "klayout_drc": block_drc,
+        "check_setup_problems": problems,
+        "violations": sum(route.values()) + drv + block_drc + problems,
+        "chip_density_markers": chip_drc,
+    }
+    for corner in CORNERS:
+        for check in CHECKS:
+            result[f"{check}_slack_{corner}_ns"] = f"{slack[(corner, check)]:.4f}"
+    result["setup_slack_ns"] = f"{worst(slack, 'setup'):.4f}"
+    result["hold_slack_ns"] = f"{worst(slack, 'hold'):.4f}"
+    return result
+
+
 def run(command, log, env):
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=ROOT)
@@ -121,7 +140,7 @@ def run(command, log, env):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="stock OpenROAD flow of lobmix_seq, with its violations and slack")
     parser.add_argument("--work", default="build/seq_flow", help="work folder, emptied first")
     args = parser.parse_args(argv)
 
@@ -160,22 +179,9 @@ def main(argv=None):
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1
 
+    for name, value in figures(route, finish, block_drc, chip_drc, slack, problems).items():
+        print(f"{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    drv = sum(finish.values())
-    violations = sum(route.values()) + drv + block_drc + problems
-
-    print(f"route_drc = {route['detailedroute__route__drc_errors']}")
-    print(f"antenna_nets = {route['detailedroute__antenna__violating__nets']}")
-    print(f"drv = {drv}")
-    print(f"klayout_drc = {block_drc}")
-    print(f"check_setup_problems = {problems}")
-    print(f"violations = {violations}")
-    print(f"chip_density_markers = {chip_drc}")
-    for corner in CORNERS:
-        for check in CHECKS:
-            print(f"{check}_slack_{corner}_ns = {slack[(corner, check)]:.4f}")
-    print(f"setup_slack_ns = {worst(slack, 'setup'):.4f}")
-    print(f"hold_slack_ns = {worst(slack, 'hold'):.4f}")
     print(f"flow_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

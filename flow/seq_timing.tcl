@@ -1,4 +1,3 @@
-# Worst slack of the routed sequencer at each corner, from the flow's own database and SPEF.
 set results $::env(SEQ_RESULTS)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
