@@ -647,3 +647,37 @@ Benches and measurement
   60 ns), more than the 0.05 dB allowed for the step.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
+
+Sequencer
+---------
+
+- **The reset test counted every check as unknown.** In Icarus 13, $isunknown of a
+  concatenation of two known variables returns 1 (a two-line test with 0 and 1 gives 1,
+  while $isunknown(2'b01) gives 0), so all 2451 checks failed on a clean design. The test now
+  compares the reduction XOR of the outputs with 1'bx. With a copy of the RTL whose range or
+  ready register has no reset, it counts 2427 and 16 unknown checks.
+- **First bench run: ten failures, all in the testbench.** The power-up task moved range_req
+  on a clock edge, which the bench's own edge guard reported, and the count of cycles with
+  ready low started one edge early. range_req now moves 3.3 ns after an edge, and the count
+  starts after the edge that applies the change.
+- **Mutations of the RTL that the bench catches.** Each was tried once on a copy: the change
+  taken at the falling edge of chirp_gap (81,537 failures), at a high chirp_gap rather than
+  its rising edge (62,742), one request flop dropped (2471), ready after 63 cycles (219), a
+  639-cycle hold (13), no following during the hold (6945) and the settle count restarted at
+  64 during the hold (7219). The planted fault seq_load_once also gives 6945, because its
+  one-time load reads the synchroniser's reset value and so never moves range.
+- **The synchroniser's first flop was unconstrained.** range_req and rst_n had a maximum
+  delay but no input delay, so the timer started no path at them and check_setup reported
+  req_meta/D as an unconstrained endpoint. Both now have a zero input delay on clk, which
+  only starts the path, and the flow counts any check_setup problem as a violation. Note
+  that OpenSTA's check_setup returns 1 when it finds nothing.
+- **The flow's KLayout deck reports 15 density markers on the block.** They are the global
+  Activ, GatPoly and metal density rules and the 800 um window coverage rules, judged on the
+  110 um die alone. USE_FILL = 1 left all 15 in place, so the flow does not fill. They are
+  printed as chip_density_markers and left to the chip's fill. Routing DRC, antennas and
+  every other KLayout rule are clean.
+- **The kit's cell models do not compile in Icarus 13**, which has no ifnone with an
+  edge-sensitive path. Without the specify blocks, the delayed input wires of each cell are
+  undriven and every register reads X. A run-time copy with the specify blocks removed and
+  each delayed wire tied to its pin ran the bench and the reset test once on the routed
+  netlist, outside CI, with no failure.

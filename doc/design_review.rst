@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and calculation, in three in
 passes (ordinary operation, limits and mode changes, budgets), and a second review added the
 cases C1 to C5. Neither review ran a simulation; the runs named below are the project's own.
 The first cut was then reviewed device by device with short runs of its own, which gave
-the cases E1 to E11.
+the cases E1 to E12.
 Each row gives the failing case, its severity, what the design does about it
 and the test or run that covers it. A case whose part is not built yet is on
 signoff/pending under that part.
@@ -78,7 +78,8 @@ signoff/pending under that part.
      - moderate
      - Rule for lobmix_seq: a pending change is applied only at the rising edge of
        chirp_gap, and ready is low for 64 cycles after it.
-     - not built yet (lobmix_seq and the range-step run are on signoff/pending)
+     - row seq_bench (cases for a request during a gap, on the last cycle of a gap and
+       toggled back before the gap); the range-step run is not built yet (signoff/pending)
    * - R9
      - Frozen-phase .noise at 2 MHz misses the RF tank partition and refers the IF noise far
        too high.
@@ -108,13 +109,13 @@ signoff/pending under that part.
      - serious
      - Rule for lobmix_seq: ready stays low for at least 640 cycles after reset, which is
        released only after VDD reaches 95 %; 64 cycles after a range change.
-     - not built yet (on signoff/pending)
+     - rows seq_bench and seq_reset
    * - C4
      - After reset the first chirp can run in the wrong range with ready high.
      - serious
-     - Rule for lobmix_seq: the synchronised range_req is loaded once after reset, before
-       the ready count starts, whatever chirp_gap does.
-     - not built yet (on signoff/pending)
+     - Rule for lobmix_seq: the range follows the synchronised range_req while ready is
+       low after reset, whatever chirp_gap does (the one-time load first planned here is E12).
+     - row seq_bench (power-up with range_req at 1)
    * - C5
      - The LO swing loop's stability, and any loop around the Gm replica, is never shown.
      - moderate
@@ -212,3 +213,12 @@ signoff/pending under that part.
        a schematic, from an estimate equal to that cell's extracted wiring
        (spice/wires_*_drawn.spice).
      - lo rows and cg on the extracted cells; the two analog configurations
+   * - E12
+     - A one-time load of range_req straight after reset reads the synchroniser's reset
+       value, so a request made during the 640-cycle hold waits for a rising chirp_gap and
+       the first chirp runs in the old range with ready high.
+     - serious
+     - While ready is low after reset, range follows the synchronised request every cycle.
+       ready rises when 640 cycles have passed since reset and 64 since the last change.
+     - row seq_bench (requests during the hold, late in the hold and toggled back during
+       the hold); planted fault seq_load_once

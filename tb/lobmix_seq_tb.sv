@@ -50,6 +50,25 @@ module lobmix_seq_tb;
         if (checking)
             compare("cycle");
 
+    // COVERAGE
+    integer range_changes = 0;
+    integer hold_changes = 0;
+    logic   range_before = 1'b0;
+    logic   ready_seen = 1'b0;
+
+    always @(negedge clk) begin
+        if (checking && range !== range_before) begin
+            range_changes = range_changes + 1;
+            if (!ready_seen)
+                hold_changes = hold_changes + 1;
+        end
+        if (rst_n !== 1'b1)
+            ready_seen = 1'b0;
+        else if (ready === 1'b1)
+            ready_seen = 1'b1;
+        range_before = range;
+    end
+
     task automatic expect_outputs(input logic want_range, input logic want_ready, input string what);
         checks = checks + 1;
         if (range !== want_range || ready !== want_ready) begin
@@ -318,6 +337,8 @@ module lobmix_seq_tb;
         checking = 1'b0;
         failures = failures + guard_misses;
         $display("checks = %0d", checks);
+        $display("range_changes = %0d", range_changes);
+        $display("hold_changes = %0d", hold_changes);
         $display("failures = %0d", failures);
         $finish;
     end
