@@ -4,6 +4,7 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(SEQ_ROOT)/rtl/lobmix_seq.sv
 export SDC_FILE = $(SEQ_ROOT)/flow/lobmix_seq.sdc
+# The flow unsets SDC_FILE before the clock tree step, so post_cts.tcl reads it as SEQ_SDC.
 export SEQ_SDC = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
