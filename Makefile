@@ -15,10 +15,10 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean \
+.PHONY: all setup netlists layouts extracted venv cosim channel rnoise test signoff pytest crossings offset200 clean \
 	seq_bench seq_reset seq_sim seq_flow
 
-all: netlists layouts extracted venv
+all: netlists layouts extracted venv cosim
 
 setup:
 	tools/setup
@@ -56,6 +56,14 @@ build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
 	$(PYTHON_EXE) tools/merge_fingers.py build/extracted/$*.spice $@
+
+# SEQUENCER FOR THE RANGE STEP
+# ngspice's d_cosim runs lobmix_seq in Icarus behind a wrapper with one input and one output vector.
+cosim: build/seq/rangestep.vvp
+
+build/seq/rangestep.vvp: benches/rangestep_seq.sv rtl/lobmix_seq.sv | setup
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s rangestep_seq $^
 
 # PYTHON
 venv: $(VENV)/.done
@@ -122,7 +130,7 @@ test: signoff pytest
 # every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layouts extracted venv
+signoff: netlists layouts extracted venv cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pytest: venv

@@ -1,6 +1,5 @@
 Design notes
-============
-
+=====
 Each entry is a failure met while the first cut was built, with its cause and the fix. Open
 entries say so.
 
@@ -681,3 +680,27 @@ Sequencer
   undriven and every register reads X. A run-time copy with the specify blocks removed and
   each delayed wire tied to its pin ran the bench and the reset test once on the routed
   netlist, outside CI, with no failure.
+
+Range step
+----------
+
+The rangestep bench runs the channel with lobmix_seq in the loop: Icarus runs the RTL
+through ngspice's d_cosim, the LO is held, and a 2 MHz tone of 5 mV peak sits at the RF pins.
+The request is raised from power-up, dropped during a chirp and raised again, and the
+sequencer applies each change at the next rising chirp_gap. After each change the 2 MHz
+amplitude and the output CM must stay within 1 % of their values late in the same range from
+64 cycles (1.28 us) on, when ready rises.
+
+- **d_cosim ran no Verilog and gave no error.** The first deck's outputs stayed at 0 and
+  Icarus printed nothing. A module compiled without a timescale runs in units of 1 s, and the
+  shim's clock never reached the first edge. The wrapper around lobmix_seq
+  (benches/rangestep_seq.sv) sets 1 ns/1 ps and is compiled first.
+- **The run stopped with "time reversal in Icarus Shim VPI" at tt and ff_hot.** d_cosim
+  shortens an analog step that has passed an output edge of the logic, and when ngspice then
+  cuts that step again it asks Icarus to go back, which it cannot. The sequencer's outputs now
+  have a 5 ns delay, longer than the 4 ns step limit, so an output edge never lands inside a
+  step that has already been taken. The delay stands for a flip-flop's clock-to-output time.
+- First runs on the schematic-level channel with both drawn cells extracted (signoff sim,
+  rtl/lobmix_seq.sv as committed, 10 CPU-seconds a corner): the CM settles in 0.14 us at
+  ss_cold and 0.08 us at ff_hot, the amplitude in 0.02 us; the tone reads 23.5 and 188.6 mV
+  in the low and high range at ss_cold, and ready rises 1.28 us after each change.

@@ -351,7 +351,42 @@ def check_settled(latest, earlier, tolerance, name):
     return error
 
 
+def tone_settle_time(time, value, frequency, step, final_start, tolerance, hop):
+    """Time after step from which a tone's amplitude and mean stay within tolerance of their final values.
+
+    Both come from a fit over one tone period. Windows start every hop from step to
+    final_start, and the window at final_start gives the final values. A window that starts
+    at t is judged from t on, because a reading made from t sees only what follows t.
+    Returns (amplitude settle time, mean settle time).
+    """
+    if not hop > 0 or not final_start > step:
+        raise MeasureError("the settling windows need a positive hop and a final window after the step")
+    period = 1.0 / frequency
+    final_mean, final_amplitude, _ = sine_fit(time, value, frequency, final_start, final_start + period)
+    if final_amplitude == 0 or final_mean == 0:
+        raise MeasureError("a relative tolerance needs a nonzero final amplitude and mean")
+    starts = np.arange(step, final_start, hop)
+    late_amplitude = late_mean = None
+    for start in starts:
+        mean, amplitude, _ = sine_fit(time, value, frequency, start, start + period)
+        if abs(amplitude - final_amplitude) > tolerance * abs(final_amplitude):
+            late_amplitude = start
+        if abs(mean - final_mean) > tolerance * abs(final_mean):
+            late_mean = start
+    settle = [0.0 if late is None else float(late + hop - step) for late in (late_amplitude, late_mean)]
+    return settle[0], settle[1]
+
+
 # EDGES
+
+def level_crossings(time, value, level):
+    """Times at which value passes level, with +1 for a rise and -1 for a fall."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and value differ in shape or are too short")
+    return _level_crossings(time, value, level)
+
 
 def _level_crossings(time, value, level):
     """Times at which value passes level, from linear interpolation, with +1 rising and -1 falling."""

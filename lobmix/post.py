@@ -635,7 +635,53 @@ def nf():
     }
 
 
-BENCHES = {"lo": lo, "headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw, "nf": nf, "rnoise": rnoise}
+RANGESTEP_TONE_HZ = 2e6
+RANGESTEP_HOP_S = 10e-9
+RANGESTEP_TOLERANCE = 0.01
+RANGESTEP_GUARD_S = 10e-9
+
+
+def rangestep():
+    """Settling of the IF output after each range change that the sequencer applies in a gap.
+
+    RANGE rises once during the hold after reset, then falls (high to low) and rises again
+    (low to high) at rising edges of chirp_gap. After each of the two later edges the
+    differential 2 MHz amplitude and the output common mode must stay within 1 % of their
+    values in the last tone period before the next edge (or the end of the run).
+    """
+    columns = read("rangestep_tran.txt")
+    check_gate_bias(columns, "rangestep")
+    time = columns["time"]
+    pin = columns["v(range)"]
+    ready = columns["v(readya)"]
+    level = 0.5 * float(np.max(pin))
+    edges, senses = measure.level_crossings(time, pin, level)
+    if list(senses) != [1, -1, 1]:
+        raise MeasureError(f"RANGE should rise in the hold, then fall and rise in the gaps; its edges are {list(senses)}")
+    ready_edges, ready_senses = measure.level_crossings(time, ready, 0.5 * float(np.max(ready)))
+    differential = columns["v(ifp)"] - columns["v(ifn)"]
+    common = 0.5 * (columns["v(ifp)"] + columns["v(ifn)"])
+    period = 1.0 / RANGESTEP_TONE_HZ
+    figures = {}
+    for label, index in (("high_to_low", 1), ("low_to_high", 2)):
+        step = float(edges[index])
+        end = float(edges[index + 1]) if index + 1 < len(edges) else float(time[-1])
+        final_start = end - RANGESTEP_GUARD_S - period
+        amplitude_settle, _ = measure.tone_settle_time(time, differential, RANGESTEP_TONE_HZ, step, final_start, RANGESTEP_TOLERANCE, RANGESTEP_HOP_S)
+        _, common_settle = measure.tone_settle_time(time, common, RANGESTEP_TONE_HZ, step, final_start, RANGESTEP_TOLERANCE, RANGESTEP_HOP_S)
+        rises = ready_edges[(ready_senses > 0) & (ready_edges > step)]
+        if len(rises) == 0:
+            raise MeasureError(f"ready never rises after the {label} step")
+        _, amplitude, _ = measure.sine_fit(time, differential, RANGESTEP_TONE_HZ, final_start, final_start + period)
+        figures[f"amplitude_{label}_settle_us"] = amplitude_settle * 1e6
+        figures[f"cm_{label}_settle_us"] = common_settle * 1e6
+        figures[f"ready_{label}_us"] = (float(rises[0]) - step) * 1e6
+        figures[f"tone_after_{label}_mv"] = amplitude * 1e3
+    figures["settle_us"] = max(value for name, value in figures.items() if name.endswith("_settle_us"))
+    return figures
+
+
+BENCHES = {"lo": lo, "headroom": headroom, "stab": stab, "startup": startup, "cg": cg, "flatness": flatness, "p1db": p1db, "offset": offset, "beat": beat, "ifbw": ifbw, "nf": nf, "rnoise": rnoise, "rangestep": rangestep}
 
 
 def main(argv=None):

@@ -194,6 +194,59 @@ def test_settle_time_never_settled_fails():
         measure.settle_time(time, time, 2.0, 0.02, 0.1)
 
 
+def stepped_tone(step, amplitude_tau=None, mean_tau=None, stop=4e-6):
+    """A 2 MHz tone whose amplitude steps from 100 to 20 mV, or whose mean steps from 0.60 to 0.65 V."""
+    time = uneven_time(stop, 40000)
+    after = time >= step
+    decay = lambda tau: np.exp(-np.clip(time - step, 0, None) / tau)
+    amplitude = np.where(after, 0.02 + 0.08 * decay(amplitude_tau), 0.1) if amplitude_tau else 0.02
+    mean = np.where(after, 0.65 - 0.05 * decay(mean_tau), 0.60) if mean_tau else 0.60
+    return time, mean + amplitude * np.sin(2 * math.pi * 2e6 * time)
+
+
+def test_tone_settle_time_of_an_amplitude_step():
+    # A fit over one period reads about the window's mean envelope, 0.02 + 0.08 exp(-t / tau)
+    # times tau / T (1 - exp(-T / tau)) = 0.1 here, so 0.2 mV (1 %) is reached at tau ln 40.
+    step = 0.5e-6
+    time, value = stepped_tone(step, amplitude_tau=50e-9)
+    amplitude, mean = measure.tone_settle_time(time, value, 2e6, step, 3.4e-6, 0.01, 5e-9)
+    assert amplitude == pytest.approx(50e-9 * math.log(40), abs=25e-9)
+    assert mean == 0.0
+
+
+def test_tone_settle_time_of_a_mean_step():
+    # The window's mean is 0.65 - 0.05 exp(-t / tau) times 0.367 for tau = 200 ns, so 6.5 mV
+    # (1 %) is reached at tau ln(1 / 0.354).
+    step = 0.5e-6
+    time, value = stepped_tone(step, mean_tau=200e-9)
+    amplitude, mean = measure.tone_settle_time(time, value, 2e6, step, 3.4e-6, 0.01, 5e-9)
+    assert mean == pytest.approx(200e-9 * math.log(1 / 0.354), abs=10e-9)
+
+
+def test_tone_settle_time_of_a_clean_step_is_zero():
+    step = 0.5e-6
+    time, value = stepped_tone(step, amplitude_tau=1e-12)
+    assert measure.tone_settle_time(time, value, 2e6, step, 3.4e-6, 0.01, 5e-9) == (0.0, 0.0)
+
+
+def test_tone_settle_time_needs_a_later_final_window():
+    time, value = stepped_tone(0.5e-6, amplitude_tau=50e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(time, value, 2e6, 0.5e-6, 0.4e-6, 0.01, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(time, value, 2e6, 0.5e-6, 3.8e-6, 0.01, 5e-9)
+
+
+def test_level_crossings_with_their_senses():
+    time = np.linspace(0, 3, 301)
+    value = np.where((time > 1) & (time < 2), 1.0, 0.0)
+    times, senses = measure.level_crossings(time, value, 0.5)
+    assert list(senses) == [1, -1]
+    assert times[0] == pytest.approx(1.005, abs=0.006) and times[1] == pytest.approx(1.995, abs=0.006)
+    with pytest.raises(MeasureError):
+        measure.level_crossings(time[:1], value[:1], 0.5)
+
+
 # READING FILES
 
 def test_read_wrdata_and_garbled(tmp_path):

@@ -537,3 +537,57 @@ def test_every_probe_has_the_size_of_its_devices():
         schematic = device_sizes((ROOT / f"cells/{cell}.sch").read_text(), r"\{name=(M\d+) (?=.*model=(\w+))(.*)\}")
         for device in devices:
             assert schematic[device] == probes[probe], f"{probe} differs from {device} of {cell}"
+
+
+# RANGE STEP
+
+def range_step_run(folder, edges=(0.2e-6, 2.0e-6, 6.0e-6), cm_tau=100e-9, stop=10.0e-6):
+    """RANGE rises, falls and rises, and ready follows each change after 1.28 us.
+
+    The tone is 150 mV peak in the high range and 20 mV in the low one, and the output CM
+    jumps 50 mV at each later edge and decays back to 0.6 V with cm_tau.
+    """
+    time = np.linspace(0, stop, 100001)
+    high = (time >= edges[0]) & ~((time >= edges[1]) & (time < edges[2]))
+    amplitude = np.where(high, 0.15, 0.02)
+    common = np.full_like(time, 0.60)
+    for edge in edges[1:]:
+        after = time >= edge
+        common[after] += 0.05 * np.exp(-(time[after] - edge) / cm_tau)
+    tone = amplitude * np.sin(2 * math.pi * post.RANGESTEP_TONE_HZ * time)
+    ready = np.zeros_like(time)
+    for start, end in zip(edges, list(edges[1:]) + [stop + 1]):
+        ready[(time >= start + 1.28e-6) & (time < end)] = 1.2
+    columns = {
+        "time": time,
+        "v(rfp)": np.full_like(time, 0.6),
+        "v(rfn)": np.full_like(time, 0.6),
+        "v(ifp)": common + tone / 2,
+        "v(ifn)": common - tone / 2,
+        "v(range)": np.where(high, 1.2, 0.0),
+        "v(readya)": ready,
+        "v(xdut.xcore.vgrf)": np.full_like(time, 0.6),
+    }
+    write_columns(folder / "rangestep_tran.txt", columns)
+
+
+@pytest.mark.parametrize("cm_tau", [100e-9, 700e-9])
+def test_range_step_reads_the_common_mode_settling(run_folder, cm_tau):
+    # A window's CM mean is 0.6 V + 50 mV exp(-t0 / tau) (tau / T)(1 - exp(-T / tau)) for the
+    # 500 ns period T, which is within 1 % (6 mV) from t0 = tau ln(that first value / 6 mV).
+    first = 0.05 * cm_tau / 500e-9 * (1 - math.exp(-500e-9 / cm_tau))
+    expected = cm_tau * math.log(first / 0.006)
+    range_step_run(run_folder, cm_tau=cm_tau)
+    figures = post.rangestep()
+    assert figures["cm_high_to_low_settle_us"] == pytest.approx(expected * 1e6, abs=0.03)
+    assert figures["cm_low_to_high_settle_us"] == pytest.approx(expected * 1e6, abs=0.03)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.03)
+    assert figures["ready_high_to_low_us"] == pytest.approx(1.28, abs=0.001)
+    assert figures["tone_after_high_to_low_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["tone_after_low_to_high_mv"] == pytest.approx(150.0, rel=1e-3)
+
+
+def test_range_step_without_its_three_edges_fails(run_folder):
+    range_step_run(run_folder, edges=(0.2e-6, 2.0e-6, 12.0e-6))
+    with pytest.raises(MeasureError, match="RANGE"):
+        post.rangestep()
