@@ -79,7 +79,8 @@ signoff/pending under that part.
      - Rule for lobmix_seq: a pending change is applied only at the rising edge of
        chirp_gap, and ready is low for 64 cycles after it.
      - row seq_bench (cases for a request during a gap, on the last cycle of a gap and
-       toggled back before the gap); the range-step run is not built yet (signoff/pending)
+       toggled back before the gap); project row range_step_settling (the channel with
+       lobmix_seq in the loop, both directions, every corner)
    * - R9
      - Frozen-phase .noise at 2 MHz misses the RF tank partition and refers the IF noise far
        too high.
