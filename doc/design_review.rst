@@ -183,9 +183,10 @@ signoff/pending under that part.
    * - E8
      - The leaf schematics carried a label on every pin and no wires.
      - moderate
-     - lobmix_mixer, lobmix_servo and lobmix_lobuf are redrawn with wires; their netlists
-       equal the ones before, device for device (sorted comparison). The other leaf cells
-       are still drawn with labels.
+     - Every leaf cell is drawn with wires. lobmix_mixer, lobmix_servo and lobmix_lobuf
+       were checked by a sorted comparison of the netlists. lobmix_bias, lobmix_ifhalf,
+       lobmix_cmfb and lobmix_rangebuf were checked with tools/netlist_compare.py, which maps
+       the renamed internal nets and finds every device, model, parameter and terminal equal.
      - netlist comparison before and after each redraw
    * - E9
      - CI took 124 CPU-minutes before extraction and the later runs.
