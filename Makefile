@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean
+.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 plots clean
 
 all: netlists layouts extracted venv
 
@@ -87,6 +87,10 @@ offset200: netlists layouts extracted venv
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
 rnoise: venv
 	signoff sim signoff/lobmix.toml rnoise --corner tt
+
+# DATASHEET PLOTS from the run folders of the last whole sign-off
+plots: venv
+	$(PYTHON) tools/datasheet_plots.py build/signoff/lobmix --out doc
 
 # SIGN-OFF AND TESTS
 test: signoff pytest
