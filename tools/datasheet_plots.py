@@ -162,8 +162,12 @@ def new_figure(rows=1, columns=1, **options):
     return figure, axes
 
 
-def finish(figure, path, note, source):
-    figure.text(0.01, 0.01, f"Netlists: {note}.\nMade by tools/datasheet_plots.py from {source}.", fontsize=6, color="0.35")
+def finish(figure, path, folders):
+    folders = list(folders)
+    note = netlist_note(folders)
+    runs = sorted({str(folder.parents[2]) for folder in folders})
+    corners = sorted({parse_folder(folder.name)[0] for folder in folders}, key=corner_key)
+    figure.text(0.01, 0.01, f"Corners: {', '.join(corners)}. Netlists: {note}.\nMade by tools/datasheet_plots.py from {', '.join(runs)}.", fontsize=6, color="0.35")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": "tools/datasheet_plots.py"})
     plt.close(figure)
@@ -260,7 +264,7 @@ def read_startup(run):
     return curves
 
 
-def plot_flatness(run, out, source):
+def plot_flatness(run, out):
     curves = read_flatness(run)
     figure, axes = new_figure()
     for curve in curves:
@@ -269,12 +273,15 @@ def plot_flatness(run, out, source):
     axes.set_xlabel("RF = LO frequency (GHz)")
     axes.set_ylabel("zero-IF conversion gain (dB)")
     axes.set_title("Conversion gain over the band, high range")
+    middle = np.mean([np.mean(curve["gain_db"]) for curve in curves])
+    spread = max(1.0, max(max(curve["gain_db"]) for curve in curves) - middle, middle - min(min(curve["gain_db"]) for curve in curves))
+    axes.set_ylim(middle - 1.2 * spread, middle + 1.2 * spread)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    return finish(figure, out / "lobmix_flatness.png", netlist_note(curve["folder"] for curve in curves), source)
+    return finish(figure, out / "lobmix_flatness.png", (curve["folder"] for curve in curves))
 
 
-def plot_if_response(run, out, source):
+def plot_if_response(run, out):
     curves = read_if_response(run)
     corners = sorted({curve["corner"] for curve in curves}, key=corner_key)
     figure, axes = new_figure()
@@ -287,10 +294,10 @@ def plot_if_response(run, out, source):
     axes.set_title("IF response with the switches held, both ranges")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    return finish(figure, out / "lobmix_if_response.png", netlist_note(curve["folder"] for curve in curves), source)
+    return finish(figure, out / "lobmix_if_response.png", (curve["folder"] for curve in curves))
 
 
-def plot_compression(run, out, source):
+def plot_compression(run, out):
     curves = read_compression(run)
     figure, axes = new_figure()
     for number, curve in enumerate(curves):
@@ -302,10 +309,10 @@ def plot_compression(run, out, source):
     axes.set_title("Compression, low range (x marks the 1 dB point)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    return finish(figure, out / "lobmix_compression.png", netlist_note(curve["folder"] for curve in curves), source)
+    return finish(figure, out / "lobmix_compression.png", (curve["folder"] for curve in curves))
 
 
-def plot_noise(run, out, source):
+def plot_noise(run, out):
     estimates = read_noise(run)
     figure, axes = new_figure()
     positions = np.arange(len(estimates))
@@ -322,10 +329,10 @@ def plot_noise(run, out, source):
     axes.set_ylim(0, 1.25 * max(totals))
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    return finish(figure, out / "lobmix_noise.png", netlist_note(estimate["folder"] for estimate in estimates), source)
+    return finish(figure, out / "lobmix_noise.png", (estimate["folder"] for estimate in estimates))
 
 
-def plot_startup(run, out, source):
+def plot_startup(run, out):
     curves = read_startup(run)
     figure, axes = new_figure(2, 2, sharey="row")
     for column, curve in enumerate(curves):
@@ -342,7 +349,7 @@ def plot_startup(run, out, source):
     axes[1][0].set_ylabel("common mode (V)")
     axes[1][0].legend(fontsize=7)
     figure.suptitle(f"Start-up from 0 V at {curves[0]['corner']}, high range", fontsize=10)
-    return finish(figure, out / "lobmix_startup.png", netlist_note(curve["folder"] for curve in curves), source)
+    return finish(figure, out / "lobmix_startup.png", (curve["folder"] for curve in curves))
 
 
 PLOTS = {
@@ -365,12 +372,11 @@ def main(argv=None):
     if not out.is_dir():
         print(f"datasheet_plots: no output folder {out}", file=sys.stderr)
         return 1
-    source = ", ".join(args.runs)
     try:
         run = Run(args.runs)
         for name in args.only or PLOTS:
             try:
-                path = PLOTS[name](run, out, source)
+                path = PLOTS[name](run, out)
             except (MeasureError, KeyError) as error:
                 raise PlotError(f"{name}: {error}") from error
             print(f"wrote {path} ({path.stat().st_size / 1024:.0f} kB)")
