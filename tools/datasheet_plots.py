@@ -320,15 +320,16 @@ def plot_noise(run, out):
     if_side = [estimate["if_side_units"] for estimate in estimates]
     totals = np.add(rf_side, if_side)
     axes.bar(positions, rf_side, 0.5, label="RF side: source, Gm pair, gate bias, bleed, tank (both sidebands)")
-    axes.bar(positions, if_side, 0.5, bottom=rf_side, label="switches, loads and IF amplifier")
+    axes.bar(positions, if_side, 0.5, bottom=rf_side, label="switches, loads, IF amplifier and the rest")
     for position, total, estimate in zip(positions, totals, estimates):
         axes.annotate(f"NF {estimate['nf_ssb_db']:.1f} dB", (position, total), ha="center", va="bottom", fontsize=8)
     axes.set_xticks(positions, [estimate["corner"] for estimate in estimates])
     axes.set_ylabel("output noise over the source's share")
     axes.set_title("Noise estimate at the 2 MHz IF, high range")
-    axes.set_ylim(0, 1.25 * max(totals))
+    axes.set_ylim(0, 1.6 * max(totals))
+    axes.set_xlim(-1, len(estimates))
     axes.grid(True, axis="y", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper left")
     return finish(figure, out / "lobmix_noise.png", (estimate["folder"] for estimate in estimates))
 
 
