@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv cosim channel rnoise test signoff pytest crossings offset200 clean \
+.PHONY: all setup netlists layouts extracted venv cosim channel rnoise test signoff pytest crossings offset200 plots clean \
 	seq_bench seq_reset seq_sim seq_flow
 
 all: netlists layouts extracted venv cosim
@@ -123,6 +123,10 @@ seq_reset:
 # stock OpenROAD-flow-scripts at the slow and fast corners, in build/seq_flow
 seq_flow:
 	$(PYTHON_SYSTEM) flow/seq_flow.py --work build/seq_flow
+
+# DATASHEET PLOTS from the run folders of the last whole sign-off
+plots: venv
+	$(PYTHON) tools/datasheet_plots.py build/signoff/lobmix --out doc
 
 # SIGN-OFF AND TESTS
 test: signoff pytest
