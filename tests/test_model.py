@@ -1,0 +1,244 @@
+import math
+
+import numpy as np
+import pytest
+
+from lobmix import model, model_bench
+from lobmix.measure import MeasureError
+
+
+def half(a_gain=1e9, c_node=0.0):
+    return model.IfHalf(r_load=1e3, c_node=c_node, r_in=1e3, r_f=1e4, opamp=model.Opamp(a_gain, 1e12, 1e13))
+
+
+# GAIN
+
+def test_eta_is_one_for_stiff_switches():
+    assert abs(model.switch_partition(1e9, 1e-3 + 1e-3j)) == pytest.approx(1, abs=1e-6)
+
+
+def test_eta_halves_when_node_matches_switch():
+    assert model.switch_partition(2e-3, 2e-3) == pytest.approx(0.5)
+    assert model.switch_partition(2e-3, 6e-3) == pytest.approx(0.25)
+
+
+def test_transimpedance_ideal_opamp_is_budget():
+    assert abs(model.transimpedance(half(), 2e6)) == pytest.approx(5000, rel=1e-6)
+    assert model.ideal_transimpedance(half()) == pytest.approx(5000)
+
+
+def test_transimpedance_finite_gain():
+    # hand arithmetic: (1.1/100 + 0.1)/1k + 1.01/10k = 2.12e-4 S
+    assert abs(model.transimpedance(half(a_gain=100), 0.0)) == pytest.approx(1 / 2.12e-4, rel=1e-6)
+
+
+def test_transimpedance_node_pole():
+    # 500 Ohm (RL par Rin) with 318.3 pF is a pole at 1 MHz
+    response = model.transimpedance(half(c_node=1 / (2 * math.pi * 1e6 * 500)), 1e6)
+    assert abs(response) == pytest.approx(5000 / math.sqrt(2), rel=1e-6)
+
+
+def test_conversion_gain_known_parameters():
+    mixer = model.Mixer(gm=8e-3, g_out=0, g_switch=0, c_node=0, g_rest=0, i_switch=0)
+    assert model.conversion_gain(mixer, 0.8, half(), 2e6) == pytest.approx(2 / math.pi * 8e-3 * 0.8 * 5000, rel=1e-6)
+
+
+def square(count=64):
+    high = np.arange(count) < count // 2
+    return np.where(high, 4e-3, 0.0), np.where(high, 0.0, 4e-3)
+
+
+def test_commutated_partition_square_wave():
+    g_plus, g_minus = square()
+    assert abs(model.commutated_partition(g_plus, g_minus, 0.0)) == pytest.approx(1, rel=1e-3)
+    assert abs(model.commutated_partition(g_plus, g_minus, 4e-3)) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_commutated_partition_swapped_switches():
+    g_plus, g_minus = square()
+    forward = model.commutated_partition(g_plus, g_minus, 1e-3)
+    backward = model.commutated_partition(g_minus, g_plus, 1e-3)
+    assert backward == pytest.approx(-forward)
+
+
+def test_commutated_partition_needs_conducting_switches():
+    with pytest.raises(MeasureError):
+        model.commutated_partition(np.zeros(16), np.zeros(16), 1e-3)
+
+
+# COMPRESSION
+
+def linear(swing):
+    return 10e-3 * np.asarray(swing)
+
+
+def p1db(i_switch):
+    amplitudes = np.geomspace(5e-3, 1.0, 200)
+    gains = model.compression_curve(amplitudes, linear, i_switch, 1.0, 1.0)
+    from lobmix import measure
+    return measure.compression_point(amplitudes, gains)
+
+
+def test_compression_starts_at_clipping():
+    # clipping begins at 2 I_sw / gm = 50 mV, and a half-wave clip costs 1 dB well above that
+    point = p1db(0.25e-3)
+    assert 60e-3 < point < 200e-3
+
+
+def test_compression_scales_with_switch_current():
+    assert p1db(0.5e-3) / p1db(0.25e-3) == pytest.approx(2, rel=0.02)
+
+
+def test_small_signal_gain_of_commutation():
+    gains = model.compression_curve([1e-3], linear, 1.0, 1.0, 1.0)
+    # (2/pi) gm with gm = 10 mS, in a 1 Ohm load
+    assert gains[0] == pytest.approx(20 * math.log10(2 / math.pi * 10e-3), abs=0.01)
+
+
+# OFFSET
+
+def test_mos_vth_sigma():
+    assert model.mos_vth_sigma(3.9e-3, 24e-6, 0.13e-6) == pytest.approx(3.9e-3 / math.sqrt(3.12))
+
+
+def test_rppd_sigma_area_term_dominates_large_resistor():
+    sheet_only = model.rppd_sigma(1.5, 0, 0, 2e-6, 18.2e-6)
+    assert sheet_only == pytest.approx(0.015 / math.sqrt(36.4))
+    assert model.rppd_sigma(1.5, 0.01, 0.01, 2e-6, 18.2e-6) > sheet_only
+
+
+def test_quad_offset_four_switches():
+    assert model.quad_offset_sigma(1e-3, 2e-3, 5000) == pytest.approx(2 * 1e-3 * 2e-3 * 5000)
+
+
+def test_crossing_sensitivity():
+    # 0.25 mA, 25 mV/ps, 172 ps: 4 I / (S T)
+    assert model.crossing_sensitivity(0.25e-3, 25e9, 172e-12) == pytest.approx(1e-3 / (25e9 * 172e-12))
+
+
+def test_following_sensitivity_square_limit():
+    # with X not following at all, the switch loses g_sw dVth for half the period
+    etas = {k: 0.0 for k in range(1, 2001, 2)}
+    assert model.following_sensitivity(2e-3, etas) == pytest.approx(1e-3, rel=1e-3)
+
+
+# NOISE
+
+def test_noise_figure_source_only():
+    assert model.noise_figure(1.0, 0.0, 1.0) == pytest.approx(10 * math.log10(2))
+
+
+def test_flicker_corner_known():
+    frequency = np.geomspace(100, 1e7, 51)
+    density = 1e-15 * (1 + 150e3 / frequency)
+    assert model.flicker_corner(frequency, density, 1e-15) == pytest.approx(150e3, rel=0.03)
+
+
+def test_flicker_corner_never_reached():
+    frequency = np.geomspace(100, 1e7, 51)
+    with pytest.raises(MeasureError):
+        model.flicker_corner(frequency, np.full(51, 1e-15), 1e-15)
+
+
+def test_flicker_corner_garbled_frequency():
+    with pytest.raises(MeasureError):
+        model.flicker_corner([1e3, 1e2, 1e4], [3e-15, 2e-15, 1e-15], 1e-15)
+
+
+def test_fit_opamp_two_poles():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    truth = model.Opamp(200, 400e3, 200e6)
+    fitted = model.fit_opamp(frequency, truth.open_loop(frequency))
+    assert fitted.gain == pytest.approx(200, rel=0.01)
+    assert fitted.pole_hz == pytest.approx(400e3, rel=0.03)
+    assert fitted.second_pole_hz == pytest.approx(200e6, rel=0.1)
+
+
+# PARSERS AND BLOCK RESULTS
+
+NETLIST = """* test
+.subckt lobmix_mixer VDD VSS rfp xp
+X2 VSS rfp xp VSS sg13_lv_nmos w=3.2e-05 l=0.13u
++ ng=8
+XR1 VDD xp VSS rppd w=4e-6 l=18.2e-6 m=1 b=0
+.ends
+"""
+
+
+def test_cell_devices_reads_continuations():
+    devices = model_bench.cell_devices(NETLIST, "lobmix_mixer")
+    assert devices[0] == ("x2", ["vss", "rfp", "xp", "vss"], "sg13_lv_nmos", {"w": "3.2e-05", "l": "0.13u", "ng": "8"})
+    assert model_bench.size(devices[1]) == pytest.approx((4e-6, 18.2e-6))
+
+
+def test_cell_devices_missing_cell():
+    with pytest.raises(MeasureError):
+        model_bench.cell_devices(NETLIST, "lobmix_ifhalf")
+
+
+def test_number_units():
+    assert model_bench.number("17.2u") == pytest.approx(17.2e-6)
+    assert model_bench.number("2meg") == pytest.approx(2e6)
+    with pytest.raises(MeasureError):
+        model_bench.number("w=1")
+
+
+def test_printed_needs_every_value():
+    output = "@n.x[gm] = 1.5e-03\nv(a) = nan\n"
+    assert model_bench.printed(output, ["@n.x[gm]"], "deck") == {"@n.x[gm]": 1.5e-3}
+    with pytest.raises(MeasureError):
+        model_bench.printed(output, ["v(a)"], "deck")
+    with pytest.raises(MeasureError):
+        model_bench.printed(output, ["v(b)"], "deck")
+
+
+def test_missing_block_result(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        model_bench.read_complex("mixer_zx_1.txt")
+
+
+def test_garbled_block_result(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "mixer_zx_1.txt").write_text("frequency z_re z_im\n5.8e9 213.0 x\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_complex("mixer_zx_1.txt")
+
+
+RAW = """Title: t
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage^2-density
+\t2\tonoise_r1\tvoltage^2-density
+Values:
+ 0\t1.0e+02
+\t4.0e-15
+\t4.0e-15
+ 1\t1.0e+03
+\t2.0e-15
+\t2.0e-15
+"""
+
+
+def test_noise_sweep_reader(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "sweep.raw").write_text(RAW)
+    vectors = model_bench.read_noise_sweep("sweep.raw")
+    assert list(vectors["frequency"]) == [100.0, 1000.0]
+    assert model_bench.noise_shares(vectors)["r1"] == pytest.approx([4e-15, 2e-15])
+
+
+def test_noise_sweep_reader_truncated(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "sweep.raw").write_text(RAW.rsplit("\n", 3)[0])
+    with pytest.raises(MeasureError):
+        model_bench.read_noise_sweep("sweep.raw")
+
+
+def test_unfilled_deck_field(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "c.spice")
+    with pytest.raises(MeasureError):
+        model_bench.fill(".include @HEADER@\n@PARAMS@\n")
