@@ -15,7 +15,7 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 clean
+.PHONY: all setup netlists layouts extracted venv channel rnoise test signoff pytest crossings offset200 model-records clean
 
 all: netlists layouts extracted venv
 
@@ -83,6 +83,19 @@ crossings: netlists layouts extracted venv
 offset200: netlists layouts extracted venv
 	signoff sim signoff/lobmix.toml offset --corner tt --samples 200
 	signoff sim records/lobmix_offset_fingers.toml offset --corner tt --samples 200
+
+# model curves at each corner: compression, gain and noise over the IF, written to records/
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/signoff/lobmix_model_curves.sim.model_curves/spec/model_curves
+
+model-records: netlists layouts extracted venv
+	@echo "# written by make model-records from records/lobmix_model_curves.toml; a failed corner keeps its error" > records/lobmix_model_curves.txt
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  echo "[$$corner]" >> records/lobmix_model_curves.txt; \
+	  if signoff sim records/lobmix_model_curves.toml model_curves --corner $$corner > build/model_curves_$$corner.log 2>&1; \
+	  then grep -E '^[a-z_0-9]+ = ' $(MODEL_RUNS)/$$corner/command.log >> records/lobmix_model_curves.txt; \
+	  else status=1; echo "failed: $$(tail -3 build/model_curves_$$corner.log | tr '\n' ' ')" >> records/lobmix_model_curves.txt; fi; \
+	done; exit $$status
 
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
 rnoise: venv

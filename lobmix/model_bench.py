@@ -683,7 +683,32 @@ def figures_bench():
     }
 
 
-BENCHES = {"gain": gain_bench, "figures": figures_bench}
+RECORD_IF_HZ = (1e4, 1e5, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
+RECORD_NOISE_HZ = (1e2, 1e3, 1e4, 3e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
+RECORD_LADDER_MV = (10, 30, 60, 90, 120, 150, 180, 220, 300, 400)
+
+
+def records_bench():
+    """Curves of the model at one corner: compression, gain over IF frequency, noise over IF frequency."""
+    parts = high_range_model()
+    mixer, half, eta = parts["mixer"], parts["half"], parts["eta"]
+    gain = model.conversion_gain(mixer, eta, half, IF_HZ)
+    noise = noise_model(parts, gain)
+    compression = low_range_compression()
+    figures = {"p1db_mv": compression["p1db_mv"], "nf_ssb_db": noise["nf_ssb_db"], "flicker_corner_khz": noise["flicker_corner_khz"]}
+    small = compression["gain_db"][0]
+    for step in RECORD_LADDER_MV:
+        figures[f"compression_{step:03d}mv_db"] = float(np.interp(step, compression["amplitude_mv"], compression["gain_db"])) - small
+    for frequency in RECORD_IF_HZ:
+        figures[f"cg_{frequency:.0f}hz_db"] = measure.db20(model.conversion_gain(mixer, eta, half, frequency))
+    log_f = np.log10(noise["frequency"])
+    for frequency in RECORD_NOISE_HZ:
+        density = 10 ** np.interp(math.log10(frequency), log_f, np.log10(noise["total"]))
+        figures[f"noise_{frequency:.0f}hz_nv"] = math.sqrt(density) * 1e9
+    return figures
+
+
+BENCHES = {"gain": gain_bench, "figures": figures_bench, "records": records_bench}
 
 
 def main(argv=None):
