@@ -647,3 +647,212 @@ Benches and measurement
   60 ns), more than the 0.05 dB allowed for the step.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
+
+Model
+-----
+
+lobmix/model.py holds the channel as equations, and lobmix/model_bench.py feeds it from
+small decks of blocks (benches/model/) at the corner that signoff sets, with the run's own
+netlist, so both drawn cells are extracted. The high-range conversion gain is
+
+    cg = (2/pi) gm eta_c |Z_T(2 MHz)|
+
+where gm is the Gm device's transconductance and Z_T the IF output voltage per mixer output
+current of one half: RL and twice the pole capacitor at M, Rin into an inverting amplifier
+with Rf and the opamp's fitted open-loop gain (gain, dominant and second pole). eta_c is the
+share of the RF current at X that reaches the output, taken over one LO period: at each of 32
+instants the switches on X+ have conductances g+ and g-, the RF current splits between them
+in that ratio, and eta = (g+ + g-)/(g+ + g- + Y_X) against the X node's admittance Y_X (tank,
+ro of the Gm device, the node capacitance). The fundamental of eta times the steering, scaled
+by pi/4, is eta_c, which equals eta for ideal square-wave steering.
+
+The blocks and what each gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - op
+     - the channel, LO held
+     - node voltages that bias every block below
+   * - mixer
+     - mixer core, inductor and routes, ports held at the operating point
+     - gm, ro, switch conductance and current, X impedance at the LO harmonics, pins to X gain, RF-side noise at X
+   * - tank
+     - inductor alone
+     - tank admittance at the LO harmonics (R_p)
+   * - passives
+     - each RL, Rf, Rin and pole capacitor of the netlist alone
+     - RL, Rf, Rin_a, Rin_b, Cpole
+   * - ifhalf
+     - one IF half, input driven
+     - opamp open-loop gain over frequency, range switch on-resistance, input pair and mirror gm
+   * - lo
+     - bias cell and LO buffer driving the mixer's gates, 2 ns
+     - gate waveforms, crossing slope
+   * - switches
+     - switch quad at 32 frozen gate levels, X and M held
+     - g+ and g- over the LO period
+   * - gm
+     - Gm device, DC sweep of its gate, X held
+     - large-signal drain current for the compression
+   * - ifnoise
+     - mixer, inductor and IF amplifier with the LO frozen at 16 instants
+     - switch, load and IF-side output noise from 100 Hz to 10 MHz
+
+The other figures follow the same split:
+
+- Compression (low range): the Gm device's current, a share eta_c of it on top of the switch
+  bias current at each X node, clipped at zero, commutated by ideal steering and taken by
+  the three-phase method over a rising RF amplitude, as the p1db bench does.
+- Offset sigma (high range): the quad, the RL pair, both opamp halves and the Rf/Rin ratio
+  in quadrature. Device sizes come from the netlist that is simulated and the coefficients
+  from the kit's files: delvto_mm of sg13_lv_nmos and sg13_lv_pmos in the MOS mismatch
+  parameters (sg13g2_moslv_mismatch.lib), and smm_rsh, smm_w and smm_l of the rppd
+  subcircuit in the kit's resistor mismatch models (resistors_mod_mismatch.lib). The quad's
+  conversion is the sum of two terms: the crossing shift 4 I_X/(S T) with the crossing slope
+  S from the lo deck, and the part of the switch's Vgs step that X does not follow, g_sw sum
+  over odd k of 4/(pi k)^2 Re(1 - eta_k) with eta_k from the X impedance at harmonic k.
+- Noise: RF-side sources (source, tank, Gm pair, gate bias, bleed) from the mixer deck's
+  .noise at X at 5.8 GHz, both sidebands, carried to the output by cg over the pins to X gain,
+  and the rest from the ifnoise deck less its RF-side shares, averaged over the frozen
+  instants. The flicker corner is where the output density is twice its value at 2 MHz.
+
+The model bench (command bench `model`) also runs the channel's own three-phase gain at the
+same corner, high range, by the cg bench's method, and prints cg_error_db against it. The
+model_figures bench runs the block decks alone.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From `signoff sim signoff/lobmix.toml model --corner C` and the same for model_figures, on
+commit 9cc3f4b (both drawn cells extracted, merged). The transistor p1db, offset and noise
+figures are the channel benches' CI figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cg high, model
+     - 26.86 dB
+     - 27.32 dB
+     - 26.29 dB
+   * - cg high, transistors (model bench)
+     - 26.30 dB
+     - 26.89 dB
+     - 25.63 dB
+   * - cg_error_db (model_agreement, at most 1 dB)
+     - 0.57 dB
+     - 0.44 dB
+     - 0.65 dB
+   * - flicker_corner_khz (stretch, at most 200 kHz)
+     - 189.5
+     - 185.2
+     - 204.6
+   * - p1db low range, model (model_compression)
+     - 153.6 mV
+     - 132.9 mV
+     - 174.0 mV
+   * - p1db low range, transistors
+     - 159.7 mV
+     - 147.6 mV
+     - 165.6 mV
+   * - offset sigma, model (model_offset)
+     - 19.24 mV
+     - 19.65 mV
+     - 18.88 mV
+   * - nf_ssb_db, model (model_noise)
+     - 13.20 dB
+     - 13.17 dB
+     - 13.40 dB
+   * - nf_ssb_db, nf bench
+     - 13.64 dB
+     - 13.48 dB
+     - 13.93 dB
+
+The offset bench gives 14.98 mV over 30 samples at tt. The model's parts at tt are quad
+17.0 mV, opamps 8.0 mV, RL pair 3.8 mV and Rf/Rin 1.3 mV. The model parameters at tt are gm
+8.80 mS, ro 1.90 kOhm, switch conductance 3.64 mS, switch current 0.244 mA, C_X 107 fF besides
+the tank, R_p 2.02 kOhm, eta 0.776 held and 0.755 over the LO period, RL 1.19 kOhm, Rin
+5.01 kOhm, Rf 28.0 kOhm and an opamp of 46.5 dB with poles at 367 kHz and 188 MHz, which
+costs 0.29 dB against Rf/Rin.
+
+CPU time (user and sys, `/usr/bin/time -v` around signoff sim, one job):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model
+     - 94 s
+     - 104 s
+     - 90 s
+   * - model_figures
+     - 11 s
+     - 15 s
+     - 12 s
+
+Most of the model bench is the three 60 ns transients of the channel.
+
+Model failures
+~~~~~~~~~~~~~~
+
+- **First gain was 0.80 dB high at tt.** With eta taken at the held LO (0.776) and ideal
+  square-wave steering, the model gave 27.10 dB against 26.30 dB. The switch gates cross over
+  about 30 ps of each 86 ps half period, and while both switches conduct their sum
+  conductance falls and the steering is partial. The model now takes eta and the steering
+  over the LO period from the lo and switches decks, which gives 26.86 dB (0.57 dB). This
+  was the second of the three attempts allowed, and it holds at all three corners.
+- **The Gm device was not found in the extracted mixer.** Magic writes the Gm devices with
+  VSS first and xp third, so a search for the drain on xp found nothing. Devices are now
+  matched by either channel end.
+- **The noise sweep came back with one point.** After a .noise run with summary points the
+  current plot holds the integrated noise, so `write` saved that. The deck now steps back to
+  the density plot before writing.
+- **Open: the quad term is about twice the measured one.** The model converts a switch's Vth
+  step at 3.86 mV out per mV (0.89 of it from the crossing shift, the rest from X not
+  following), while the diagnostic runs in Offset above gave 1.92 mV per mV. The model's
+  offset sigma is therefore about 4 mV above the offset bench's 14.98 mV. It is left as it
+  is, so the model is conservative here, and model_offset has about 0.3 to 1.1 mV of margin.
+  The L term of the quad (2 nm per instance, Offset above) is not in the model.
+- **The kit's rppd mismatch reads about 10 % above the formula used.** The model takes the
+  relative sigma of one rppd as (smm_rsh/100)^2/(W L) + (smm_w/W)^2/L + (smm_l/L)^2/W (W and L
+  in um). 80 mismatch samples of two 2 um by 18.2 um rppd (ngspice outside signoff, res_typ
+  with mismatch) gave 0.31 % for one resistor against 0.28 % from the formula, and two
+  1 um by 108.7 um gave 0.19 % against 0.17 %. The RL and ratio terms are small, so this moves
+  the total by under 0.1 mV.
+- **Open: the flicker corner is 205 kHz at ff_hot**, against the stretch row's 200 kHz. The
+  same curve puts 190 kHz at tt and 185 kHz at ss_cold.
+- **The model's compression curve levels off near -1.5 dB.** Only the side whose current
+  falls clips, so above about 250 mV the gain stops falling. The 1 dB point lies on the
+  shallow part of the curve, so it moves more with eta and the switch current than a
+  hard-limiting curve would.
+
+Model records
+~~~~~~~~~~~~~
+
+`make model-records` runs the model at tt, ss_cold and ff_hot (records/lobmix_model_curves.toml)
+and writes records/lobmix_model_curves.txt: the compression curve of the low range against
+its small-signal gain, the high-range gain from 10 kHz to 100 MHz and the output noise
+density from 100 Hz to 10 MHz. On commit 9cc3f4b all three corners ran. The model's -3 dB IF
+bandwidth is about 11 MHz at ss_cold (-2.30 dB at 10 MHz) and above 10 MHz at tt and ff_hot
+(-1.46 and -0.94 dB at 10 MHz). At 2 MHz the output noise is 128, 123 and 133 nV/sqrt(Hz).
+
+Model fault
+~~~~~~~~~~~
+
+tests/faults/input_pair_quarter_area.patch draws the IF opamp's input pair M1/M2 10 um wide
+instead of 40 um. lobmix_ifhalf is a schematic in lobmix.toml, so the slip reaches every
+block deck. Its Vth sigma doubles, the model's opamp term goes from 8.0 to 15.3 mV and the
+offset sigma from 19.2 to 23.2 mV at tt (23.5 mV ss_cold, 23.0 mV ff_hot), past the 20 mV of
+model_offset. The patch was applied to a copy of the project and the row run at each corner
+with signoff sim; without it the row holds at each corner (table above). The noise figure
+(15.2 dB) and the flicker corner (309 kHz) move with it.
