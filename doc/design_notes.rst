@@ -727,8 +727,8 @@ model_figures bench runs the block decks alone.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From `signoff sim signoff/lobmix.toml model --corner C` and the same for model_figures, on
-commit 9cc3f4b (both drawn cells extracted, merged). The transistor p1db, offset and noise
+From `signoff sim signoff/lobmix.toml model --corner C` and the same for model_figures, run
+once at each corner on commit e7fe3df (both drawn cells extracted, merged). The transistor p1db, offset and noise
 figures are the channel benches' CI figures.
 
 .. list-table::
@@ -782,7 +782,8 @@ the tank, R_p 2.02 kOhm, eta 0.776 held and 0.755 over the LO period, RL 1.19 kO
 5.01 kOhm, Rf 28.0 kOhm and an opamp of 46.5 dB with poles at 367 kHz and 188 MHz, which
 costs 0.29 dB against Rf/Rin.
 
-CPU time (user and sys, `/usr/bin/time -v` around signoff sim, one job):
+CPU time (user and sys, `/usr/bin/time` around signoff sim, one job of these at a time on a
+machine that was also running another CI job):
 
 .. list-table::
    :header-rows: 1
@@ -792,12 +793,12 @@ CPU time (user and sys, `/usr/bin/time -v` around signoff sim, one job):
      - ss_cold
      - ff_hot
    * - model
-     - 94 s
-     - 104 s
-     - 90 s
+     - 98 s
+     - 102 s
+     - 86 s
    * - model_figures
-     - 11 s
      - 15 s
+     - 14 s
      - 12 s
 
 Most of the model bench is the three 60 ns transients of the channel.
