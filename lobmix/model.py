@@ -1,6 +1,5 @@
 """The lobmix channel as equations: conversion gain, compression, offset and noise."""
 
-import cmath
 import dataclasses
 import math
 
@@ -225,7 +224,3 @@ def fit_opamp(frequency, response):
 
 def parallel(*resistances):
     return 1 / sum(1 / r for r in resistances)
-
-
-def phase_of(value):
-    return math.degrees(cmath.phase(value))
