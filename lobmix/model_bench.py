@@ -165,10 +165,25 @@ def channel_ends(nets, x_node):
     return x_node in ends and bool(ends & {"mp", "mn"})
 
 
+def inverting_input(half):
+    """The IF opamp's inverting input: the gate of the input device whose source it shares with the one on vr."""
+    nmos = [device for device in half if device[2] == "sg13_lv_nmos"]
+    tails = {device[1][2] for device in nmos if device[1][1] == "vr"}
+    gates = {device[1][1] for device in nmos if device[1][2] in tails and device[1][1] != "vr"}
+    if len(tails) != 1 or len(gates) != 1:
+        raise MeasureError("no single IF input pair with one device on vr in lobmix_ifhalf")
+    return gates.pop()
+
+
 def channel_devices(text):
-    """The devices that the model reads, found by their connections, because an extracted cell is renumbered."""
+    """The devices and internal nets that the model reads, found by their connections.
+
+    An extracted cell is renumbered and a schematic drawn with wires names its internal nets
+    itself, so only port names are taken as given.
+    """
     mixer = cell_devices(text, "lobmix_mixer")
     half = cell_devices(text, "lobmix_ifhalf")
+    inn = inverting_input(half)
     found = {
         "gm_p": pick(mixer, "sg13_lv_nmos", lambda nets: nets[1] == "rfp" and "xp" in (nets[0], nets[2]), "Gm device on rfp", "lobmix_mixer"),
         "switch_xp": pick(mixer, "sg13_lv_nmos", lambda nets: channel_ends(nets, "xp"), "switch on xp", "lobmix_mixer"),
@@ -176,18 +191,18 @@ def channel_devices(text):
         "load_p": pick(mixer, "rppd", lambda nets: {nets[0], nets[1]} == {"vdd", "mp"}, "RL on mp", "lobmix_mixer"),
         "load_n": pick(mixer, "rppd", lambda nets: {nets[0], nets[1]} == {"vdd", "mn"}, "RL on mn", "lobmix_mixer"),
         "pole": pick(mixer, "cap_cmim", lambda nets: {nets[0], nets[1]} == {"mp", "mn"}, "pole capacitor", "lobmix_mixer"),
-        "r_f": pick(half, "rppd", lambda nets: {nets[0], nets[1]} == {"fb", "inn"}, "Rf", "lobmix_ifhalf"),
-        "r_in_a": pick(half, "rppd", lambda nets: {nets[0], nets[1]} == {"m", "inn"}, "Rin_a", "lobmix_ifhalf"),
-        "r_in_b": pick(half, "rppd", lambda nets: "inn" in nets[:2] and not {"m", "fb"} & set(nets[:2]), "Rin_b", "lobmix_ifhalf"),
+        "r_f": pick(half, "rppd", lambda nets: {nets[0], nets[1]} == {"fb", inn}, "Rf", "lobmix_ifhalf"),
+        "r_in_a": pick(half, "rppd", lambda nets: {nets[0], nets[1]} == {"m", inn}, "Rin_a", "lobmix_ifhalf"),
+        "r_in_b": pick(half, "rppd", lambda nets: inn in nets[:2] and not {"m", "fb"} & set(nets[:2]), "Rin_b", "lobmix_ifhalf"),
         "range_switch": pick(half, "sg13_lv_pmos", lambda nets: nets[1] == "rng_b", "range switch", "lobmix_ifhalf"),
-        "input_pair": pick(half, "sg13_lv_nmos", lambda nets: nets[1] in ("inn", "vr"), "input pair", "lobmix_ifhalf"),
+        "input_pair": pick(half, "sg13_lv_nmos", lambda nets: nets[1] in (inn, "vr"), "input pair", "lobmix_ifhalf"),
     }
     inputs = {device[1][2] for device in found["input_pair"]}
     found["mirror"] = pick(half, "sg13_lv_pmos", lambda nets: nets[0] != nets[1] and nets[0] in {device[1][0] for device in found["input_pair"]}
                            and nets[1] in {device[1][0] for device in found["input_pair"]}, "input pair load", "lobmix_ifhalf")
     if len(inputs) != 1:
         raise MeasureError("the IF input pair does not share one tail")
-    return found
+    return found, {"inn": inn}
 
 
 def route_lines(nets):
@@ -214,9 +229,10 @@ def device_vector(path, device, quantity):
     return f"@n.{path}.{device[0]}.n{kind}[{quantity}]"
 
 
-def channel_op(hirange):
+def channel_op(hirange, inner):
     """Operating point of the channel with the LO held: node voltages for the block decks."""
-    names = [f"v(xdut.xcore.{node})" for node in OP_NODES] + ["v(xdut.vr)", "v(ifp)", "v(xdut.xcore.xif.xhalfp.inn)"]
+    virtual_ground = f"v(xdut.xcore.xif.xhalfp.{inner['inn']})"
+    names = [f"v(xdut.xcore.{node})" for node in OP_NODES] + ["v(xdut.vr)", "v(ifp)", virtual_ground]
     text = fill(template("op.sp"), PRINT=print_lines(names)).replace(".param hirange=1", f".param hirange={hirange}")
     with open(os.path.join(run_folder(), "fixture.inc"), "w") as handle:
         handle.write(fill(template("fixture.inc")))
@@ -224,7 +240,7 @@ def channel_op(hirange):
     nodes = {node: values[f"v(xdut.xcore.{node})"] for node in OP_NODES}
     nodes["vr"] = values["v(xdut.vr)"]
     nodes["ifp"] = values["v(ifp)"]
-    nodes["vg"] = values["v(xdut.xcore.xif.xhalfp.inn)"]
+    nodes["vg"] = values[virtual_ground]
     return nodes
 
 
@@ -417,7 +433,7 @@ def noise_shares(vectors, total="onoise_spectrum"):
     return devices
 
 
-def ifhalf_block(nodes, devices, tag):
+def ifhalf_block(nodes, devices, inner, tag):
     """One IF half at the operating point: open-loop gain over frequency and the range switch."""
     switch = devices["range_switch"][0]
     vector = device_vector("xhalf", switch, "gds")
@@ -425,7 +441,7 @@ def ifhalf_block(nodes, devices, tag):
     mirror = device_vector("xhalf", devices["mirror"][0], "gm")
     fields = {f"v_{node}": nodes[node] for node in ("mp", "vr", "rng_b", "vbn", "ifp")}
     routes = route_lines({"ifp"}).replace(" ifp ", " o ")
-    text = fill(template("ifhalf.sp"), PARAMS=param_lines(fields), PRINT=print_lines([vector, pair, mirror]), ROUTES=routes)
+    text = fill(template("ifhalf.sp"), PARAMS=param_lines(fields), PRINT=print_lines([vector, pair, mirror]), ROUTES=routes, INN=inner["inn"])
     values = printed(simulate(f"model_ifhalf_{tag}", text), [vector, pair, mirror], "ifhalf")
     columns = post.read("ifhalf_open.txt")
     response = columns["open_re"] + 1j * columns["open_im"]
@@ -436,12 +452,12 @@ def ifhalf_block(nodes, devices, tag):
 # THE MODEL AT ONE CORNER
 
 def high_range_model():
-    devices = channel_devices(netlist_text())
-    nodes = channel_op(1)
+    devices, inner = channel_devices(netlist_text())
+    nodes = channel_op(1, inner)
     block = mixer_block(nodes, devices, "high")
     tank = tank_block()
     passives = passives_block(devices)
-    half_block = ifhalf_block(nodes, devices, "high")
+    half_block = ifhalf_block(nodes, devices, inner, "high")
 
     y_tank = 1 / tank[1]
     y_total = 1 / block["z_x"][1]
@@ -530,8 +546,8 @@ def gm_block(nodes):
 
 def low_range_compression():
     """1 dB compression of the low range from the Gm device's curve, the switch current and eta."""
-    devices = channel_devices(netlist_text())
-    nodes = channel_op(0)
+    devices, inner = channel_devices(netlist_text())
+    nodes = channel_op(0, inner)
     block = mixer_block(nodes, devices, "low")
     tank = tank_block()
     y_x = 1 / block["z_x"][1] - block["g_switch"]

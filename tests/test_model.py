@@ -176,6 +176,54 @@ def test_cell_devices_missing_cell():
         model_bench.cell_devices(NETLIST, "lobmix_ifhalf")
 
 
+HALF = """* test
+.subckt lobmix_ifhalf VDD VSS m vr o fb rng_b vbn
+XMR net2 rng_b m m sg13_lv_pmos w=30u l=0.13u ng=6 m=1
+XRB net2 net1 VSS rppd w=1u l=21u m=1 b=0
+XRA m net1 VSS rppd w=1u l=194.4u m=1 b=0
+XRF fb net1 VSS rppd w=1u l=108.7u m=1 b=0
+XM1 net3 net1 net5 VSS sg13_lv_nmos w=40u l=1u ng=8 m=1
+XM2 net4 vr net5 VSS sg13_lv_nmos w=40u l=1u ng=8 m=1
+XM3 net3 net3 VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 m=1
+XM4 net4 net3 VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 m=1
+XM5 net5 vbn VSS VSS sg13_lv_nmos w=16u l=1u ng=8 m=1
+XMS net7 rng_b net8 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends
+.subckt lobmix_mixer VDD VSS rfp rfn vgrf logp logn xp xn ctp ctn mp mn bleed_gate
+XM1 xp rfp VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+XM3 mp logp xp VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM4 mn logn xp VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM5 mn logp xn VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XM6 mp logn xn VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+XRL1 VDD mp VSS rppd w=4u l=18.2u m=1 b=0
+XRL2 VDD mn VSS rppd w=4u l=18.2u m=1 b=0
+XCP mp mn cap_cmim w=20u l=20u m=1
+.ends
+"""
+
+
+def test_inverting_input_found_by_connections():
+    half = model_bench.cell_devices(HALF, "lobmix_ifhalf")
+    assert model_bench.inverting_input(half) == "net1"
+    renamed = HALF.replace("net1", "net9").replace("XM1 ", "XM0 ")
+    assert model_bench.inverting_input(model_bench.cell_devices(renamed, "lobmix_ifhalf")) == "net9"
+
+
+def test_inverting_input_needs_the_pair():
+    half = model_bench.cell_devices(HALF.replace("XM2 net4 vr net5", "XM2 net4 vr net6"), "lobmix_ifhalf")
+    with pytest.raises(MeasureError):
+        model_bench.inverting_input(half)
+
+
+def test_channel_devices_on_the_found_input():
+    devices, inner = model_bench.channel_devices(HALF)
+    assert inner == {"inn": "net1"}
+    names = {group: [device[0] for device in found] for group, found in devices.items()}
+    assert names["r_f"] == ["xrf"] and names["r_in_a"] == ["xra"] and names["r_in_b"] == ["xrb"]
+    assert names["input_pair"] == ["xm1", "xm2"] and names["mirror"] == ["xm4"]
+    assert names["switch_xp"] == ["xm3", "xm4"] and names["gm_p"] == ["xm1"]
+
+
 def test_number_units():
     assert model_bench.number("17.2u") == pytest.approx(17.2e-6)
     assert model_bench.number("2meg") == pytest.approx(2e6)

@@ -26,8 +26,8 @@ set wr_singlescale
 op
 @PRINT@
 ac dec 10 1k 1g
-let open_re = real(-v(o) / v(xhalf.inn))
-let open_im = imag(-v(o) / v(xhalf.inn))
+let open_re = real(-v(o) / v(xhalf.@INN@))
+let open_im = imag(-v(o) / v(xhalf.@INN@))
 wrdata ifhalf_open.txt open_re open_im
 .endc
 .end
