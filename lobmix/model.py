@@ -142,13 +142,14 @@ def crossing_sensitivity(i_switch, slope, period):
     return 4 * i_switch / (slope * period)
 
 
-def following_sensitivity(g_switch, etas):
+def following_sensitivity(gm_switch, etas):
     """Differential output current per volt of Vth step on one switch, because X does not follow.
 
-    The step is a square wave at the LO rate on the switch's Vgs. At harmonic k the X node
-    follows a share eta_k, and the switch current changes by g_sw (1 - eta_k) of it.
+    The step is a square wave at the LO rate on the switch's gate drive, so it reaches the
+    current through the switch's gm alone. At harmonic k the X node follows a share eta_k, and
+    the switch current changes by gm (1 - eta_k) of it.
     """
-    return g_switch * sum(4 / (math.pi * k) ** 2 * (1 - eta).real for k, eta in etas.items())
+    return gm_switch * sum(4 / (math.pi * k) ** 2 * (1 - eta).real for k, eta in etas.items())
 
 
 def quad_offset_sigma(sensitivity, vth_sigma, z_half):

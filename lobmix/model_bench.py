@@ -260,11 +260,12 @@ def mixer_block(nodes, devices, tag):
     gm = sum(value for (group, _, quantity), value in read.items() if group == "gm_p" and quantity == "gm")
     g_out = sum(value for (group, _, quantity), value in read.items() if group == "gm_p" and quantity == "gds")
     g_switch = sum(value for (group, _, quantity), value in read.items() if group == "switch_xp" and quantity in ("gm", "gmb", "gds"))
+    gm_switch = sum(value for (group, _, quantity), value in read.items() if group == "switch_xp" and quantity == "gm")
     i_switch = sum(abs(value) for (group, _, quantity), value in read.items() if group == "switch_xp" and quantity == "ids")
     impedances = {k: read_complex(f"mixer_zx_{k}.txt") for k in HARMONICS}
     rf_gain = read_complex("mixer_rf.txt", "gain_re", "gain_im")
     drain = read_complex("mixer_rf.txt", "drain_re", "drain_im")
-    return {"gm": gm, "g_out": g_out, "g_switch": g_switch, "i_switch": i_switch, "z_x": impedances, "to_x": rf_gain, "drain": drain}
+    return {"gm": gm, "g_out": g_out, "g_switch": g_switch, "gm_switch": gm_switch, "i_switch": i_switch, "z_x": impedances, "to_x": rf_gain, "drain": drain}
 
 
 def tank_block():
@@ -641,7 +642,7 @@ def offset_model(parts):
     slope = lo_slope(parts["gates"]["run"])
     crossing = model.crossing_sensitivity(mixer.i_switch, slope, 1 / LO_HZ)
     etas = {k: model.switch_partition(mixer.g_switch, 1 / parts["block"]["z_x"][k] - mixer.g_switch) for k in HARMONICS}
-    following = model.following_sensitivity(mixer.g_switch, etas)
+    following = model.following_sensitivity(parts["block"]["gm_switch"], etas)
     quad = model.quad_offset_sigma(crossing + following, vth_switch, z_half)
 
     load = model.load_offset_sigma(environment_vdd() - nodes["mp"],
