@@ -349,6 +349,42 @@ def switch_block(nodes, devices, gates):
             np.array([values[f"g_minus_{index}"] for index in range(count)]))
 
 
+QUAD_STEP_V = 5e-3
+QUAD_STOP_S = 8e-9
+QUAD_PERIODS = 5
+
+
+def quad_block(nodes, devices):
+    """Differential output current per volt of Vth step on the switch from X+ to M+, LO running.
+
+    The step is put on through the kit's delvto instance parameter, once up and once down, and
+    the current into the held outputs is averaged over whole LO periods at the end of each run.
+    """
+    switch = [device for device in devices["switch_xp"] if "mp" in (device[1][0], device[1][2])]
+    steps = []
+    for tag, step in (("up", QUAD_STEP_V), ("down", -QUAD_STEP_V)):
+        steps += [f"alter {device_vector('xmix', device, 'delvto')} = {step:g}" for device in switch]
+        steps += [f"tran 1p {QUAD_STOP_S:g} 0 1p", f"wrdata quad_{tag}.txt i(vmp) i(vmn)", "destroy all"]
+    fields = {f"v_{node}": nodes[node] for node in ("bleed_gate", "mp", "mn")}
+    text = fill(template("quad.sp"), PARAMS=param_lines(fields), FLO=f"{LO_HZ:g}", STEPS="\n".join(steps),
+                ROUTES=route_lines({"logp", "logn", "xp", "xn", "ctp", "ctn"}))
+    simulate("model_quad", text)
+    return step_sensitivity(post.read("quad_up.txt"), post.read("quad_down.txt"), QUAD_STEP_V)
+
+
+def step_sensitivity(up, down, step):
+    """Change of the mean differential output current per volt between runs at +step and -step."""
+    start = QUAD_STOP_S - QUAD_PERIODS / LO_HZ
+    currents = []
+    for columns in (up, down):
+        if not {"time", "i(vmp)", "i(vmn)"} <= set(columns):
+            raise MeasureError("a quad run lacks the time or an output current")
+        if columns["time"][-1] < QUAD_STOP_S * (1 - 1e-9):
+            raise MeasureError("the quad run ended early")
+        currents.append(measure.window_mean(columns["time"], columns["i(vmn)"] - columns["i(vmp)"], start, QUAD_STOP_S))
+    return abs(currents[0] - currents[1]) / (2 * step)
+
+
 NOISE_SPAN = "dec 10 100 10meg"
 NOISE_INSTANTS = 16
 
@@ -643,7 +679,8 @@ def offset_model(parts):
     crossing = model.crossing_sensitivity(mixer.i_switch, slope, 1 / LO_HZ)
     etas = {k: model.switch_partition(mixer.g_switch, 1 / parts["block"]["z_x"][k] - mixer.g_switch) for k in HARMONICS}
     following = model.following_sensitivity(parts["block"]["gm_switch"], etas)
-    quad = model.quad_offset_sigma(crossing + following, vth_switch, z_half)
+    sensitivity = quad_block(nodes, devices)
+    quad = model.quad_offset_sigma(sensitivity, vth_switch, z_half)
 
     load = model.load_offset_sigma(environment_vdd() - nodes["mp"],
                                    group_sigma(devices["load_p"], coefficients), half)
@@ -658,7 +695,8 @@ def offset_model(parts):
     resistors = model.ratio_offset_sigma(nodes["mp"] - nodes["vg"], ratio_sigma, half)
     parts_mv = {"quad": quad * 1e3, "load": load * 1e3, "opamp": opamp * 1e3, "ratio": resistors * 1e3}
     return {"offset_sigma_mv": model.total_sigma(parts_mv.values()), **{f"offset_{name}_mv": value for name, value in parts_mv.items()},
-            "quad_out_per_mv": (crossing + following) * z_half, "crossing_out_per_mv": crossing * z_half,
+            "quad_out_per_mv": sensitivity * z_half, "analytic_out_per_mv": (crossing + following) * z_half,
+            "crossing_out_per_mv": crossing * z_half,
             "lo_slope_mv_ps": slope * 1e-9}
 
 

@@ -122,6 +122,28 @@ def test_following_sensitivity_square_limit():
     assert model.following_sensitivity(2e-3, etas) == pytest.approx(1e-3, rel=1e-3)
 
 
+def quad_run(offset, stop=model_bench.QUAD_STOP_S):
+    time = np.linspace(0, stop, 20001)
+    lo = 40e-6 * np.sin(2 * math.pi * model_bench.LO_HZ * time)
+    return {"time": time, "i(vmp)": 0.5e-3 + lo - offset / 2, "i(vmn)": 0.5e-3 - lo + offset / 2}
+
+
+def test_step_sensitivity_known():
+    # 2.4 uA either way for 5 mV: 0.48 mS, whatever the LO ripple
+    sensitivity = model_bench.step_sensitivity(quad_run(2.4e-6), quad_run(-2.4e-6), 5e-3)
+    assert sensitivity == pytest.approx(0.48e-3, rel=1e-3)
+    assert model_bench.step_sensitivity(quad_run(-2.4e-6), quad_run(2.4e-6), 5e-3) == pytest.approx(sensitivity)
+
+
+def test_step_sensitivity_short_or_missing_run():
+    with pytest.raises(MeasureError):
+        model_bench.step_sensitivity(quad_run(1e-6, stop=4e-9), quad_run(-1e-6), 5e-3)
+    broken = quad_run(1e-6)
+    del broken["i(vmn)"]
+    with pytest.raises(MeasureError):
+        model_bench.step_sensitivity(quad_run(-1e-6), broken, 5e-3)
+
+
 # NOISE
 
 def test_noise_figure_source_only():
