@@ -752,6 +752,9 @@ The blocks and what each gives:
    * - switches
      - switch quad at 32 frozen gate levels, X and M held
      - g+ and g- over the LO period
+   * - quad
+     - bias cell, LO buffer, mixer and inductor, LO running, M held, 8 ns twice
+     - output current per volt of Vth step on one switch
    * - gm
      - Gm device, DC sweep of its gate, X held
      - large-signal drain current for the compression
@@ -769,13 +772,21 @@ The other figures follow the same split:
   from the kit's files: delvto_mm of sg13_lv_nmos and sg13_lv_pmos in the MOS mismatch
   parameters (sg13g2_moslv_mismatch.lib), and smm_rsh, smm_w and smm_l of the rppd
   subcircuit in the kit's resistor mismatch models (resistors_mod_mismatch.lib). The quad's
-  conversion is the sum of two terms: the crossing shift 4 I_X/(S T) with the crossing slope
-  S from the lo deck, and the part of the switch's Vgs step that X does not follow, g_sw sum
-  over odd k of 4/(pi k)^2 Re(1 - eta_k) with eta_k from the X impedance at harmonic k.
+  conversion comes from the quad deck. The switch from X+ to M+ is given a Vth step of +5 mV
+  and then -5 mV through the kit's delvto instance parameter, and the differential current
+  into the held outputs is averaged over the last 5 LO periods of each 8 ns run. The
+  analytic estimate is still printed (analytic_out_per_mv) and is the sum of two terms. One
+  is the crossing shift 4 I_X/(S T), with the crossing slope S from the lo deck. The other
+  is the part of the switch's gate drive step that X does not follow, gm sum over odd k of
+  4/(pi k)^2 Re(1 - eta_k), with eta_k from the X impedance at harmonic k.
 - Noise: RF-side sources (source, tank, Gm pair, gate bias, bleed) from the mixer deck's
   .noise at X at 5.8 GHz, both sidebands, carried to the output by cg over the pins to X gain,
   and the rest from the ifnoise deck less its RF-side shares, averaged over the frozen
   instants. The flicker corner is where the output density is twice its value at 2 MHz.
+
+The block decks find the nets that they read by their connections in the simulated netlist,
+as they find the devices. The IF half's inverting input is the gate of the input device that
+shares its source with the device on vr. The redrawn lobmix_ifhalf names this net net1.
 
 The model bench (command bench `model`) also runs the channel's own three-phase gain at the
 same corner, high range, by the cg bench's method, and prints cg_error_db against it. The
@@ -785,7 +796,7 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From `signoff sim signoff/lobmix.toml model --corner C` and the same for model_figures, run
-once at each corner on commit e7fe3df (both drawn cells extracted, merged). The transistor p1db, offset and noise
+once at each corner on commit 5718965 (both drawn cells extracted, merged). The transistor p1db, offset and noise
 figures are the channel benches' CI figures.
 
 .. list-table::
@@ -820,9 +831,17 @@ figures are the channel benches' CI figures.
      - 147.6 mV
      - 165.6 mV
    * - offset sigma, model (model_offset)
-     - 19.24 mV
-     - 19.65 mV
-     - 18.88 mV
+     - 13.81 mV
+     - 14.03 mV
+     - 13.53 mV
+   * - quad term, model
+     - 10.52 mV
+     - 10.90 mV
+     - 10.01 mV
+   * - quad conversion, quad deck (analytic)
+     - 2.38 (3.41) mV/mV
+     - 2.47 (3.56) mV/mV
+     - 2.27 (3.29) mV/mV
    * - nf_ssb_db, model (model_noise)
      - 13.20 dB
      - 13.17 dB
@@ -833,14 +852,14 @@ figures are the channel benches' CI figures.
      - 13.93 dB
 
 The offset bench gives 14.98 mV over 30 samples at tt. The model's parts at tt are quad
-17.0 mV, opamps 8.0 mV, RL pair 3.8 mV and Rf/Rin 1.3 mV. The model parameters at tt are gm
+10.5 mV, opamps 8.0 mV, RL pair 3.8 mV and Rf/Rin 1.3 mV. The model parameters at tt are gm
 8.80 mS, ro 1.90 kOhm, switch conductance 3.64 mS, switch current 0.244 mA, C_X 107 fF besides
 the tank, R_p 2.02 kOhm, eta 0.776 held and 0.755 over the LO period, RL 1.19 kOhm, Rin
 5.01 kOhm, Rf 28.0 kOhm and an opamp of 46.5 dB with poles at 367 kHz and 188 MHz, which
 costs 0.29 dB against Rf/Rin.
 
-CPU time (user and sys, `/usr/bin/time` around signoff sim, one job of these at a time on a
-machine that was also running another CI job):
+CPU time (user and sys, `/usr/bin/time` around signoff sim, up to three of these jobs at a
+time):
 
 .. list-table::
    :header-rows: 1
@@ -850,15 +869,16 @@ machine that was also running another CI job):
      - ss_cold
      - ff_hot
    * - model
+     - 93 s
      - 98 s
-     - 102 s
-     - 86 s
+     - 84 s
    * - model_figures
-     - 15 s
-     - 14 s
-     - 12 s
+     - 26 s
+     - 28 s
+     - 27 s
 
-Most of the model bench is the three 60 ns transients of the channel.
+Most of the model bench is the three 60 ns transients of the channel. The quad deck's two
+8 ns runs take about 15 s of model_figures.
 
 Model failures
 ~~~~~~~~~~~~~~
@@ -875,20 +895,156 @@ Model failures
 - **The noise sweep came back with one point.** After a .noise run with summary points the
   current plot holds the integrated noise, so `write` saved that. The deck now steps back to
   the density plot before writing.
-- **Open: the quad term is about twice the measured one.** The model converts a switch's Vth
-  step at 3.86 mV out per mV (0.89 of it from the crossing shift, the rest from X not
-  following), while the diagnostic runs in Offset above gave 1.92 mV per mV. The model's
-  offset sigma is therefore about 4 mV above the offset bench's 14.98 mV. It is left as it
-  is, so the model is conservative here, and model_offset has about 0.3 to 1.1 mV of margin.
-  The L term of the quad (2 nm per instance, Offset above) is not in the model.
+- **The block decks read the IF half's virtual ground by name.** The op and ifhalf decks
+  read v(xdut.xcore.xif.xhalfp.inn) and v(xhalf.inn). The wired redraw of lobmix_bias,
+  lobmix_ifhalf, lobmix_cmfb and lobmix_rangebuf kept every device and connection, but xschem
+  now names their internal nets itself (net1, net2, ...), so inn no longer exists. The
+  model now finds the net by connections, as the gate of the IF input device that shares a
+  source with the device on vr. Rf, Rin_a, Rin_b and the input pair are found through it. No
+  other bench, script or test reads an internal net of these four cells by name (searched
+  for every old internal net name and for net1 to net27 under each instance path).
+- **The quad term was about twice the transistors' one.** The model converted a switch's
+  Vth step at 3.86 mV out per mV (0.89 from the crossing shift, 2.97 from X not following),
+  against 1.92 mV per mV from the diagnostic runs in Offset above. The model's offset sigma
+  was 19.24 mV at tt against 14.98 mV from the offset bench. We first checked the two terms
+  for a double count. Splitting the X node's response into the part that follows the
+  switches at each instant and the rest, the first part gives exactly the crossing-shift
+  term and the rest gives the following term with (1 - eta_k) at each harmonic, so the two
+  terms do not count one mechanism twice. The harmonic sum is also right. It gives g_sw/2 for
+  an X node held at every frequency, which is the switch losing g_sw dVth for half the
+  period. Two attempts were made at tt:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Quad conversion
+       - Quad term
+       - Offset sigma
+     * - before
+       - 3.86 mV/mV
+       - 17.0 mV
+       - 19.24 mV
+     * - 1. the Vth step acts through the switch's gm (3.10 mS), not gm + gmb + gds (3.64 mS)
+       - 3.41 mV/mV
+       - 15.1 mV
+       - 17.53 mV
+     * - 2. conversion from the quad deck with the LO running
+       - 2.38 mV/mV
+       - 10.5 mV
+       - 13.81 mV
+
+  The first change follows from the circuit, since a Vth step moves the gate drive only, but
+  it leaves the analytic estimate 43 % above the block run. The rest of that gap was not
+  isolated. Both the held-LO conductance and the crossing term, which takes X as following
+  fully while both switches conduct, are likely to overstate it. The model now takes the
+  conversion from the quad deck (second attempt), which holds the crossings, the LO
+  buffer's own waveform and the X node at every harmonic. In that run the X nodes settle
+  with a time constant of about 2 ns after the LO starts, and over the last 5 periods of
+  8 ns the result still drifts by about 1 %. The block run converts 25 % more strongly than
+  the channel diagnostic (1.92 mV per mV). That diagnostic was run on an earlier LO buffer
+  and with M loaded by RL and the IF amplifier rather than held. The model's offset sigma is
+  now 1.2 mV below the offset bench's, while its quad term (10.5 mV) is above the 8.6 mV
+  measured with mismatch in the quad alone. The L term of the quad (2 nm per instance,
+  Offset above) is not in the model. The model's other parts add to 8.9 mV against the 9.8 mV
+  measured with mismatch everywhere but the quad.
 - **The kit's rppd mismatch reads about 10 % above the formula used.** The model takes the
   relative sigma of one rppd as (smm_rsh/100)^2/(W L) + (smm_w/W)^2/L + (smm_l/L)^2/W (W and L
   in um). 80 mismatch samples of two 2 um by 18.2 um rppd (ngspice outside signoff, res_typ
   with mismatch) gave 0.31 % for one resistor against 0.28 % from the formula, and two
   1 um by 108.7 um gave 0.19 % against 0.17 %. The RL and ratio terms are small, so this moves
   the total by under 0.1 mV.
-- **Open: the flicker corner is 205 kHz at ff_hot**, against the stretch row's 200 kHz. The
-  same curve puts 190 kHz at tt and 185 kHz at ss_cold.
+- **Open: the flicker corner is 204.6 kHz at ff_hot**, against the stretch row's 200 kHz
+  (189.5 kHz at tt and 185.2 kHz at ss_cold). The shares of the model's output noise at
+  ff_hot, from the ifnoise deck averaged over its 16 instants with the RF side as the mixer
+  deck gives it (white), are:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Source
+       - 10 kHz
+       - 31.6 kHz
+       - 100 kHz
+       - 200 kHz
+       - 2 MHz
+     * - IF mirror M3/M4 (48 um by 0.5 um PMOS)
+       - 62 %
+       - 59 %
+       - 52 %
+       - 45 %
+       - 26 %
+     * - IF input pair M1/M2
+       - 19 %
+       - 18 %
+       - 17 %
+       - 16 %
+       - 13 %
+     * - mixer switches
+       - 16 %
+       - 15 %
+       - 13 %
+       - 10 %
+       - 3 %
+     * - IF resistors (Rf, Rin)
+       - 1 %
+       - 3 %
+       - 8 %
+       - 12 %
+       - 25 %
+     * - RF side (source, tank, Gm pair, gate bias, bleed)
+       - 1 %
+       - 4 %
+       - 9 %
+       - 14 %
+       - 28 %
+     * - RL pair
+       - 0.3 %
+       - 0.7 %
+       - 1.4 %
+       - 2.2 %
+       - 4.2 %
+     * - output density
+       - 648 nV/sqrt(Hz)
+       - 379 nV/sqrt(Hz)
+       - 237 nV/sqrt(Hz)
+       - 190 nV/sqrt(Hz)
+       - 134 nV/sqrt(Hz)
+
+  The flicker is therefore set by the IF opamp's PMOS mirror. The model leaves out the
+  noise of the bias cell (vbn, vgrf, vref_cm), the LO buffer (logp, logn), the servo
+  (bleed_gate) and the range buffer (rng_b), which the noise decks hold with sources. None of
+  these was simulated for noise. Each drives both halves or all four switches alike, so at
+  first order it gives a common-mode output. vbn, vref_cm, vgrf and bleed_gate reach the
+  differential output only through the mismatch between the halves, which is about 1 % of
+  their own common-mode noise. A slow change on logp or logn moves one switch on each X
+  node, and the two reach M+ and M- with opposite signs, so the quad cancels it except
+  through its own mismatch. We expect each of these to add well under 1 % to the output
+  density at 200 kHz, so the corner would move by under 1 kHz. Scaling the flicker part
+  (the density above its 2 MHz level) of one group at a time gives the corner at ff_hot:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change (estimate, not simulated)
+       - Corner at ff_hot
+     * - IF mirror M3/M4 at 48 um by 1 um
+       - 144 kHz
+     * - IF mirror M3/M4 at 96 um by 1 um
+       - 112 kHz
+     * - IF input pair at twice its area
+       - 187 kHz
+     * - switches at twice their area
+       - 189 kHz
+
+  The mirror at 1 um length is the change to make. Its current noise falls about four times
+  (gm^2 halves and the flicker voltage halves), and its gm against the input pair's falls,
+  so the opamp's offset term drops a little. The cost is a higher Vsg at the mirror (its
+  overdrive grows by sqrt(2) at the same current), which is taken from the input pair's
+  drain headroom (the IF input pair at ss_hot is
+  already within 0.4 mV of its 50 mV headroom row), and twice the gate capacitance at the
+  diode node, which lowers the mirror pole and so the IF loop's phase margin. The
+  headroom, ifbw and stability rows must be rerun with it. No circuit was changed here.
 - **The model's compression curve levels off near -1.5 dB.** Only the side whose current
   falls clips, so above about 250 mV the gain stops falling. The 1 dB point lies on the
   shallow part of the curve, so it moves more with eta and the switch current than a
@@ -907,10 +1063,13 @@ bandwidth is about 11 MHz at ss_cold (-2.30 dB at 10 MHz) and above 10 MHz at tt
 Model fault
 ~~~~~~~~~~~
 
-tests/faults/input_pair_quarter_area.patch draws the IF opamp's input pair M1/M2 10 um wide
-instead of 40 um. lobmix_ifhalf is a schematic in lobmix.toml, so the slip reaches every
-block deck. Its Vth sigma doubles, the model's opamp term goes from 8.0 to 15.3 mV and the
-offset sigma from 19.2 to 23.2 mV at tt (23.5 mV ss_cold, 23.0 mV ff_hot), past the 20 mV of
-model_offset. The patch was applied to a copy of the project and the row run at each corner
-with signoff sim; without it the row holds at each corner (table above). The noise figure
-(15.2 dB) and the flicker corner (309 kHz) move with it.
+tests/faults/input_pair_default_length.patch leaves the IF opamp's input pair M1/M2 at the
+symbol's default length of 0.13 um instead of 1 um. lobmix_ifhalf is a schematic in
+lobmix.toml, so the slip reaches every block deck. The pair's area falls 7.7 times and its
+Vth sigma rises 2.8 times. The model's opamp term goes from 8.0 to 19.1 mV and the offset
+sigma to 22.1 mV at tt, 22.3 mV at ss_cold and 21.9 mV at ff_hot, past the 20 mV of
+model_offset. The patch was applied to a copy of the project, `make netlists` was run and
+the row was run at each corner with signoff sim. Without it the row holds at each corner
+(table above). The earlier fault, the pair at a quarter of its area, no longer applied to
+the redrawn schematic, and with the quad term from the quad deck it gives 19.0 mV at tt, so
+it was replaced.
