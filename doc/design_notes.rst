@@ -940,7 +940,7 @@ Model failures
   fully while both switches conduct, are likely to overstate it. The model now takes the
   conversion from the quad deck (second attempt), which holds the crossings, the LO
   buffer's own waveform and the X node at every harmonic. In that run the X nodes settle
-  with a time constant of about 2 ns after the LO starts, and over the last 5 periods of
+  over a few ns after the LO starts, and over the last 5 periods of
   8 ns the result still drifts by about 1 %. The block run converts 25 % more strongly than
   the channel diagnostic (1.92 mV per mV). That diagnostic was run on an earlier LO buffer
   and with M loaded by RL and the IF amplifier rather than held. The model's offset sigma is
