@@ -95,11 +95,12 @@ T {40u x 1u for flicker and
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -100 0 0 {name=M2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -100 0 1 {name=l3 lab=VSS}
 T {matches M1} 320 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=M3 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=M3 l=0.75u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -600 0 0 {name=l4 lab=VDD}
 T {wide for low Vsg, keeps M1
-saturated at high VG} -200 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -600 0 0 {name=M4 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+saturated at high VG; 0.75u
+for the output's flicker corner} -200 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -600 0 0 {name=M4 l=0.75u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -600 0 1 {name=l5 lab=VDD}
 T {matches M3} 320 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 220 0 0 {name=M5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 Each entry is a failure met while the first cut was built, with its cause and the fix. Open
 entries say so.
 
@@ -41,7 +41,7 @@ Mixer and inductor
   60 mV up and it keeps at least 0.15 V above its Vdsat.
 
   The headroom bench holds the servo with the project row servo_headroom (at least 50 mV).
-  Its figure is the least |Vds| - |Vdsat| of the eleven servo devices, read from probe
+  Its figure is the least \|Vds\| - \|Vdsat\| of the eleven servo devices, read from probe
   devices at the servo's net voltages over the low range's three 60 ns runs and at the high
   range's operating point. The bench also prints V_M less vref_m (the larger of the last 20 LO
   periods of each run and the high range's operating point) and the servo's supply current.
@@ -131,7 +131,7 @@ Mixer and inductor
   ground, and if_input_headroom at ss, 85 C fell to 49.98 mV against its 50 mV limit. The
   mirror stays at 0.5u/4u, which keeps that row at 50.4 mV and V_M 0.6 to 1.0 mV low.
 - **A wide single-finger PMOS has a higher threshold.** A 64 um pair drawn as one finger
-  showed |Vth| of 0.59 V at ss, 85 C against 0.49 V for 32 um in one finger (body on the
+  showed \|Vth\| of 0.59 V at ss, 85 C against 0.49 V for 32 um in one finger (body on the
   source in both), and its tail lost its margin. The pair is 32 um in eight 4 um fingers.
 
 - **Servo nets lost their names in the redrawn schematic.** xschem names a net that
@@ -710,7 +710,7 @@ Model
 
 lobmix/model.py holds the channel as equations, and lobmix/model_bench.py feeds it from
 small decks of blocks (benches/model/) at the corner that signoff sets, with the run's own
-netlist, so both drawn cells are extracted. The high-range conversion gain is
+netlist, so both drawn cells are extracted. The high-range conversion gain is::
 
     cg = (2/pi) gm eta_c |Z_T(2 MHz)|
 
@@ -954,7 +954,7 @@ Model failures
   with mismatch) gave 0.31 % for one resistor against 0.28 % from the formula, and two
   1 um by 108.7 um gave 0.19 % against 0.17 %. The RL and ratio terms are small, so this moves
   the total by under 0.1 mV.
-- **Open: the flicker corner is 204.6 kHz at ff_hot**, against the stretch row's 200 kHz
+- **The flicker corner was 204.6 kHz at ff_hot**, against the stretch row's 200 kHz
   (189.5 kHz at tt and 185.2 kHz at ss_cold). The shares of the model's output noise at
   ff_hot, from the ifnoise deck averaged over its 16 instants with the RF side as the mixer
   deck gives it (white), are:
@@ -1045,6 +1045,50 @@ Model failures
   already within 0.4 mV of its 50 mV headroom row), and twice the gate capacitance at the
   diode node, which lowers the mirror pole and so the IF loop's phase margin. The
   headroom, ifbw and stability rows must be rerun with it. No circuit was changed here.
+
+  Three mirror sizes were then run (signoff sim, model and stab at ff_hot, and the crossing
+  runs of headroom at ss, 85 C, 1.14 V and of stab at ff, -20 C, 1.26 V, which hold the thinnest
+  if_input_headroom and if_loop_stability):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - M3/M4
+       - Flicker corner, ff_hot
+       - IF loop margin, ff_hot low range
+       - IF loop margin, ff, -20 C
+       - if_input_headroom, ss, 85 C
+     * - 48 um by 0.5 um (before)
+       - 204.6 kHz
+       - 54.9 deg
+       - 53.6 deg
+       - 50.4 mV
+     * - 96 um by 1 um
+       - 119.1 kHz
+       - 49.0 deg
+       - not run
+       - not run
+     * - 72 um by 0.75 um
+       - 143.8 kHz
+       - 52.2 deg
+       - 50.7 deg
+       - 49.98 mV
+     * - 84 um by 0.75 um
+       - 138.9 kHz
+       - 51.8 deg
+       - 50.3 deg
+       - 49.41 mV
+     * - 60 um by 0.75 um (kept)
+       - 149.7 kHz
+       - 52.6 deg
+       - 51.2 deg
+       - 50.70 mV
+
+  The input pair's margin at ss, 85 C is set by M2, whose drain sits at the second stage's
+  gate. A longer mirror raises its output resistance, so the pair's currents, and with them
+  M2's drain, shift by a fraction of a millivolt; a wider one lowers the diode's Vsg further
+  from the output stage's and makes it worse. 60 um by 0.75 um keeps the mirror's W/L near
+  the second stage's Vsg and still halves its flicker current.
 - **The model's compression curve levels off near -1.5 dB.** Only the side whose current
   falls clips, so above about 250 mV the gain stops falling. The 1 dB point lies on the
   shallow part of the curve, so it moves more with eta and the switch current than a

@@ -34,17 +34,18 @@ signoff/pending under that part.
      - serious
      - The tap is split by Cmid (1.02 pF cmim, 12 times C_X) and each side has its own bleed
        half, so X+ and X- are apart at DC.
-     - row offset_sigma_high (30 mismatch samples). The model's offset term is not built
-       yet.
+     - row offset_sigma_high (30 mismatch samples); the model's offset (project row
+       model_offset) carries the quad's conversion from a block run with a Vth step on one
+       switch
    * - R3
      - A CML buffer's swing grows fast and hot, and the on switch goes into triode at each
        LO peak.
      - serious
      - The LO buffer's tail follows a replica of R_LO whose drop an opamp holds at VDD/3.
        Switch saturation is checked over the whole LO cycle with the low range's IF swing.
-     - headroom row switch_headroom at every corner, still open at ff_hot (-37 mV, on
-       signoff/pending); row compression_low at ff_hot (met); project row
-       lo_swing_loop_stability
+     - headroom row switch_headroom at every corner (least 37 mV, ff_hot); row
+       compression_low at ff_hot; project rows lo_swing_loop_stability and
+       lo_level_loop_stability
    * - R4
      - A range PMOS at the virtual ground has almost no overdrive slow and cold, so the low
        range's gain leaves its window.
@@ -66,8 +67,9 @@ signoff/pending under that part.
      - The gain budget took the RF current partition eta as 0.9, against 0.61 to 0.85.
      - serious
      - Gains are set with eta from the circuit (measured channel gain, not a budget).
-     - rows conversion_gain_high and conversion_gain_low at every corner. The model and its
-       row model_agreement are not built yet.
+     - rows conversion_gain_high and conversion_gain_low at every corner; row
+       model_agreement, whose model takes eta from the switch conductances over one LO
+       period against the X node's admittance
    * - R7
      - The low range's loop factor (0.64) sets the compensation, worst at ff_hot.
      - moderate
@@ -85,8 +87,11 @@ signoff/pending under that part.
      - Frozen-phase .noise at 2 MHz misses the RF tank partition and refers the IF noise far
        too high.
      - moderate
-     - The noise bench will split at the switch sources.
-     - not built yet (the nf bench is on signoff/pending)
+     - The noise bench splits at the switch sources: RF-side sources by held-LO .noise at
+       5.8 GHz at X, both sidebands, the rest by .noise at 16 frozen LO phases at 2 MHz, all
+       referred through its own three-phase gain. The model uses the same split.
+     - stretch rows noise_figure (nf bench) and flicker_corner (model); project row
+       model_noise
    * - C1
      - A dead bias cell settles to steady wrong values, and "within 2 % of final" measured
        against the same run's end would pass it.

@@ -13,7 +13,10 @@ the load drop stays small and every device stays saturated at 1.14 V. A servo ho
 at VDD/4. Around the core sit a CML LO buffer whose swing is held at VDD/3 and whose high
 level follows a switch replica, a constant-gm bias with start-up, and a pseudo-differential
 resistive-feedback IF amplifier with CMFB. The mixer core and the LO buffer are drawn in
-Magic, and every row is signed off with both of them extracted.
+Magic, and every row is signed off with both of them extracted. A small sequencer in
+SystemVerilog, lobmix_seq, moves the range only in the gaps between chirps, and a Python
+model of the channel is held to the transistors at every corner. doc/datasheet.rst is the
+datasheet.
 
 ## Block diagram
 
@@ -41,6 +44,8 @@ Magic, and every row is signed off with both of them extracted.
 | lobmix_rangebuf | cells/lobmix_rangebuf.sch | two inverters |
 | lobmix_ifamp, lobmix_core, lobmix | spice/ | levels above the leaf cells, estimates of the routes between cells |
 | lobmix_inner_wires | spice/wires_*.spice | empty with both drawn cells extracted; in the analog configuration of one drawn cell, the other cell's extracted wiring as an estimate |
+| lobmix_seq | rtl/lobmix_seq.sv | range sequencer (50 MHz): request synchroniser, changes at a rising chirp_gap, ready after 64 cycles and at least 640 after reset |
+| model | lobmix/model.py, lobmix/model_bench.py, benches/model/ | the channel as equations, with parameters from block simulations at the same corner |
 
 ## Results
 
@@ -124,16 +129,18 @@ machine that was also running the records above; the simulations are most of it.
 ## Running it
 
 The project needs the machine's EDA installation: `signoff` (the project's sign-off
-command), ngspice 45 with OSDI, xschem, Magic, the EDA Python with KLayout's module
-(`$PYTHON_EXE`) and the ihp-sg13g2 kit under `$PDK_ROOT`. Make and
-Python's venv come from Debian's packages and numpy and pytest from PyPI; the Makefile
-installs them when they are missing (make itself comes with `apt-get install make`). On a
-fresh machine:
+command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with
+OSDI and d_cosim, xschem, Magic, KLayout and the EDA Python with KLayout's module
+(`$PYTHON_EXE`), Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`. tools/setup checks them. Make and
+Python's venv come from Debian's packages and numpy, pytest and matplotlib from PyPI; the
+Makefile installs them when they are missing (make itself comes with `apt-get install make`).
+On a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make channel` | the main job: netlists the cells and runs the channel at the typical corner, printing its conversion gain (`cg`) and its FMCW beat (`beat`) |
-| `make test` | netlists the cells, draws the two layouts, extracts them with `signoff extract` and merges their parallel fingers, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
+| `make test` | netlists the cells, draws the two layouts, extracts them with `signoff extract` and merges their parallel fingers, compiles lobmix_seq for d_cosim, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
 
 `.ci/run` prints the open items and calls `make test`. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -180,6 +187,11 @@ capacitance.
 | lo | (signoff/lobmix_fingers.toml) 2 ns of the channel with the LO running, high range: 10-90 % rise and fall at the switch gates, the lowest gate common mode around a crossing, the LO pin edge | rise_ps, fall_ps, dip_mv, crossing_cm_mv, pin_edge_ps |
 | rnoise | .noise of one rppd of the gate-bias size at 2 MHz, against 4kTR at the corner's temperature (`make rnoise` at tt) | ratio_4ktr |
 | nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; the rnoise bench holds the kit's rppd to 4kTR at each corner. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
+| rangestep | the channel with lobmix_seq in the loop (Icarus through ngspice's d_cosim), LO held, a 2 MHz tone of 5 mV at the pins; the request is raised from power-up, dropped and raised again, and each change is applied at a rising chirp_gap; 21.6 us | settle_us (tone amplitude and output CM within 1 % of their final values), ready_*_us |
+| model | (command) block decks of benches/model/ feed lobmix/model.py; then the channel's own three-phase gain, high range | cg_error_db, flicker_corner_khz, the model's parameters |
+| model_figures | (command) the block decks alone | the model's p1db_mv, offset_sigma_mv, nf_ssb_db |
+| seq_sim | (command, no corners) `make seq_sim`: the self-checking testbench against a cycle model, 14 directed cases and four seeded random runs of 40,000 cycles, and the Icarus reset test | failures, unknown_outputs |
+| seq_flow | (command, no corners) `make seq_flow`: the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with CORNERS = slow fast and a 5 % derate, then timing of the routed block at both corners | violations, setup_slack_ns, hold_slack_ns |
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
 in transients, and the output is loaded with 10 kOhm and 2 pF differential. Every bench fails
@@ -192,10 +204,14 @@ headroom bench); the design notes give the runs against gear at 1e-4 and against
 figures are computed by lobmix/post.py with the functions of lobmix/measure.py; both have
 tests in tests/.
 
-Two planted faults: tests/faults/miller_to_mirror.patch returns the IF opamp's Miller
-capacitor to the mirror node, and the row if_loop_stability must then fail;
-tests/faults/quad_column_wrong_phase.patch takes one column of the drawn quad to the wrong LO
-phase, and LVS of lobmix_mixer must then fail. signoff plants each in a copy.
+Four planted faults, each a patch that signoff applies to a copy:
+
+| Patch | Slip | Row that must fail |
+|---|---|---|
+| tests/faults/miller_to_mirror.patch | the IF opamp's Miller capacitor returned to the mirror node | if_loop_stability |
+| tests/faults/input_pair_default_length.patch | the IF opamp's input pair left at the symbol's default length of 0.13 um | model_offset |
+| tests/faults/quad_column_wrong_phase.patch | one column of the drawn quad on the wrong LO phase | LVS of lobmix_mixer |
+| tests/faults/seq_load_once.patch | lobmix_seq loads the request once after reset instead of following it | seq_bench |
 
 Routes between cells keep their estimates in lobmix_core. lobmix.toml simulates the merged
 netlists that `make extracted` writes to build/merged (a test compares their devices with the
@@ -205,9 +221,12 @@ extracted wiring as an estimate (spice/wires_*_drawn.spice).
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its curves made by tools/datasheet_plots.py (`make plots`).
+- doc/sequencer.rst: lobmix_seq, its timing rules, testbench and flow.
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
-- doc/design_notes.rst: design failures met so far, with their causes and fixes.
+- doc/design_notes.rst: design failures met, with their causes and fixes, and the model.
 - records/ and crossings/: configurations for the records outside CI (`make offset200`,
-  `make crossings`).
+  `make crossings`, `make model-records`); records/lobmix_model_curves.txt is written by
+  `make model-records`.
 - doc/lobmix_mixer_layout.png and doc/lobmix_lobuf_layout.png: pictures of the drawn cells,
   generated from build/gds/CELL.gds by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL_layout.png`.
