@@ -1085,10 +1085,9 @@ Model failures
        - 50.70 mV
 
   The input pair's margin at ss, 85 C is set by M2, whose drain sits at the second stage's
-  gate. A longer mirror raises its output resistance, so the pair's currents, and with them
-  M2's drain, shift by a fraction of a millivolt; a wider one lowers the diode's Vsg further
-  from the output stage's and makes it worse. 60 um by 0.75 um keeps the mirror's W/L near
-  the second stage's Vsg and still halves its flicker current.
+  gate. It moved by under 1 mV between these sizes and fell as the mirror grew wider; the
+  cause was not taken apart. 60 um by 0.75 um keeps that row above its limit at the crossing
+  and brings the corner to 150 kHz.
 - **The model's compression curve levels off near -1.5 dB.** Only the side whose current
   falls clips, so above about 250 mV the gain stops falling. The 1 dB point lies on the
   shallow part of the curve, so it moves more with eta and the switch current than a
