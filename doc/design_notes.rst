@@ -700,10 +700,10 @@ amplitude and the output CM must stay within 1 % of their values late in the sam
   cuts that step again it asks Icarus to go back, which it cannot. The sequencer's outputs now
   have a 5 ns delay, longer than the 4 ns step limit, so an output edge never lands inside a
   step that has already been taken. The delay stands for a flip-flop's clock-to-output time.
-- First runs on the schematic-level channel with both drawn cells extracted (signoff sim,
-  rtl/lobmix_seq.sv as committed, 10 CPU-seconds a corner): the CM settles in 0.14 us at
-  ss_cold and 0.08 us at ff_hot, the amplitude in 0.02 us; the tone reads 23.5 and 188.6 mV
-  in the low and high range at ss_cold, and ready rises 1.28 us after each change.
+- In run B (`signoff run signoff/lobmix.toml` on commit 72e7e24, both drawn cells
+  extracted, about 10 CPU-seconds a corner) the output CM settles in 0.11, 0.14 and 0.08 us at
+  tt, ss_cold and ff_hot and the amplitude in 0.02 us. The tone reads 23.5 and 188.9 mV in
+  the low and high range at ss_cold, and ready rises 1.28 us after each change.
 
 Model
 -----
@@ -857,6 +857,13 @@ The offset bench gives 14.98 mV over 30 samples at tt. The model's parts at tt a
 the tank, R_p 2.02 kOhm, eta 0.776 held and 0.755 over the LO period, RL 1.19 kOhm, Rin
 5.01 kOhm, Rf 28.0 kOhm and an opamp of 46.5 dB with poles at 367 kHz and 188 MHz, which
 costs 0.29 dB against Rf/Rin.
+
+With the IF mirror at 60 um by 0.75 um (run B, `signoff run signoff/lobmix.toml` on commit
+72e7e24) the model bench gives cg_error_db 0.56, 0.43 and 0.65 dB and flicker corners of
+142.3, 143.5 and 149.7 kHz at tt, ss_cold and ff_hot. model_figures gives p1db 153.6, 132.9
+and 174.0 mV, offset sigma 13.48, 13.71 and 13.16 mV and noise figures of 13.03, 13.03 and
+13.20 dB. The offset bench gives 14.50 mV over 30 samples at tt, and the nf bench 13.47,
+13.33 and 13.72 dB.
 
 CPU time (user and sys, `/usr/bin/time` around signoff sim, up to three of these jobs at a
 time):
@@ -1099,9 +1106,10 @@ Model records
 `make model-records` runs the model at tt, ss_cold and ff_hot (records/lobmix_model_curves.toml)
 and writes records/lobmix_model_curves.txt: the compression curve of the low range against
 its small-signal gain, the high-range gain from 10 kHz to 100 MHz and the output noise
-density from 100 Hz to 10 MHz. On commit 9cc3f4b all three corners ran. The model's -3 dB IF
-bandwidth is about 11 MHz at ss_cold (-2.30 dB at 10 MHz) and above 10 MHz at tt and ff_hot
-(-1.46 and -0.94 dB at 10 MHz). At 2 MHz the output noise is 128, 123 and 133 nV/sqrt(Hz).
+density from 100 Hz to 10 MHz. On commit 72e7e24 (IF mirror at 60 um by 0.75 um) all three
+corners ran. The model's -3 dB IF bandwidth is about 11 MHz at ss_cold (-2.24 dB at 10 MHz)
+and above 10 MHz at tt and ff_hot (-1.41 and -0.90 dB at 10 MHz). At 2 MHz the output noise
+is 125, 121 and 131 nV/sqrt(Hz) at tt, ss_cold and ff_hot.
 
 Model fault
 ~~~~~~~~~~~
@@ -1113,6 +1121,8 @@ Vth sigma rises 2.8 times. The model's opamp term goes from 8.0 to 19.1 mV and t
 sigma to 22.1 mV at tt, 22.3 mV at ss_cold and 21.9 mV at ff_hot, past the 20 mV of
 model_offset. The patch was applied to a copy of the project, `make netlists` was run and
 the row was run at each corner with signoff sim. Without it the row holds at each corner
-(table above). The earlier fault, the pair at a quarter of its area, no longer applied to
+(table above). After the IF mirror went to 60 um by 0.75 um the patched copy gave 21.8 mV
+at ff_hot, its lowest corner, and signoff's faults check of run B (commit 72e7e24) caught it.
+The earlier fault, the pair at a quarter of its area, no longer applied to
 the redrawn schematic, and with the quad term from the quad deck it gives 19.0 mV at tt, so
 it was replaced.

@@ -49,82 +49,100 @@ datasheet.
 
 ## Results
 
-Figures from the CI run of commit f5754b2 (`bash .ci/run` on a fresh clone with an empty HOME,
-2026-12-22) at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff,
-1.26 V, 85 C, bcs passives). Both drawn cells are extracted in every row. In
+Figures from `signoff run signoff/lobmix.toml` on commit 72e7e24 (run B, 2026-12-22), at the corners tt,
+ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives), except
+where a row names another run. Both drawn cells are extracted in every row. In
 signoff/lobmix.toml their netlists are Magic's with the parallel fingers merged
 (tools/merge_fingers.py); the LO edge rows run on Magic's own netlists in
 signoff/lobmix_fingers.toml, because the kit's model gives a merged device less gate
 capacitance. The other five cells are schematics, which is why signoff prints "met on the
-schematic". None of the figures is from the model, which is not built yet.
+schematic". Model figures come from lobmix/model.py with its parameters from block
+simulations at the same corner. doc/datasheet.rst gives the same figures as minimum,
+typical and maximum.
 
-The specification's rows (signoff/lobmix.toml, SIGNOFF OPEN: only the model and sequencer
-rows are open):
+The specification's rows (signoff/lobmix.toml, SIGNOFF PASS once signoff/pending was emptied; run B still listed model_agreement there, which signoff then counts as a failure):
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| conversion_gain_high | at least 22 dB | 25.63 dB | ff_hot hirange=1 | 25.63 to 26.89 |
-| conversion_gain_low | 5 to 11 dB | 8.86 dB | ss_cold hirange=0 | 7.47 to 8.86 |
-| gain_flatness | at most 1 dB | 0.078 dB | ff_hot hirange=1 | 0.074 to 0.078 |
-| if_bandwidth | at least 10 MHz | 15.2 MHz | ss_cold hirange=1 | 15.2 to 43.3 |
-| compression_low | at least 60 mV | 147.6 mV | ss_cold hirange=0 | 147.6 to 165.6 |
-| offset_sigma_high | at most 20 mV | 14.98 mV | tt hirange=1, sigma of 30 samples | 14.98 |
-| supply_current | at most 14 mA | 8.62 mA | tt hirange=1 | 8.62 |
-| beat_typical | at least 22 dB | 26.32 dB | tt | 26.32 |
-| beat_corners | at least 22 dB | 25.64 dB | ff_hot | 25.64 to 26.95 |
-| if_loop_stability | at least 45 deg | 54.9 deg | ff_hot hirange=0 | 54.9 to 79.5 |
-| cmfb_stability | at least 45 deg | 59.9 deg | ss_cold hirange=1 | 59.9 to 92.5 |
-| bleed_loop_stability | at least 45 deg | 64.1 deg | ff_hot hirange=1 | 64.1 to 72.5 |
-| startup | at most 10 us | 4.98 us | ss_cold ramp_us=1 | 1.76 to 4.98 |
-| noise_figure (stretch, estimate) | at most 15 dB | 13.93 dB | ff_hot hirange=1 | 13.48 to 13.93 |
-| flicker_corner (stretch) | at most 200 kHz | not measured | | the model is not built yet |
-| model_agreement, seq_bench, seq_reset, seq_routing, seq_setup_slack, seq_hold_slack | | not measured | | the model and lobmix_seq are not built yet (signoff/pending) |
+| Row | Limit | Worst | Where | Range over corners | Source |
+|---|---|---|---|---|---|
+| conversion_gain_high | at least 22 dB | 25.64 dB | ff_hot hirange=1 | 25.64 to 26.91 | extracted |
+| conversion_gain_low | 5 to 11 dB | 8.87 dB | ss_cold hirange=0 | 7.47 to 8.87 | extracted |
+| gain_flatness | at most 1 dB | 0.078 dB | ff_hot hirange=1 | 0.074 to 0.078 | extracted |
+| if_bandwidth | at least 10 MHz | 15.6 MHz | ss_cold hirange=1 | 15.6 to 44.0 | extracted |
+| compression_low | at least 60 mV | 147.6 mV | ss_cold hirange=0 | 147.6 to 165.6 | extracted |
+| offset_sigma_high | at most 20 mV | 14.50 mV | tt hirange=1, sigma of 30 samples | 14.50 | extracted |
+| supply_current | at most 14 mA | 8.62 mA | tt hirange=1 | 8.62 | extracted |
+| beat_typical | at least 22 dB | 26.34 dB | tt | 26.34 | extracted |
+| beat_corners | at least 22 dB | 25.66 dB | ff_hot | 25.66 to 26.96 | extracted |
+| if_loop_stability | at least 45 deg | 52.6 deg | ff_hot hirange=0 | 52.6 to 78.1 | extracted |
+| cmfb_stability | at least 45 deg | 59.8 deg | ss_cold hirange=1 | 59.8 to 92.6 | extracted |
+| bleed_loop_stability | at least 45 deg | 64.1 deg | ff_hot hirange=1 | 64.1 to 72.5 | extracted |
+| startup | at most 10 us | 4.98 us | ss_cold ramp_us=1 | 1.76 to 4.98 | extracted |
+| noise_figure (stretch, estimate) | at most 15 dB | 13.72 dB | ff_hot hirange=1 | 13.33 to 13.72 | extracted |
+| flicker_corner (stretch) | at most 200 kHz | 149.7 kHz | ff_hot | 142.3 to 149.7 | model |
+| model_agreement | at most 1 dB | 0.65 dB | ff_hot | 0.43 to 0.65 | model against extracted |
+| seq_bench | 0 | 0 failures in 167,855 checks | | | RTL |
+| seq_reset | 0 | 0 unknown outputs in 2,451 checks | | | RTL |
+| seq_routing | 0 | 0 violations | | | stock OpenROAD flow |
+| seq_setup_slack | at least 0 ns | 13.96 ns | slow | 13.96 (slow), 15.04 (fast) | stock OpenROAD flow |
+| seq_hold_slack | at least 0 ns | 0.068 ns | fast | 0.068 (fast), 0.230 (slow) | stock OpenROAD flow |
 
 The project's own rows hold the margins of the DC plan, the loops that the specification's
-rows do not name, the LO edges and the kit check behind the noise figure:
+rows do not name, the LO edges, the range step with the sequencer in the loop, the model's own
+estimates and the kit check behind the noise figure:
 
 | Row | Limit | Worst | Where | Range over corners |
 |---|---|---|---|---|
 | gm_headroom | at least 0.1 V | 0.131 V | ss_cold | 0.131 to 0.245 |
 | switch_headroom | at least 0 V | 0.037 V | ff_hot | 0.037 to 0.131 |
 | bleed_headroom | at least 0.05 V | 0.324 V | ff_hot | 0.324 to 0.435 |
-| if_input_headroom | at least 0.05 V | 0.094 V | ss_cold | 0.094 to 0.101 |
+| if_input_headroom | at least 0.05 V | 0.094 V | ss_cold | 0.094 to 0.099 |
 | servo_headroom | at least 0.05 V | 0.130 V | ff_hot | 0.130 to 0.175 |
 | switch_current | at least 0.15 mA | 0.218 mA | ss_cold | 0.218 to 0.287 |
 | range_switch_drive | at least 0.15 V | 0.328 V | ss_cold | 0.328 to 0.613 |
+| range_step_settling | at most 1.28 us | 0.14 us | ss_cold | 0.08 to 0.14 |
 | resistor_noise | 0.97 to 1.03 | 1.000 | tt | 1.000 |
 | lo_swing_loop_stability | at least 45 deg | 75.0 deg | ff_hot hirange=0 | 75.0 to 79.3 |
-| lo_level_loop_stability | at least 45 deg | 59.4 deg | ff_hot hirange=1 | 59.4 to 89.9 |
-| replica_loop_stability | at least 45 deg | 141.5 deg | tt hirange=1 | 141.5 to 143.5 |
+| lo_level_loop_stability | at least 45 deg | 59.1 deg | ff_hot hirange=1 | 59.1 to 89.9 |
+| replica_loop_stability | at least 45 deg | 141.4 deg | tt hirange=1 | 141.4 to 143.5 |
+| model_compression (model) | at least 60 mV | 132.9 mV | ss_cold | 132.9 to 174.0 |
+| model_offset (model) | at most 20 mV | 13.71 mV | ss_cold | 13.16 to 13.71 |
+| model_noise (model, stretch) | at most 15 dB | 13.20 dB | ff_hot | 13.03 to 13.20 |
 | lo_rise (lobmix_fingers) | at most 45 ps | 43.6 ps | ss_cold | 35.4 to 43.6 |
 | lo_fall (lobmix_fingers) | at most 45 ps | 27.7 ps | ss_cold | 25.6 to 27.7 |
 | lo_dip (lobmix_fingers) | at most 30 mV | 0.55 mV | ss_cold | 0.47 to 0.55 |
 
+The lo rows are from `signoff run signoff/lobmix_fingers.toml` on the same commit.
 The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
 periodic noise analysis. The offset row is a sigma about the mean; without mismatch the
 channel gives -0.08 mV at tt. The LO rise at ss_cold keeps 1.4 ps of its limit on Magic's
-netlists, against 36.9 ps on the merged ones.
+netlists, against 36.9 ps on the merged ones. The model agrees with the transistors within
+0.65 dB at every corner; its own offset estimate (13.2 to 13.7 mV) sits below the offset
+bench's 14.5 mV, and its compression (132.9 to 174.0 mV) brackets the transistors' 147.6 to
+165.6 mV.
 
 Each drawn cell also signs off alone in its analog configuration, with the other blocks as
-schematics and the other drawn cell's extracted wiring as an estimate:
+schematics and the other drawn cell's extracted wiring as an estimate (same commit):
 
 | Configuration | Cell area | Extracted wiring | conversion_gain_high over corners | Verdict |
 |---|---|---|---|---|
-| signoff/lobmix_mixer.toml | 3,820 um2 | 298 fF | 25.65 to 26.89 dB | SIGNOFF PASS |
-| signoff/lobmix_lobuf.toml | 37,329 um2 | 1,520 fF | 25.65 to 26.90 dB | SIGNOFF PASS |
+| signoff/lobmix_mixer.toml | 3,820 um2 | 298 fF | 25.67 to 26.91 dB | SIGNOFF PASS |
+| signoff/lobmix_lobuf.toml | 37,329 um2 | 1,520 fF | 25.67 to 26.92 dB | SIGNOFF PASS |
+| signoff/lobmix_fingers.toml | both cells | | lo rows above | SIGNOFF PASS |
 
 Records outside CI:
 
 | Record | Command | Result |
 |---|---|---|
-| offset sigma over 200 samples at tt, merged netlists as in CI | `make offset200` on commit ab23e26 | 15.36 mV |
-| offset sigma over 200 samples at tt, Magic's netlists (one mismatch draw per quad finger) | `make offset200` on commit f5754b2 | 13.38 mV |
+| offset sigma over 200 samples at tt, merged netlists as in CI | `make offset200` on commit ab23e26, before the IF mirror change | 15.36 mV |
+| offset sigma over 200 samples at tt, Magic's netlists (one mismatch draw per quad finger) | `make offset200` on commit f5754b2, before the IF mirror change | 13.38 mV |
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
-| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` on commit f5754b2 | every row met; least margins: if_input_headroom 50.4 mV (ss, 85 C), switch_headroom 21 mV (ff, wcs, 85 C), gm_headroom 0.115 V (ss, bcs, -20 C), servo_headroom 113 mV (ss, 85 C); least phase margin 53.6 deg (if_loop_stability, ff, -20 C, low range); startup at most 4.16 us |
+| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` on the circuits of commit 72e7e24 | every row met; least margins: if_input_headroom 50.7 mV (ss, 85 C), switch_headroom 21 mV (ff, wcs, 85 C), gm_headroom 0.115 V (ss, bcs, -20 C), servo_headroom 113 mV (ss, 85 C); least phase margin 51.2 deg (if_loop_stability, ff, -20 C, low range); startup at most 4.16 us |
+| the model's compression curve, gain from 10 kHz to 100 MHz and output noise from 100 Hz to 10 MHz at three corners | `make model-records` on commit 72e7e24 | records/lobmix_model_curves.txt |
 
-CI took 27 minutes of wall time and 111 CPU-minutes (110.3 user, 0.8 system) on an 8-core
-machine that was also running the records above; the simulations are most of it. On a
-2-core machine that is about 56 minutes of simulation, inside CI's 120-minute limit.
+Run B of lobmix.toml took 108.5 CPU-minutes (107.4 user, 1.1 system) and 20 minutes of wall
+time with six jobs on an 8-core machine, and the three analog configurations 17.9
+CPU-minutes. On a 2-core machine the whole CI is about 63 minutes of simulation,
+inside CI's 120-minute limit.
 
 ## Running it
 
