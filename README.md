@@ -49,8 +49,8 @@ datasheet.
 
 ## Results
 
-Figures from `signoff run signoff/lobmix.toml` on commit 72e7e24 (run B, 2026-12-22), at the corners tt,
-ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives), except
+Figures from `signoff run signoff/lobmix.toml` on commit 72e7e24 (run B, 2026-12-22), at the
+corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives), except
 where a row names another run. Both drawn cells are extracted in every row. In
 signoff/lobmix.toml their netlists are Magic's with the parallel fingers merged
 (tools/merge_fingers.py); the LO edge rows run on Magic's own netlists in
@@ -60,7 +60,9 @@ schematic". Model figures come from lobmix/model.py with its parameters from blo
 simulations at the same corner. doc/datasheet.rst gives the same figures as minimum,
 typical and maximum.
 
-The specification's rows (signoff/lobmix.toml, SIGNOFF PASS once signoff/pending was emptied; run B still listed model_agreement there, which signoff then counts as a failure):
+The specification's rows (signoff/lobmix.toml). Every row and every planted fault passed in
+run B; its verdict was still FAIL, because signoff/pending listed model_agreement, which
+was met, and signoff fails a pending row under which nothing fails. The list is now empty.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
