@@ -241,6 +241,15 @@ IF amplifier
   the lv NMOS has an Early voltage near 3 V even at 1 to 2 um and the 5 kOhm half-load
   limits the second stage.
 
+- **The redraw of the IF half broke both of its planted faults.** The Miller and input-pair
+  patches were made against the sheet with a label on every pin, and their context no longer
+  matched the wired sheet, so signoff's faults check stopped with a rejected hunk (run of
+  commit b34f3df). Both patches were remade against the wired sheet: the Miller capacitor is
+  rewired to the mirror diode's gate line, and the stab bench at tt then gives 2.2 and -77.8
+  degrees; the input-pair patch was remade again after the mirror resize, because its
+  context holds the mirror's line. signoff's faults check applies every patch in each run,
+  so a stale patch fails CI rather than passing unseen.
+
 Bias
 ----
 

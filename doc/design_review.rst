@@ -193,7 +193,8 @@ signoff/pending under that part.
      - Every leaf cell is drawn with wires. lobmix_mixer, lobmix_servo and lobmix_lobuf
        were checked by a sorted comparison of the netlists. lobmix_bias, lobmix_ifhalf,
        lobmix_cmfb and lobmix_rangebuf were checked with tools/netlist_compare.py, which maps
-       the renamed internal nets and finds every device, model, parameter and terminal equal.
+       the renamed internal nets and found every device, model, parameter and terminal equal.
+       The IF mirror M3/M4 was resized after that redraw, for the flicker corner.
      - netlist comparison before and after each redraw
    * - E9
      - CI took 124 CPU-minutes before extraction and the later runs.

@@ -134,8 +134,9 @@ violations is the sum of detailed-routing DRC errors, nets with antenna violatio
 detailed routing, max slew, capacitance and fanout violations at the end of the flow, KLayout
 markers of block rules, and constraint problems reported by check_setup. The KLayout deck
 also reports the global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
-TopMetal2) on the block's own area. Those rules apply to the chip and are met by its fill, so
-they are printed as chip_density_markers and are not counted.
+TopMetal2) on the block's own area. Those rules apply to a whole chip, which has its own
+fill; no chip is built here, so they are not shown met. They are printed as
+chip_density_markers (15 in the last flow run) and are not counted in violations.
 
 .. list-table::
    :header-rows: 1
