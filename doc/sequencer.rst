@@ -132,9 +132,10 @@ routed design with its SPEF at both Liberty corners in one OpenROAD session
 
 violations is the sum of detailed-routing DRC errors, nets with antenna violations after
 detailed routing, max slew, capacitance and fanout violations at the end of the flow, KLayout
-markers of block rules, and constraint problems reported by check_setup. The KLayout deck
-also reports the global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
-TopMetal2) on the block's own area. Those rules apply to a whole chip, which has its own
+markers of block rules, and 1 when check_setup reports any constraint problem (a flag, not a count). The KLayout deck
+also reports every rule whose description names a density or a coverage ratio (the global
+Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 density rules, and the window
+rules) on the block's own area. Those rules apply to a whole chip, which has its own
 fill; no chip is built here, so they are not shown met. They are printed as
 chip_density_markers (15 in the last flow run) and are not counted in violations.
 
@@ -149,7 +150,7 @@ chip_density_markers (15 in the last flow run) and are not counted in violations
      - 87, 1577 um2 (47 % of the core)
    * - detailed-routing DRC errors, antenna nets, max slew, cap and fanout
      - 0, 0, 0
-   * - KLayout block-rule markers, check_setup problems
+   * - KLayout block-rule markers, check_setup flag
      - 0, 0
    * - violations
      - 0

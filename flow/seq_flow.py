@@ -24,10 +24,14 @@ FINISH_KEYS = (
     "finish__timing__drv__max_fanout",
 )
 
-# Rules on the density of a whole chip, which are met by the chip's own fill.
+# Rules on the density of a whole chip, which the chip's own fill must meet; not judged here.
 CHIP_RULE = re.compile(r"\b(density|coverage ratio)\b", re.IGNORECASE)
 
 TIMING_LINE = re.compile(r"^seq_timing (\S+) (\S+) (\S+)\s*$")
+
+# OpenSTA reports a worst slack of about 1e30 when no path is timed; a 20 ns clock never
+# gives a real slack this large.
+SLACK_LIMIT_NS = 1000.0
 
 
 class FlowError(Exception):
@@ -77,7 +81,7 @@ def read_drc(path):
 
 
 def read_timing(text):
-    """Worst slack in ns by (corner, check), and the count of check_setup problems."""
+    """Worst slack in ns by (corner, check), and check_setup's flag (1 when it reports a problem)."""
     slack = {}
     problems = None
     for line in text.splitlines():
@@ -98,6 +102,8 @@ def read_timing(text):
         elif first in CORNERS and second in CHECKS:
             if (first, second) in slack:
                 raise FlowError(f"timing line repeated: {line!r}")
+            if abs(number) >= SLACK_LIMIT_NS:
+                raise FlowError(f"no {second} path timed at the {first} corner: {line!r}")
             slack[(first, second)] = number
         else:
             raise FlowError(f"unknown timing line: {line!r}")

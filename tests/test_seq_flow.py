@@ -54,6 +54,7 @@ def test_timing_problems_counted():
     TIMING.replace("15.0409", "nan"),
     TIMING.replace("slow hold", "typ hold"),
     TIMING + "seq_timing slow setup 2.0\n",
+    TIMING.replace("0.0683", "1.0e30"),
 ])
 def test_timing_garbled_or_missing_fails(text):
     with pytest.raises(seq_flow.FlowError):
