@@ -284,7 +284,7 @@ chirp already runs in the requested range.
      - Limit
      - Source
    * - Sequencer against its reference model
-     - 0 failures in 167,855 checks
+     - 0 failures in 169,576 checks
      - 0
      - seq_sim
    * - Outputs unknown after reset

@@ -97,7 +97,7 @@ with both inputs unknown.
      - Result
      - CPU time
    * - seq_bench
-     - 167,855 checks, failures = 0 (249 range changes, 44 of them while holding)
+     - 169,576 checks, failures = 0 (255 range changes, 45 of them while holding)
      - 2.3 s for seq_sim
    * - seq_reset
      - 2,451 checks, unknown_outputs = 0

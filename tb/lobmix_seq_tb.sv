@@ -7,6 +7,7 @@ module lobmix_seq_tb;
     localparam real GAP_CHANGE = 2.0;       // chirp_gap moves this long after a rising edge
     localparam real EDGE_GUARD = 1.0;       // range_req never moves closer than this to a rising edge
     localparam integer RANDOM_CYCLES = 40000;
+    localparam integer READY_LIMIT = 3000;   // cycles a wait for ready may take before it fails
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
@@ -109,8 +110,30 @@ module lobmix_seq_tb;
     endtask
 
     task automatic wait_ready;
-        while (ready !== 1'b1)
+        integer waited;
+        waited = 0;
+        while (ready !== 1'b1 && waited < READY_LIMIT) begin
+            waited = waited + 1;
             @(posedge clk);
+        end
+        if (ready !== 1'b1) begin
+            failures = failures + 1;
+            $display("FAIL %s at %t: ready did not rise within %0d cycles", case_name, $realtime, READY_LIMIT);
+        end
+    endtask
+
+    // Cycles ready stays low, counted from the next falling edge
+    task automatic count_low(output integer low);
+        low = 0;
+        @(negedge clk);
+        while (ready !== 1'b1 && low < READY_LIMIT) begin
+            low = low + 1;
+            @(negedge clk);
+        end
+        if (ready !== 1'b1) begin
+            failures = failures + 1;
+            $display("FAIL %s at %t: ready did not rise within %0d cycles", case_name, $realtime, READY_LIMIT);
+        end
     endtask
 
     task automatic gap(input integer count);
@@ -160,13 +183,8 @@ module lobmix_seq_tb;
         cycles(100);
         expect_outputs(1'b1, 1'b1, "pending through the chirp");
         set_gap(1'b1);
-        low = 0;
         @(posedge clk);
-        @(negedge clk);
-        while (ready === 1'b0) begin
-            low = low + 1;
-            @(negedge clk);
-        end
+        count_low(low);
         if (low != 64) begin
             failures = failures + 1;
             $display("FAIL %s: ready low for %0d cycles after the change", case_name, low);
@@ -277,6 +295,52 @@ module lobmix_seq_tb;
         chirp(30);
         gap(70);
         expect_outputs(1'b0, 1'b1, "applied at the rising gap");
+
+        case_name = "second change within the settle time";
+        chirp(40);
+        request(1'b1, 0.4);
+        cycles(5);
+        set_gap(1'b1);
+        request(1'b0, 0.6);
+        cycles(10);
+        expect_outputs(1'b1, 1'b0, "first change");
+        set_gap(1'b0);
+        cycles(5);
+        set_gap(1'b1);
+        @(posedge clk);
+        count_low(low);
+        if (low != 64) begin
+            failures = failures + 1;
+            $display("FAIL %s: ready low for %0d cycles after the second change", case_name, low);
+        end
+        expect_outputs(1'b0, 1'b1, "after the second change");
+        cycles(20);
+
+        // Edge 642 after release is the one where ready rises, working cycle 640
+        case_name = "request on the last cycle of the hold";
+        set_gap(1'b0);
+        power_up(1'b0, 3);
+        cycles(638);
+        request(1'b1, 0.5);     // reaches the logic at edge 642
+        cycles(30);
+        expect_outputs(1'b1, 1'b0, "applied in the hold");
+        cycles(40);
+        expect_outputs(1'b1, 1'b1, "ready after the settle time");
+
+        case_name = "request on the first cycle after the hold";
+        set_gap(1'b0);
+        power_up(1'b0, 3);
+        cycles(639);
+        request(1'b1, 0.5);     // reaches the logic at edge 643
+        cycles(4);
+        expect_outputs(1'b0, 1'b1, "not applied without a rising gap");
+        cycles(100);
+        expect_outputs(1'b0, 1'b1, "pending through the chirp");
+        set_gap(1'b1);
+        cycles(10);
+        expect_outputs(1'b1, 1'b0, "applied at the next gap");
+        cycles(60);
+        chirp(30);
     endtask
 
     // RANDOM SEQUENCES

@@ -82,7 +82,7 @@ was met, and signoff fails a pending row under which nothing fails. The list is 
 | noise_figure (stretch, estimate) | at most 15 dB | 13.72 dB | ff_hot hirange=1 | 13.33 to 13.72 | extracted |
 | flicker_corner (stretch) | at most 200 kHz | 149.7 kHz | ff_hot | 142.3 to 149.7 | model |
 | model_agreement | at most 1 dB | 0.65 dB | ff_hot | 0.43 to 0.65 | model against extracted |
-| seq_bench | 0 | 0 failures in 167,855 checks | | | RTL |
+| seq_bench | 0 | 0 failures in 169,576 checks | | | RTL |
 | seq_reset | 0 | 0 unknown outputs in 2,451 checks | | | RTL |
 | seq_routing | 0 | 0 violations | | | stock OpenROAD flow |
 | seq_setup_slack | at least 0 ns | 13.96 ns | slow | 13.96 (slow), 15.04 (fast) | stock OpenROAD flow |
