@@ -8,7 +8,6 @@ import numpy as np
 from lobmix import measure
 from lobmix.measure import MeasureError
 
-BOLTZMANN = 1.380649e-23
 
 
 @dataclasses.dataclass
@@ -35,7 +34,7 @@ class IfHalf:
 class Mixer:
     gm: float            # Gm device transconductance
     g_out: float         # Gm device output conductance (1/ro)
-    g_switch: float      # conductance into the on switches' sources, gm + gmb + gds
+    g_switch: float      # conductance into both switches' sources at one X node
     c_node: float        # X node capacitance besides the tank's own
     g_rest: float        # X node conductance besides the tank and ro
     i_switch: float      # switch bias current at one X node

@@ -1,5 +1,6 @@
 """Command benches of the lobmix model: block simulations at one corner, then the model's figures."""
 
+import glob
 import math
 import os
 import re
@@ -56,6 +57,12 @@ def simulate(name, text):
     folder = run_folder()
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+
+    # Decks that share output names (the two ranges' mixer runs) must never read each other's files.
+    for target in re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", text, re.MULTILINE):
+        for stale in glob.glob(os.path.join(folder, re.sub(r"\{\$[^}]*\}", "*", target))):
+            os.remove(stale)
+
     with open(deck, "w") as handle:
         handle.write(text)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
@@ -78,9 +85,12 @@ def printed(output, names, deck):
     values = {}
     for name, value in PRINTED.findall(output):
         try:
-            values[name.lower()] = float(value)
+            number = float(value)
         except ValueError:
             continue
+        if name.lower() in values and values[name.lower()] != number:
+            raise MeasureError(f"{deck}: {name} was printed twice with different values")
+        values[name.lower()] = number
     result = {}
     for name in names:
         key = name.lower()
@@ -233,7 +243,10 @@ def channel_op(hirange, inner):
     """Operating point of the channel with the LO held: node voltages for the block decks."""
     virtual_ground = f"v(xdut.xcore.xif.xhalfp.{inner['inn']})"
     names = [f"v(xdut.xcore.{node})" for node in OP_NODES] + ["v(xdut.vr)", "v(ifp)", virtual_ground]
-    text = fill(template("op.sp"), PRINT=print_lines(names)).replace(".param hirange=1", f".param hirange={hirange}")
+    text = fill(template("op.sp"), PRINT=print_lines(names))
+    if text.count(".param hirange=1") != 1:
+        raise MeasureError("op.sp must set .param hirange=1 once, so that the low range can replace it")
+    text = text.replace(".param hirange=1", f".param hirange={hirange}")
     with open(os.path.join(run_folder(), "fixture.inc"), "w") as handle:
         handle.write(fill(template("fixture.inc")))
     values = printed(simulate(f"model_op_{hirange}", text), names, "op")
@@ -445,6 +458,9 @@ def ifnoise_block(nodes, gates):
         vectors = read_noise_sweep(f"ifnoise_{index}.raw")
         frequency = vectors["frequency"] if frequency is None else frequency
         devices = noise_shares(vectors)
+        unmatched = [pattern.pattern for pattern in patterns if not any(pattern.search(device) for device in devices)]
+        if unmatched:
+            raise MeasureError(f"ifnoise_{index}.raw: no device share matches {', '.join(unmatched)}")
         rf_side = sum(share for device, share in devices.items() if any(pattern.search(device) for pattern in patterns))
         spectra.append(vectors["onoise_spectrum"] - rf_side)
     spectrum = np.mean(spectra, axis=0)
@@ -606,6 +622,9 @@ def rf_noise(parts, gain):
     groups = post.mixer_rf_devices(netlist_text())
     rf_patterns = [re.compile(r"^rrf[pn]$"), re.compile(r"(^|\.)xind\.")]
     rf_patterns += [re.compile(rf"(^|\.)xmix\.{re.escape(name)}\.") for names in groups.values() for name in names]
+    unmatched = [pattern.pattern for pattern in rf_patterns if not any(pattern.search(device) for device in devices)]
+    if unmatched:
+        raise MeasureError(f"mixer noise: no device share matches {', '.join(unmatched)}")
     source = sum(share for device, share in devices.items() if re.match(r"^rrf[pn]$", device))
     rf_side = sum(share for device, share in devices.items() if any(pattern.search(device) for pattern in rf_patterns))
     if not source > 0:

@@ -1,4 +1,4 @@
-lobmix model: the inductor alone, driven differentially at its X ends
+lobmix model: the inductor with the routes at its ends, driven differentially at its X ends
 .include @HEADER@
 .include @ROOT@/spice/lobmix_ind.spice
 @PARAMS@
