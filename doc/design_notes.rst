@@ -672,8 +672,15 @@ Sequencer
   taken at the falling edge of chirp_gap (81,537 failures), at a high chirp_gap rather than
   its rising edge (62,742), one request flop dropped (2471), ready after 63 cycles (219), a
   639-cycle hold (13), no following during the hold (6945) and the settle count restarted at
-  64 during the hold (7219). The planted fault seq_load_once also gives 6945, because its
+  64 during the hold (7219). The planted fault seq_load_once also gave 6945 with this first bench, because its
   one-time load reads the synchroniser's reset value and so never moves range.
+- **Three RTL slips passed the first bench.** A review of the bench found that restarting
+  the 64 cycles only during the hold, leaving the hold one cycle late, and a ready that never
+  rises (the bench then hung) all gave failures = 0 or no end. The bench now has a case with
+  a second change at a rising chirp_gap inside the 64 cycles, two cases with a request on the
+  last cycle of the hold and on the first cycle after it, and a 3000-cycle bound on every wait
+  for ready. The three slips give 19, 170 and 212,092 failures on a scratch copy of the RTL,
+  and seq_load_once gives 7015 (169,576 checks in all).
 - **The synchroniser's first flop was unconstrained.** range_req and rst_n had a maximum
   delay but no input delay, so the timer started no path at them and check_setup reported
   req_meta/D as an unconstrained endpoint. Both now have a zero input delay on clk, which

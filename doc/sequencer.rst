@@ -75,7 +75,9 @@ the rules above with its own counters of cycles since reset and since the last c
 Directed cases cover a request during a chirp, during a gap, on the last cycle of a gap, just
 ahead of a gap, toggled back before a gap and across a rising gap, reset during a gap,
 power-up with range_req at 0 and at 1, a request during the hold and late in the hold, a
-request toggled back during the hold, and a gap held high through the hold. Four random runs
+request toggled back during the hold, a gap held high through the hold, a second change
+at a rising chirp_gap inside the 64 cycles, and a request on the last cycle of the hold and
+on the first cycle after it. Every wait for ready is bounded at 3000 cycles. Four random runs
 (seeds 11, 257, 4099 and 65537) of 40,000 cycles each follow. They use gaps of 66 to 205
 cycles, chirps of 1 to 500 cycles that start only while ready is high, and one reset in each
 run.
@@ -103,7 +105,7 @@ with both inputs unknown.
      - 2,451 checks, unknown_outputs = 0
      -
    * - seq_bench with tests/faults/seq_load_once.patch
-     - failures = 6945
+     - failures = 7015 (6945 before the three cases added after review)
      - 1 s
 
 We also ran both tests once on the routed netlist (6_final.v) with the kit's cell models,

@@ -210,7 +210,7 @@ capacitance.
 | rangestep | the channel with lobmix_seq in the loop (Icarus through ngspice's d_cosim), LO held, a 2 MHz tone of 5 mV at the pins; the request is raised from power-up, dropped and raised again, and each change is applied at a rising chirp_gap; 21.6 us | settle_us (tone amplitude and output CM within 1 % of their final values), ready_*_us |
 | model | (command) block decks of benches/model/ feed lobmix/model.py; then the channel's own three-phase gain, high range | cg_error_db, flicker_corner_khz, the model's parameters |
 | model_figures | (command) the block decks alone | the model's p1db_mv, offset_sigma_mv, nf_ssb_db |
-| seq_sim | (command, no corners) `make seq_sim`: the self-checking testbench against a cycle model, 14 directed cases and four seeded random runs of 40,000 cycles, and the Icarus reset test | failures, unknown_outputs |
+| seq_sim | (command, no corners) `make seq_sim`: the self-checking testbench against a cycle model, 16 directed cases and four seeded random runs of 40,000 cycles, and the Icarus reset test | failures, unknown_outputs |
 | seq_flow | (command, no corners) `make seq_flow`: the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with CORNERS = slow fast and a 5 % derate, then timing of the routed block at both corners | violations, setup_slack_ns, hold_slack_ns |
 
 Sources are 50 Ohm per side with real edges (25 ps LO edges), RF is coupled through 20 pF
