@@ -145,10 +145,26 @@ plots: venv
 test: signoff pytest
 
 # every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
+# The configurations run side by side, since each writes only its own build/signoff/NAME.
+# tools/bench_cpu.py charges the CPU time of every process in a bench's run folder to that bench.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGS := build/logs
 
 signoff: netlists layouts extracted venv cosim
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -rf $(LOGS) && mkdir -p $(LOGS)
+	@$(PYTHON_SYSTEM) tools/bench_cpu.py watch $(LOGS)/bench_cpu.txt --stop-file $(LOGS)/done & watcher=$$!; \
+	runs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== started signoff run $$config"; \
+	  ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & runs="$$runs $$!"; \
+	done; \
+	wait $$runs; touch $(LOGS)/done; wait $$watcher; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat $(LOGS)/$$name.log; \
+	  test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || { echo "== $$config exited $$(cat $(LOGS)/$$name.status 2>/dev/null)"; status=1; }; \
+	done; \
+	echo "== CPU time of the benches (tools/bench_cpu.py)"; $(PYTHON_SYSTEM) tools/bench_cpu.py report $(LOGS)/bench_cpu.txt || status=1; \
+	exit $$status
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

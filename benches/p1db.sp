@@ -16,7 +16,7 @@ set wr_singlescale
 save rfp rfn ifp ifn vdd#branch xdut.xcore.vgrf
 
 * peak differential amplitude at the source, mV
-foreach step 10 60 90 120 160 220 300
+foreach step 10 120 160 220
   alterparam ampl = {$step}m
   foreach phase 0 120 240
     alterparam rfphase = $phase

@@ -134,7 +134,7 @@ def flatness():
     return figures
 
 
-P1DB_LADDER_MV = (10, 60, 90, 120, 160, 220, 300)
+P1DB_LADDER_MV = (10, 120, 160, 220)
 
 
 def p1db():

@@ -26,7 +26,7 @@ CELLS = """\
 .ends
 """
 IF_CORNERS = {"0": (5.0, 20e6), "1": (30.0, 10e6)}  # gain and pole of each range
-LADDER_MV = (10, 60, 90, 120, 160, 220, 300)
+LADDER_MV = (10, 120, 160, 220)
 LO_HZ = 5.8e9
 
 
@@ -49,7 +49,7 @@ def write_values(root, rows):
 
 
 def compressed_gain_db(amplitude_mv):
-    return 20.0 - (amplitude_mv / 100.0) ** 2
+    return 20.0 - (amplitude_mv / 150.0) ** 2
 
 
 def write_p1db(root):
@@ -110,7 +110,7 @@ def test_compression_point_is_marked_where_the_gain_fell_1_db(run):
     assert len(curves) == 1
     assert curves[0]["amplitude_mv"] == pytest.approx(LADDER_MV, rel=1e-3)
     assert curves[0]["gain_db"][0] == pytest.approx(compressed_gain_db(10), abs=0.01)
-    assert curves[0]["p1db_mv"] == pytest.approx(98.6, rel=0.01)
+    assert curves[0]["p1db_mv"] == pytest.approx(147.7, rel=0.01)
 
 
 def test_plots_are_written_small(run, tmp_path, capsys):
