@@ -21,7 +21,7 @@ foreach tag 5725 5800 5875
   foreach phase 0 120 240
     alterparam rfphase = $phase
     reset
-    tran 10p 60n 0 10p
+    tran 10p 50n 0 10p
     wrdata flat_{$tag}_{$phase}.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.xcore.vgrf)
     destroy all
   end

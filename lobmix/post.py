@@ -58,6 +58,14 @@ def average_window(lo_hz=LO_HZ, stop=TRAN_S, earlier=0):
     return stop - (earlier + 1) * length, stop - earlier * length
 
 
+def run_end(times, name):
+    """The common stop time of a bench's runs, which each deck sets for its own windows."""
+    ends = [float(time[-1]) for time in times]
+    if max(ends) - min(ends) > 1e-12:
+        raise MeasureError(f"{name}: the runs stop at different times")
+    return ends[0]
+
+
 def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
     """Three-phase zero-IF gain (ratio) from pins to output, mean supply current and settle error.
 
@@ -69,9 +77,10 @@ def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
         name = f"{prefix}_{phase}.txt"
         columns[phase] = read(name)
         check_gate_bias(columns[phase], name)
+    end = run_end([columns[phase]["time"] for phase in PHASES], prefix)
     gains, pins = [], []
     for earlier in (0, 1):
-        start, stop = average_window(lo_hz, earlier=earlier)
+        start, stop = average_window(lo_hz, stop=end, earlier=earlier)
         outputs, pin_amplitudes = [], []
         for phase in PHASES:
             time = columns[phase]["time"]
@@ -86,7 +95,7 @@ def zero_if_gain(prefix, rf_hz, lo_hz=LO_HZ):
         pins.append(pin)
     settle = measure.check_settled(gains[0], gains[1], SETTLE_TOLERANCE, f"{prefix} gain")
 
-    start, stop = average_window(lo_hz)
+    start, stop = average_window(lo_hz, stop=end)
     supply = [-measure.window_mean(columns[phase]["time"], columns[phase]["i(vdd)"], start, stop) for phase in PHASES]
     return gains[0], pins[0], float(np.mean(supply)), settle
 
