@@ -653,6 +653,27 @@ Benches and measurement
   with no saving in CPU. The runs stay 60 ns long, because the high-range gain at ss_cold
   still rises by 0.06 dB between 50 ns and 60 ns (settle_pct 0.49 % at 50 ns, 0.17 % at
   60 ns), more than the 0.05 dB allowed for the step.
+- **CI took 45 minutes of wall time and 267 CPU-minutes on one machine of this kind (F9).**
+  The same commit took 26 minutes and 138 CPU-minutes on another. Four changes cut it
+  without dropping a row, corner or sample:
+
+  - The configurations run side by side under `make signoff`, because each writes only its
+    own build/signoff/NAME, and tools/bench_cpu.py charges the CPU time of every process in a
+    bench's run folder to that bench, which gives the README's table.
+  - The p1db ladder keeps 10, 120, 160 and 220 mV (was also 60, 90 and 300 mV). The 1 dB
+    point of every corner lay between 120 and 220 mV, so the bracketing runs and the figures
+    are the same. A coarser bracket reads low on a gain curve that falls ever faster, which
+    errs on the safe side, and a point beyond 220 mV fails the bench.
+  - Flatness runs stop at 50 ns. At ss_cold, the slowest corner to settle, the ripple reads
+    0.0758 dB against 0.0745 dB at 60 ns, with a settle error of 0.45 % against 1 % allowed,
+    for 242 CPU-seconds against 287. Each zero-IF gain now takes its windows from its own
+    run's stop time.
+  - The analog configurations of the mixer and the LO buffer simulate the merged netlists,
+    as lobmix.toml does: cg at tt took 90 CPU-seconds against 168 per finger, at 26.322 dB.
+
+  Two more were tried and dropped. KLU took 5 % off cg at tt with the same figures, but it
+  breaks .noise. The offset runs cannot be shortened: of three mismatch samples at tt, two
+  still moved by 0.5 and 0.6 mV between 40 ns and 60 ns.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
 
