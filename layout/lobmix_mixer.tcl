@@ -6,6 +6,16 @@ set rl_w 2.0;     set rl_l 18.2     ;# per unit, two units in parallel per RL
 set rb_w 0.5;     set rb_l 19.2     ;# gate bias
 set cp_w 17.2                       ;# Cpole plates
 
+# STRAP SIZES
+# Currents at ff_hot from the operating point: Gm 1.11 mA a side, bleed 0.83 mA a half,
+# switches 0.28 mA a side, so VDD and VSS carry 2.21 mA. Metal3 and Metal4 take 2 mA/um and
+# a via cut 0.4 mA.
+set w_supply 2.4     ;# VDD, VSS
+set w_x 1.2          ;# xp, xn under the Gm pair
+set w_ct 1.0         ;# ctp, ctn
+set w_riser 0.8      ;# Metal4 drops of every unit
+set h_bar 0.8        ;# Metal3 drain and source bars inside a unit
+
 proc um {v} { return [format "%.3fum" [expr $v]] }
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -13,6 +23,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc via {layers x y} {
     foreach layer $layers { rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}] }
+}
+# Via area of w by h centred on x, y; Magic fills it with cuts at a 0.41 um pitch
+proc vias {layers x y w h} {
+    foreach layer $layers { rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}] }
 }
 proc pin {name layer x y} {
     box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
@@ -58,53 +72,64 @@ set sw_half [expr {$sw_w / 2.0}]
 set bl_half [expr {$bl_w / 2.0}]
 
 # ROWS AND CHANNELS, BOTTOM TO TOP
-set y_vss 0.3
-set y_rfp 1.4;  set y_rfn 2.2
+# Track centres step by half of each width plus a 0.4 um gap.
+set y_vss [expr {$w_supply / 2}]
+set y_rfp [expr {$y_vss + $w_supply / 2 + 0.6}];  set y_rfn [expr {$y_rfp + 0.8}]
 set y_gm [expr {$y_rfn + 0.8 + $gm_half + 0.77}]
-set y_xpa [expr {$y_gm + $gm_half + 1.67}];  set y_xna [expr {$y_xpa + 0.8}]
-set y_q1 [expr {$y_xna + 0.8 + $sw_half + 0.77}]
+set y_xpa [expr {$y_gm + $gm_half + 1.47 + $w_x / 2}];  set y_xna [expr {$y_xpa + $w_x + 0.4}]
+set y_q1 [expr {$y_xna + $w_x / 2 + 0.6 + $sw_half + 0.77}]
 set y_mpb [expr {$y_q1 + $sw_half + 1.67}]
 set y_mnb [expr {$y_mpb + 0.8}]
-set y_shield_low [expr {$y_mpb + 1.6}]
-set y_lop [expr {$y_mpb + 2.4}];  set y_lon [expr {$y_mpb + 3.2}]
-set y_shield_high [expr {$y_mpb + 4.0}]
-set y_xpb [expr {$y_mpb + 4.8}];  set y_xnb [expr {$y_mpb + 5.6}]
+# The shields stand 1.2 um off the M and X tracks beside them. At 0.4 um mn and xp, the
+# only tracks with a shield beside them, carried 2 to 3 fF more to VSS than mp and xn.
+set y_shield_low [expr {$y_mpb + 2.4}]
+set y_lop [expr {$y_mpb + 3.2}];  set y_lon [expr {$y_mpb + 4.0}]
+set y_shield_high [expr {$y_mpb + 4.8}]
+set y_xpb [expr {$y_mpb + 6.4}];  set y_xnb [expr {$y_mpb + 7.2}]
 set y_q2 [expr {$y_xnb + 0.8 + $sw_half + 0.77}]
 set y_mpc [expr {$y_q2 + $sw_half + 1.67}];  set y_mnc [expr {$y_mpc + 0.8}]
 set y_rl [expr {$y_mnc + 1.0 + $rl_l / 2.0 + 0.61}]
-set y_vdd [expr {$y_rl + $rl_l / 2.0 + 1.51}]
-set y_bl [expr {$y_vdd + 0.9 + $bl_half + 1.05}]
-set y_ctp [expr {$y_bl + $bl_half + 2.05}];  set y_ctn [expr {$y_ctp + 0.8}]
-set y_bg [expr {$y_ctp + 1.6}]
+set y_vdd [expr {$y_rl + $rl_l / 2.0 + 1.21 + $w_supply / 2}]
+set y_bl [expr {$y_vdd + $w_supply / 2 + 0.6 + $bl_half + 1.05}]
+set y_ctp [expr {$y_bl + $bl_half + 1.85 + $w_ct / 2}];  set y_ctn [expr {$y_ctp + $w_ct + 0.4}]
+set y_bg [expr {$y_ctn + $w_ct / 2 + 0.6}]
 
 set x_spine 10.0      ;# substrate tie spine of the NMOS rows
 set x_xjoin 11.5      ;# xp, xn between channels A and B
 set x_mjoin 12.6      ;# mp, mn between channels B and C
-set x_edge 30.0
+set x_channel 13.1    ;# ends of the X and M tracks around the quad
+set x_edge 30.2       ;# west and east edges, at the Cpole plates
 set x_wide 24.5
 
 # TRACKS
 proc track {y x1 x2 {h 0.4}} { rect metal3 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}] }
-track $y_vss -$x_spine-0.3 [expr {$x_spine + 0.3}] 0.6
-foreach y [list $y_rfp $y_rfn $y_lop $y_lon] { track $y -$x_edge 5.5 }
-foreach y [list $y_xpa $y_xna $y_mpb $y_mnb $y_xpb $y_xnb] { track $y -12.9 12.9 }
+track $y_vss -$x_spine-0.3 [expr {$x_spine + 0.3}] $w_supply
+foreach y [list $y_rfp $y_rfn] { track $y -$x_edge 5.5 }
+foreach y [list $y_xpa $y_xna] { track $y -$x_channel $x_channel $w_x }
+foreach y [list $y_mpb $y_mnb $y_xpb $y_xnb] { track $y -$x_channel $x_channel }
 foreach y [list $y_mpc $y_mnc] { track $y -26.0 26.0 }
-foreach y [list $y_ctp $y_ctn $y_bg] { track $y -$x_wide $x_wide }
-track $y_vdd -$x_wide $x_wide 0.6
+foreach y [list $y_ctp $y_ctn] { track $y -$x_wide $x_wide $w_ct }
+track $y_bg -$x_wide $x_wide
+track $y_vdd -$x_wide $x_wide $w_supply
 
-# LO SHIELDS
-# VSS tracks run beside the LO pair over its whole length, so logp and logn see the same
-# X and M wiring. An uneven coupling there is mixed down to an output offset.
+# LO ENTRY AND SHIELDS
+# The LO enters from the east edge, where the LO buffer abuts, away from the RF pins on the
+# west edge. VSS tracks run beside the LO pair over its whole length, so logp and logn see
+# the same X and M wiring. An uneven coupling there is mixed down to an output offset.
+set x_lo_west [expr {-1.5 * $sw_pitch - 0.6}]
+foreach y [list $y_lop $y_lon] { track $y $x_lo_west $x_edge }
 foreach y [list $y_shield_low $y_shield_high] {
-    track $y -$x_edge 12.9
+    track $y -$x_channel $x_edge
     foreach side {-1 1} { via {via1 via2} [expr {$side * $x_spine}] $y }
 }
 
 # MOS UNIT
 # Stripes D S D ... carry Metal2 from the generator. Drains join on a Metal3 bar above the
-# centre, sources on one below it; each bar drops to its track on Metal4. Right-half units
-# are mirrored, so their offsets change sign.
-proc mos_unit {def x y flip nf fp bar dnet_y snet_y doff} {
+# centre, sources on one below it, with two Via2 cuts a stripe; each bar drops to its track
+# on a Metal4 riser with a via array at both ends. Right-half units are mirrored, so their
+# offsets change sign. dnet and snet are the track centre and width.
+proc mos_unit {def x y flip nf fp bar dnet snet doff} {
+    global w_riser h_bar
     place $def $x $y $flip
     set sign [expr {$flip ? -1 : 1}]
     set dxs {}; set sxs {}
@@ -114,16 +139,19 @@ proc mos_unit {def x y flip nf fp bar dnet_y snet_y doff} {
     }
     set xd [expr {$x + $sign * $doff}]
     set xs [expr {$x - $sign * $doff}]
-    foreach {xlist yb ynet xv} [list $dxs [expr {$y + $bar}] $dnet_y $xd $sxs [expr {$y - $bar - 0.4}] $snet_y $xs] {
-        set lo [tcl::mathfunc::min {*}$xlist $xv]
-        set hi [tcl::mathfunc::max {*}$xlist $xv]
-        rect metal3 [expr {$lo - 0.19}] $yb [expr {$hi + 0.19}] [expr {$yb + 0.4}]
-        foreach xv2 $xlist { rect via2 [expr {$xv2 - 0.18}] $yb [expr {$xv2 + 0.18}] [expr {$yb + 0.4}] }
-        rect via3 [expr {$xv - 0.18}] $yb [expr {$xv + 0.18}] [expr {$yb + 0.4}]
-        set y1 [tcl::mathfunc::min $yb $ynet]
-        set y2 [tcl::mathfunc::max [expr {$yb + 0.4}] $ynet]
-        rect metal4 [expr {$xv - 0.18}] [expr {$y1 - 0.19}] [expr {$xv + 0.18}] [expr {$y2 + 0.19}]
-        via via3 $xv $ynet
+    set half [expr {$w_riser / 2}]
+    foreach {xlist yb net xv} [list $dxs [expr {$y + $bar}] $dnet $xd $sxs [expr {$y - $bar - $h_bar}] $snet $xs] {
+        lassign $net ynet wnet
+        set lo [tcl::mathfunc::min [expr {[tcl::mathfunc::min {*}$xlist] - 0.19}] [expr {$xv - $half}]]
+        set hi [tcl::mathfunc::max [expr {[tcl::mathfunc::max {*}$xlist] + 0.19}] [expr {$xv + $half}]]
+        set yt [expr {$yb + $h_bar}]
+        rect metal3 $lo $yb $hi $yt
+        foreach xv2 $xlist { rect via2 [expr {$xv2 - 0.18}] $yb [expr {$xv2 + 0.18}] $yt }
+        rect via3 [expr {$xv - $half}] $yb [expr {$xv + $half}] $yt
+        set y1 [tcl::mathfunc::min $yb [expr {$ynet - $wnet / 2}]]
+        set y2 [tcl::mathfunc::max $yt [expr {$ynet + $wnet / 2}]]
+        rect metal4 [expr {$xv - $half}] $y1 [expr {$xv + $half}] $y2
+        vias via3 $xv $ynet $w_riser [expr {$wnet - 0.02}]
     }
 }
 # Gate on Metal2 from a gate bar to its track
@@ -136,9 +164,9 @@ proc dummy {def x y halfx halfy} {
     rect metal1 [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
 }
 
-# GM PAIR: D M1 M2 M1 M2 D, interdigitated
+# GM PAIR: D M1 M2 M2 M1 D, ABBA, so both centroids sit on the axis
 set gm_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
-set gm_nets {dummy xp xn xp xn dummy}
+set gm_nets {dummy xp xn xn xp dummy}
 set gm_gate_width 0.72
 foreach c $gm_cols n $gm_nets {
     set x [expr {$c * $gm_pitch}]
@@ -146,7 +174,7 @@ foreach c $gm_cols n $gm_nets {
     if {$n eq "dummy"} { dummy $gm_cell $x $y_gm [expr {$gm_pitch / 2}] [expr {$gm_half + 0.51}]; continue }
     set dy [expr {$n eq "xp" ? $y_xpa : $y_xna}]
     set gy [expr {$n eq "xp" ? $y_rfp : $y_rfn}]
-    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 0.5 $dy $y_vss 0.7
+    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 0.5 [list $dy $w_x] [list $y_vss $w_supply] 0.7
     gate_drop $x [expr {$y_gm - $gm_half - 0.22}] [expr {$gy - 0.19}] $gm_gate_width
     via via2 $x $gy
 }
@@ -165,8 +193,8 @@ foreach c $sw_cols a $q1 b $q2 {
         foreach y [list $y_q1 $y_q2] { dummy $sw_cell $x $y [expr {$sw_pitch / 2}] [expr {$sw_half + 0.51}] }
         continue
     }
-    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 0.5 [set y_$sw_drain($a)b] [set y_$sw_source($a)a] 0.4
-    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 0.5 [set y_$sw_drain($b)c] [set y_$sw_source($b)b] 0.4
+    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 0.5 [list [set y_$sw_drain($a)b] 0.4] [list [set y_$sw_source($a)a] $w_x] 0.6
+    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 0.5 [list [set y_$sw_drain($b)c] 0.4] [list [set y_$sw_source($b)b] 0.4] 0.6
     gate_drop $x [expr {$y_q1 + $sw_half + 0.12}] [expr {$y_q2 - $sw_half - 0.12}] 0.3
     via via2 $x [set y_$sw_lo($a)]
 }
@@ -185,41 +213,43 @@ foreach side {-1 1} {
 # X AND M NODES BETWEEN CHANNELS
 foreach side {-1 1} {
     set x [expr {$side * $x_xjoin}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y_xpa - 0.2}] [expr {$x + 0.3}] [expr {$y_xnb + 0.2}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y_xpa - $w_x / 2}] [expr {$x + 0.4}] [expr {$y_xnb + 0.2}]
     set x [expr {$side * $x_mjoin}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y_mpb - 0.2}] [expr {$x + 0.3}] [expr {$y_mnc + 0.2}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y_mpb - 0.2}] [expr {$x + 0.4}] [expr {$y_mnc + 0.2}]
 }
-via via3 -$x_xjoin $y_xpa;  via via3 -$x_xjoin $y_xpb
-via via3 $x_xjoin $y_xna;   via via3 $x_xjoin $y_xnb
-via via3 -$x_mjoin $y_mpb;  via via3 -$x_mjoin $y_mpc
-via via3 $x_mjoin $y_mnb;   via via3 $x_mjoin $y_mnc
+vias via3 -$x_xjoin $y_xpa 0.8 [expr {$w_x - 0.02}];  vias via3 -$x_xjoin $y_xpb 0.8 0.38
+vias via3 $x_xjoin $y_xna 0.8 [expr {$w_x - 0.02}];   vias via3 $x_xjoin $y_xnb 0.8 0.38
+vias via3 -$x_mjoin $y_mpb 0.8 0.38;  vias via3 -$x_mjoin $y_mpc 0.8 0.38
+vias via3 $x_mjoin $y_mnb 0.8 0.38;   vias via3 $x_mjoin $y_mnc 0.8 0.38
 
-# LOADS: D R3 R4 R3 R4 D, two parallel units per RL
+# LOADS: D R3 R4 R4 R3 D, ABBA, two parallel units per RL
+# Each dummy is a real rppd of the same size, shorted by a Metal2 strap end to end and tied to VDD.
 set rl_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
-set rl_nets {dummy mp mn mp mn dummy}
+set rl_nets {dummy mp mn mn mp dummy}
 set rl_pitch [expr {$rl_w + 1.2}]
 foreach c $rl_cols n $rl_nets {
     set x [expr {$c * $rl_pitch}]
+    place $rl_cell $x $y_rl
     if {$n eq "dummy"} {
-        rect poly [expr {$x - $rl_w / 2}] [expr {$y_rl - $rl_l / 2}] [expr {$x + $rl_w / 2}] [expr {$y_rl + $rl_l / 2}]
+        rect metal2 [expr {$x - 0.4}] [expr {$y_rl - $rl_l / 2 - 0.3}] [expr {$x + 0.4}] [expr {$y_vdd + 0.4}]
+        vias via2 $x $y_vdd 0.8 0.8
         continue
     }
-    place $rl_cell $x $y_rl
     set yn [set y_${n}c]
-    rect metal2 [expr {$x - 0.3}] [expr {$yn - 0.19}] [expr {$x + 0.3}] [expr {$y_rl - $rl_l / 2}]
-    via via2 $x $yn
-    rect metal2 [expr {$x - 0.3}] [expr {$y_rl + $rl_l / 2}] [expr {$x + 0.3}] [expr {$y_vdd + 0.19}]
-    via via2 $x $y_vdd
+    rect metal2 [expr {$x - 0.4}] [expr {$yn - 0.19}] [expr {$x + 0.4}] [expr {$y_rl - $rl_l / 2}]
+    vias via2 $x $yn 0.8 0.38
+    rect metal2 [expr {$x - 0.4}] [expr {$y_rl + $rl_l / 2}] [expr {$x + 0.4}] [expr {$y_vdd + 0.4}]
+    vias via2 $x $y_vdd 0.8 0.8
 }
 
-# BLEED HALVES: D M7 M8 M7 M8 D in one n-well
+# BLEED HALVES: D M7 M8 M8 M7 D, ABBA, in one n-well
 set bl_cols {-2.5 -1.5 -0.5 0.5 1.5 2.5}
-set bl_nets {dummy ctp ctn ctp ctn dummy}
+set bl_nets {dummy ctp ctn ctn ctp dummy}
 foreach c $bl_cols n $bl_nets {
     set x [expr {$c * $bl_pitch}]
     set flip [expr {$x > 0}]
     if {$n eq "dummy"} { dummy $bl_cell $x $y_bl [expr {$bl_pitch / 2}] [expr {$bl_half + 0.51}]; continue }
-    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp 0.9 [set y_$n] $y_vdd 0.6
+    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp 0.9 [list [set y_$n] $w_ct] [list $y_vdd $w_supply] 0.6
     gate_drop $x [expr {$y_bl + $bl_half + 0.12}] [expr {$y_bg + 0.19}] 1.16
     via via2 $x $y_bg
 }
@@ -264,8 +294,8 @@ pin VSS metal3 -6.0 $y_vss
 pin rfp metal3 [expr {-$x_edge + 0.3}] $y_rfp
 pin rfn metal3 [expr {-$x_edge + 0.3}] $y_rfn
 pin vgrf metal3 [expr {-$x_edge + 0.3}] $y_vgrf
-pin logp metal3 [expr {-$x_edge + 0.3}] $y_lop
-pin logn metal3 [expr {-$x_edge + 0.3}] $y_lon
+pin logp metal3 [expr {$x_edge - 0.3}] $y_lop
+pin logn metal3 [expr {$x_edge - 0.3}] $y_lon
 pin xp metal3 -12.6 $y_xpa
 pin xn metal3 12.6 $y_xna
 pin ctp metal3 [expr {-$x_wide + 0.3}] $y_ctp
