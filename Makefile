@@ -15,10 +15,10 @@ PYTHON_SYSTEM ?= $(shell command -v /usr/bin/python3 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup netlists layouts extracted venv cosim channel rnoise test signoff pytest crossings offset200 plots model-records clean \
+.PHONY: all setup netlists layouts extracted wires venv cosim channel rnoise test signoff pytest crossings offset200 plots model-records rc-record clean \
 	seq_bench seq_reset seq_sim seq_flow
 
-all: netlists layouts extracted venv cosim
+all: netlists layouts extracted wires venv cosim
 
 setup:
 	tools/setup
@@ -56,6 +56,23 @@ build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
 	$(PYTHON_EXE) tools/merge_fingers.py build/extracted/$*.spice $@
+
+# WIRE ESTIMATES
+# A configuration that extracts one drawn cell gives the other its extracted wiring as an
+# estimate. The files are written from the extractions, so a redraw cannot leave them stale.
+WIRES := build/wires/wires_lobuf_drawn.spice build/wires/wires_mixer_drawn.spice
+
+wires: $(WIRES)
+
+build/wires/wires_lobuf_drawn.spice: build/merged/lobmix_mixer.spice tools/wire_totals.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) tools/wire_totals.py build/extracted/lobmix_mixer.spice lobmix_mixer --nets logp,logn,xp,xn,mp,mn \
+	  --prefix cm --title "the LO buffer is extracted and the mixer core is a schematic" --out $@
+
+build/wires/wires_mixer_drawn.spice: build/merged/lobmix_lobuf.spice tools/wire_totals.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) tools/wire_totals.py build/extracted/lobmix_lobuf.spice lobmix_lobuf --nets logp,logn \
+	  --prefix cl --title "the mixer core is extracted and the LO buffer is a schematic" --out $@
 
 # SEQUENCER FOR THE RANGE STEP
 # ngspice's d_cosim runs lobmix_seq in Icarus behind a wrapper with one input and one output vector.
@@ -106,6 +123,21 @@ model-records: netlists layouts extracted venv
 	  else status=1; echo "failed: $$(tail -3 build/model_curves_$$corner.log | tr '\n' ' ')" >> records/lobmix_model_curves.txt; fi; \
 	done; exit $$status
 
+# resistance record: both drawn cells extracted with wire resistance against capacitance only,
+# LO levels and edges and the gain at the extreme corners, written to records/lobmix_rc.txt
+RC_CORNERS := ss_cold,ff_hot
+
+rc-record: netlists layouts venv
+	@mkdir -p build/rc
+	signoff sim -j 2 records/lobmix_rc_c.toml lo_levels cg --corner $(RC_CORNERS) > build/rc/reference.log 2>&1 \
+	  || { tail -5 build/rc/reference.log; exit 1; }
+	signoff sim -j 2 records/lobmix_rc.toml lo_levels cg --corner $(RC_CORNERS) > build/rc/resistive.log 2>&1 \
+	  || { tail -5 build/rc/resistive.log; exit 1; }
+	$(PYTHON) tools/rc_record.py --reference build/rc/reference.log --resistive build/rc/resistive.log \
+	  --header "# written by make rc-record on $$(git describe --always --dirty): signoff sim records/lobmix_rc_c.toml \
+	(capacitance only) and records/lobmix_rc.toml (parasitics = \"rc\" for both drawn cells), benches lo_levels and cg, \
+	high range, at $(RC_CORNERS)" --out records/lobmix_rc.txt
+
 # KIT CHECK: one rppd's .noise against 4kTR, which the noise figure rests on
 rnoise: venv
 	signoff sim signoff/lobmix.toml rnoise --corner tt
@@ -147,7 +179,7 @@ test: signoff pytest
 # every configuration in signoff/, whole; OPEN and PASS exit 0, FAIL and ERROR do not
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layouts extracted venv cosim
+signoff: netlists layouts extracted wires venv cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pytest: venv
