@@ -16,8 +16,12 @@ xif VDD VSS mp mn IFP IFN ifpf ifnf vrc vr rng_b vref_cm vbn lobmix_ifamp
 * Routes between cells. The wiring inside a drawn cell comes from its extraction, or from
 * lobmix_inner_wires while that cell is simulated as a schematic; each configuration
 * includes the lobmix_inner_wires that fits the cells it extracts.
-cw_logp logp VSS 5f        ; 15 um on Metal3 from the LO buffer to the mixer core
-cw_logn logn VSS 5f
+* LO pair from the buffer's west edge to the mixer core's east edge: 5 um of 0.4 um Metal3 at
+* 0.8 um pitch between VSS shields, 0.114 fF/um to the shield and substrate and 0.105 fF/um
+* between the phases (Magic's extraction of the pair)
+cw_logp logp VSS 0.57f
+cw_logn logn VSS 0.57f
+cw_lopair logp logn 0.52f
 cw_xp xp VSS 10f
 cw_xn xn VSS 10f
 cw_ctp ctp VSS 10f
