@@ -13,8 +13,6 @@ set cp_w 17.2                       ;# Cpole plates
 set w_supply 2.4     ;# VDD, VSS
 set w_x 1.2          ;# xp, xn under the Gm pair
 set w_ct 1.0         ;# ctp, ctn
-set w_riser 0.8      ;# Metal4 drops of every unit
-set h_bar 0.8        ;# Metal3 drain and source bars inside a unit
 
 proc um {v} { return [format "%.3fum" [expr $v]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -124,34 +122,34 @@ foreach y [list $y_shield_low $y_shield_high] {
 }
 
 # MOS UNIT
-# Stripes D S D ... carry Metal2 from the generator. Drains join on a Metal3 bar above the
-# centre, sources on one below it, with two Via2 cuts a stripe; each bar drops to its track
-# on a Metal4 riser with a via array at both ends. Right-half units are mirrored, so their
-# offsets change sign. dnet and snet are the track centre and width.
-proc mos_unit {def x y flip nf fp bar dnet snet doff} {
-    global w_riser h_bar
+# Stripes D S D ... carry Metal2 from the generator; outer "s" puts the sources on the even
+# stripes. Drains join on a Metal3 bar above the centre, sources on one below it, hbar tall,
+# so that each stripe takes a column of Via2 cuts; each bar drops to its track on a Metal4
+# riser (wd and ws wide, doff off the centre) with a via array at both ends. Right-half
+# units are mirrored, so their offsets change sign. dnet and snet are track centre and width.
+proc mos_unit {def x y flip nf fp bar hbar wd ws dnet snet doff {outer d}} {
     place $def $x $y $flip
     set sign [expr {$flip ? -1 : 1}]
     set dxs {}; set sxs {}
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x + $sign * ($k - $nf / 2.0) * $fp}]
-        if {$k % 2 == 0} { lappend dxs $xs } else { lappend sxs $xs }
+        if {($k % 2 == 0) == ($outer eq "d")} { lappend dxs $xs } else { lappend sxs $xs }
     }
     set xd [expr {$x + $sign * $doff}]
     set xs [expr {$x - $sign * $doff}]
-    set half [expr {$w_riser / 2}]
-    foreach {xlist yb net xv} [list $dxs [expr {$y + $bar}] $dnet $xd $sxs [expr {$y - $bar - $h_bar}] $snet $xs] {
+    foreach {xlist yb net xv width} [list $dxs [expr {$y + $bar}] $dnet $xd $wd $sxs [expr {$y - $bar - $hbar}] $snet $xs $ws] {
         lassign $net ynet wnet
+        set half [expr {$width / 2}]
         set lo [tcl::mathfunc::min [expr {[tcl::mathfunc::min {*}$xlist] - 0.19}] [expr {$xv - $half}]]
         set hi [tcl::mathfunc::max [expr {[tcl::mathfunc::max {*}$xlist] + 0.19}] [expr {$xv + $half}]]
-        set yt [expr {$yb + $h_bar}]
+        set yt [expr {$yb + $hbar}]
         rect metal3 $lo $yb $hi $yt
         foreach xv2 $xlist { rect via2 [expr {$xv2 - 0.18}] $yb [expr {$xv2 + 0.18}] $yt }
         rect via3 [expr {$xv - $half}] $yb [expr {$xv + $half}] $yt
         set y1 [tcl::mathfunc::min $yb [expr {$ynet - $wnet / 2}]]
         set y2 [tcl::mathfunc::max $yt [expr {$ynet + $wnet / 2}]]
         rect metal4 [expr {$xv - $half}] $y1 [expr {$xv + $half}] $y2
-        vias via3 $xv $ynet $w_riser [expr {$wnet - 0.02}]
+        vias via3 $xv $ynet $width [expr {$wnet - 0.02}]
     }
 }
 # Gate on Metal2 from a gate bar to its track
@@ -174,7 +172,7 @@ foreach c $gm_cols n $gm_nets {
     if {$n eq "dummy"} { dummy $gm_cell $x $y_gm [expr {$gm_pitch / 2}] [expr {$gm_half + 0.51}]; continue }
     set dy [expr {$n eq "xp" ? $y_xpa : $y_xna}]
     set gy [expr {$n eq "xp" ? $y_rfp : $y_rfn}]
-    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 0.5 [list $dy $w_x] [list $y_vss $w_supply] 0.7
+    mos_unit $gm_cell $x $y_gm $flip $gm_nf 0.51 0.2 1.6 0.8 1.2 [list $dy $w_x] [list $y_vss $w_supply] 0.75 s
     gate_drop $x [expr {$y_gm - $gm_half - 0.22}] [expr {$gy - 0.19}] $gm_gate_width
     via via2 $x $gy
 }
@@ -193,8 +191,8 @@ foreach c $sw_cols a $q1 b $q2 {
         foreach y [list $y_q1 $y_q2] { dummy $sw_cell $x $y [expr {$sw_pitch / 2}] [expr {$sw_half + 0.51}] }
         continue
     }
-    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 0.5 [list [set y_$sw_drain($a)b] 0.4] [list [set y_$sw_source($a)a] $w_x] 0.6
-    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 0.5 [list [set y_$sw_drain($b)c] 0.4] [list [set y_$sw_source($b)b] 0.4] 0.6
+    mos_unit $sw_cell $x $y_q1 $flip $sw_nf 0.51 0.2 1.6 0.8 0.8 [list [set y_$sw_drain($a)b] 0.4] [list [set y_$sw_source($a)a] $w_x] 0.6
+    mos_unit $sw_cell $x $y_q2 $flip $sw_nf 0.51 0.2 1.6 0.8 0.8 [list [set y_$sw_drain($b)c] 0.4] [list [set y_$sw_source($b)b] 0.4] 0.6
     gate_drop $x [expr {$y_q1 + $sw_half + 0.12}] [expr {$y_q2 - $sw_half - 0.12}] 0.3
     via via2 $x [set y_$sw_lo($a)]
 }
@@ -249,7 +247,7 @@ foreach c $bl_cols n $bl_nets {
     set x [expr {$c * $bl_pitch}]
     set flip [expr {$x > 0}]
     if {$n eq "dummy"} { dummy $bl_cell $x $y_bl [expr {$bl_pitch / 2}] [expr {$bl_half + 0.51}]; continue }
-    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp 0.9 [list [set y_$n] $w_ct] [list $y_vdd $w_supply] 0.6
+    mos_unit $bl_cell $x $y_bl $flip $bl_nf $bl_fp 0.9 0.8 0.8 0.8 [list [set y_$n] $w_ct] [list $y_vdd $w_supply] 0.6
     gate_drop $x [expr {$y_bl + $bl_half + 0.12}] [expr {$y_bg + 0.19}] 1.16
     via via2 $x $y_bg
 }
@@ -290,7 +288,7 @@ foreach side {-1 1} top {mpc mnc} bottom {mnc mpc} {
 
 # PORTS
 pin VDD metal3 -20.0 $y_vdd
-pin VSS metal3 -6.0 $y_vss
+pin VSS metal3 0.0 $y_vss
 pin rfp metal3 [expr {-$x_edge + 0.3}] $y_rfp
 pin rfn metal3 [expr {-$x_edge + 0.3}] $y_rfn
 pin vgrf metal3 [expr {-$x_edge + 0.3}] $y_vgrf
