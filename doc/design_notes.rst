@@ -219,6 +219,290 @@ Mixer and inductor
   signoff/lobmix_mixer.toml`` ends SIGNOFF PASS with 25.62 to 26.90 dB over the three
   corners, and the planted quad fault is still caught by LVS.
 
+Mixer core layout
+-----------------
+
+layout/lobmix_mixer.tcl draws the core in rows, from the bottom: the VSS strap, rfp and rfn,
+the Gm pair, the X tracks of the Gm pair, the first quad row, its M tracks, the LO pair
+between two VSS shields, the X tracks of the second quad row, the second quad row, the M
+tracks under RL and the two Cpole halves, the VDD strap, the bleed halves, and ctp, ctn and
+bleed_gate. RF and vgrf enter on the west edge. The LO pair enters on the east edge, where
+the LO buffer abuts, and runs west to the quad between its shields. It ends 10 um east of
+the gate-bias resistors and 19 um above the rfp and rfn tracks, where the LO pins sat on the
+west edge 18 um from RF before. The cell is 60.4 x 71.0 um (4,291 um2, 3,820 um2 before).
+
+The Gm pair, RL and the bleed halves are ABBA with a dummy at each end (D M1 M2 M2 M1 D,
+D R3 R4 R4 R3 D, D M7 M8 M8 M7 D), so the two centroids of each pair coincide on the cell's
+axis. From the unit positions in the GDS, the centroid offsets are 0.00 um for all three
+pairs, against 3.1, 3.2 and 8.1 um in the ABAB rows before. A MOS dummy is the same
+generated unit with every terminal on its guard ring. An RL dummy is the same rppd cell
+(2 x 18.2 um) with a Metal2 strap from end to end, tied to VDD; the extraction lists it as
+rppd VDD VDD and LVS drops it as shorted. The quad is the two-row common centroid of before.
+
+Every unit joins its drain stripes and its source stripes on Metal3 bars with a column of
+Via2 cuts on each stripe, and drops to its track on a Metal4 riser with a Via3 array at both
+ends. The Gm and switch bars are 1.6 um tall (four cuts a stripe) and the bleed bars 0.8 um
+(two cuts); the Gm units have their sources on the three outer stripes and a 1.2 um source
+riser, and every other riser is 0.8 um. The straps are sized for the currents at ff_hot from
+the operating point of ``signoff sim records/lobmix_rc_c.toml mixer_op --corner ff_hot
+--schematic`` (high range, LO held): 1.107 mA in each Gm device, 0.826 mA in each bleed
+half, 0.281 mA in each on switch, 2.214 mA from VDD to VSS. The table lists every strap
+above 0.2 mA, each at its most loaded segment, against the kit's limits for eleven years at
+105 C (SG13G2 Process Specification, section 2.15): 2 mA/um on Metal3 and Metal4, 0.6 mA on
+Metal2 from 0.2 to 0.3 um, 0.4 mA a via cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Strap
+     - Current at ff_hot (mA)
+     - Layer
+     - Width (um)
+     - Cuts
+     - Ratio to the limit
+   * - VSS
+     - strap under the Gm row, to the pin
+     - 2.21
+     - Metal3
+     - 2.4
+     -
+     - 0.46
+   * - VSS
+     - Gm unit source bar and riser
+     - 0.55
+     - Metal3, Metal4
+     - 1.6, 1.2
+     - 12 Via3 at the bar, 18 at the strap
+     - 0.23 (cuts 0.12)
+   * - xp, xn
+     - track under the Gm row
+     - 1.11
+     - Metal3
+     - 1.2
+     -
+     - 0.46
+   * - xp, xn
+     - Gm unit drain bar and riser
+     - 0.55
+     - Metal3, Metal4
+     - 1.6, 0.8
+     - 8 Via3 at the bar, 6 at the track
+     - 0.35 (cuts 0.23)
+   * - xp, xn
+     - Gm drain stripe into its bar (two fingers)
+     - 0.28
+     - Metal2
+     - 0.2
+     - 4 Via2
+     - 0.46 (cuts 0.17)
+   * - VDD
+     - strap over RL, to the pin
+     - 2.21
+     - Metal3
+     - 2.4
+     -
+     - 0.46
+   * - VDD
+     - bleed unit source bar and riser
+     - 0.41
+     - Metal3, Metal4
+     - 0.8
+     - 4 Via3 at the bar, 12 at the strap
+     - 0.26 (cuts 0.26)
+   * - ctp, ctn
+     - track over the bleed row
+     - 0.83
+     - Metal3
+     - 1.0
+     -
+     - 0.41
+   * - ctp, ctn
+     - bleed unit drain bar and riser
+     - 0.41
+     - Metal3, Metal4
+     - 0.8
+     - 4 Via3 at the bar, 4 at the track
+     - 0.26 (cuts 0.26)
+   * - mp, mn
+     - track under RL, switch drains to RL
+     - 0.28
+     - Metal3
+     - 0.4
+     -
+     - 0.35
+
+The worst ratio is 0.46, on the supply straps, the Gm-side X tracks and the Gm drain
+stripes (0.6 mA for Metal2 from 0.2 to 0.3 um). A switch unit (0.14 mA), an RL unit
+(0.14 mA), the X and M joins between the quad rows (0.14 mA) and the gate and LO wiring
+carry less than 0.2 mA; their drops still have two cuts or more. The cuts were counted in
+the GDS. Before, VDD and VSS were 0.6 um at 2.2 mA (1.8 times the limit), the X tracks
+0.4 um at 1.1 mA (1.4 times) and each Gm unit dropped through one Via3 cut at 0.55 mA (1.4
+times).
+
+Extracted wiring (``signoff extract signoff/lobmix_mixer.toml lobmix_mixer``; each figure is
+every capacitor on the net, to VSS and to other nets), against the layout of commit 0fd9cb9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - before
+     - now
+   * - logp / logn
+     - 19.0 / 18.5
+     - 19.53 / 19.00 (0.53 apart)
+   * - xp / xn
+     - 46.7 / 44.6
+     - 50.44 / 49.76 (0.68 apart)
+   * - mp / mn
+     - 47.0 / 49.0
+     - 52.90 / 53.33 (0.43 apart)
+   * - all wiring
+     - 298
+     - 319
+
+- **The LO shields loaded one side of each pair.** With the straps widened, xp carried
+  51.2 fF against 48.4 fF on xn, and mn 52.0 fF against 49.8 fF on mp, almost all of it to
+  VSS. The LO pair's shields sat 0.4 um from mnb and xpb, the only M and X tracks with a VSS
+  track beside them; the same cause gave the 2.0 and 2.1 fF of the old layout. The shields
+  now stand 1.2 um off the M and X tracks, which took the differences to 0.4 and 1.0 fF and
+  the cell's height up by 1.6 um.
+- **A BAAB Gm row shorted xp and xn.** To take the rest of the xp excess, M2 was tried at
+  the ends of the Gm row. The drain riser of an outer M2 unit, which climbs to the upper X
+  track, then overlapped the Metal4 source riser of the xp quad unit above it. The row stays
+  ABBA with M1 outside.
+
+With the redrawn core, ``signoff run signoff/lobmix_mixer.toml`` ends SIGNOFF PASS on
+commit 36ef2e9: conversion_gain_high 26.32 dB at tt, 26.91 dB at ss_cold and 25.66 dB at
+ff_hot (25.65 to 26.89 dB with the old core), and LVS still catches the planted quad fault,
+whose patch was remade against the new script. The run took 8.6 CPU-minutes.
+
+LO route between the cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO buffer will sit east of the mixer core with its LO outputs on its west edge as an
+adjacent pair between VSS shields, facing the core's east-edge pins. The buffer's GDS with
+those pins did not exist yet (its build still has logp and logn inside the cell, at x = 377
+to 384 um), so the estimate assumes facing pins at the same height and a 5 um gap: a
+straight continuation of the core's LO pair, 0.4 um Metal3 tracks at 0.8 um pitch between
+VSS shields. Magic's extraction of 20 um of that pair with the kit's set-up gives 2.09 fF to
+the other phase, 2.09 fF to the shield and 0.20 fF to the substrate for each track, that is
+0.105 fF/um between the phases and 0.114 fF/um to VSS. For 5 um lobmix_core now carries
+0.57 fF from each phase to VSS and 0.52 fF between the phases (cw_logp, cw_logn, cw_lopair),
+against 5 fF to VSS on each phase before. The estimate is to be sized again from the drawn
+pin positions once the buffer is redrawn.
+
+With that estimate, ``signoff run signoff/lobmix_fingers.toml`` ends SIGNOFF PASS on commit
+36ef2e9: rise 38.63, 43.46 and 35.13 ps, fall 26.08, 27.31 and 25.33 ps, dip 0.49, 0.52 and
+0.45 mV at tt, ss_cold and ff_hot. With the old 5 fF estimate and the first cut of the new
+core the rise was 43.56 ps at ss_cold.
+
+Wire estimates of the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In an analog configuration the drawn cell that is simulated as a schematic carries the other
+cell's extracted wiring. ``make wires`` writes both files into build/wires from the
+extractions (tools/wire_totals.py): wires_lobuf_drawn.spice holds the core's totals on logp,
+logn, xp, xn, mp and mn, and wires_mixer_drawn.spice the buffer's on logp and logn, each the
+sum of every capacitor on the net, lumped to VSS. signoff/lobmix_mixer.toml and
+signoff/lobmix_lobuf.toml include them, and make test builds them, so a redraw cannot leave
+them stale. From the current buffer the script gives 38.37 and 42.29 fF, the values that
+were typed before.
+
+Resistance record
+~~~~~~~~~~~~~~~~~
+
+``make rc-record`` runs outside CI. It simulates the lo_levels bench (records/lo_levels.sp,
+the lo bench with V(X+) and V(X-) averaged over its last nanosecond) and cg, high range, at
+ss_cold and ff_hot, once with both drawn cells as Magic extracts them with capacitance only
+(records/lobmix_rc_c.toml, on the per-finger netlists of signoff/lobmix_fingers.toml) and
+once with wire resistance (records/lobmix_rc.toml, parasitics = "rc" for both cells).
+tools/rc_record.py writes the differences to records/lobmix_rc.txt and fails when a level
+moves by more than 10 mV or the gain by more than 0.1 dB. records/lobmix_rc_mixer.toml
+gives wire resistance to the mixer core alone, so that its share can be told from the
+buffer's (``signoff sim records/lobmix_rc_mixer.toml lo_levels cg --corner ss_cold,ff_hot``).
+The core's RC netlist has 1,269 wire resistors and the buffer's 2,212. They also hold 15 and
+37 resistors of 1e15 ohm from floating pieces to ground, which carry no current.
+
+On commit 36ef2e9 with the current LO buffer (differences against capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Capacitance only
+     - Both cells resistive
+     - Core alone resistive
+   * - LO high level at the switch gates (mV)
+     - ss_cold
+     - 1091.0
+     - 879.9 (-211.1)
+     - 1089.6 (-1.4)
+   * -
+     - ff_hot
+     - 1112.9
+     - 895.6 (-217.3)
+     - 1111.7 (-1.2)
+   * - V(X+) (mV)
+     - ss_cold
+     - 411.4
+     - 229.2 (-182.2)
+     - 410.2 (-1.3)
+   * -
+     - ff_hot
+     - 565.8
+     - 382.5 (-183.3)
+     - 564.4 (-1.4)
+   * - LO rise at the switch gates (ps)
+     - ss_cold
+     - 43.46
+     - 49.17 (+5.71)
+     - 43.90 (+0.44)
+   * -
+     - ff_hot
+     - 35.13
+     - 39.21 (+4.07)
+     - 35.62 (+0.49)
+   * - conversion gain, high range (dB)
+     - ss_cold
+     - 26.904
+     - 25.032 (-1.872)
+     - 26.477 (-0.427)
+   * -
+     - ff_hot
+     - 25.651
+     - 24.133 (-1.518)
+     - 25.203 (-0.448)
+
+The record took 26.9 CPU-minutes (15 minutes of wall time, two simulations at a time) and
+the core-alone run 12.0 CPU-minutes.
+
+- **Open: with the LO buffer's wire resistance the LO levels fall by about 210 mV and the
+  gain by 1.5 to 1.9 dB.** V(X) falls by 183 mV and the supply current from 7.37 to 5.64 mA
+  at ss_cold (10.31 to 7.96 mA at ff_hot). With the core alone resistive the LO high level
+  moves by 1.4 mV at most and V(X) by 1.8 mV, so the drop is the buffer's
+  wiring, the F1 finding that its redraw mends. The record is to be run again once the new
+  buffer has landed.
+- **The Gm sources had 3.8 ohm to VSS.** The first record, with the core alone resistive,
+  lost 0.62 dB at ss_cold and 0.65 dB at ff_hot, and the supply current fell by 0.07 and
+  0.10 mA, while the LO levels and V(X) moved by 2 mV at most. In the RC netlist the sources
+  of one Gm device (equal currents in its eight fingers) sat 3.8 ohm from the VSS pin. That
+  degenerates gm, and at the schematic's fixed V_GRF it also lowers the Gm current. Magic
+  takes 9 ohm a via cut and 17 ohm a contact, and most of the 3.8 ohm was in the two Via2
+  cuts on each source stripe and the four Via3 cuts at each source bar. The Gm units now put
+  their sources on the three outer stripes (the drains on the two inner ones), with 1.6 um
+  bars, four Via2 cuts a stripe, a 1.2 um source riser with 12 and 18 Via3 cuts, and the VSS
+  pin at the centre of its strap: 1.9 ohm. With it the core-alone run loses 0.43 dB at ss_cold and
+  0.45 dB at ff_hot, and the supply current falls by 0.04 and 0.05 mA. This is still above
+  the 0.1 dB bound and stays open. The contacts and Via1 cuts inside the generated device
+  (about 0.4 ohm for a device) and the rest of the Via2, Via3 and strap resistance remain,
+  and the loss was not split further between them and the other nets. Two ways on were not
+  tried: a Gm source path with no Via3 (source bars strapped to VSS on Metal3, with rfp and
+  rfn moved off Metal3), and a V_GRF replica drawn with the same source wiring for each unit
+  of width, so that the Gm current holds on silicon as it does in the schematic.
+
 IF amplifier
 ------------
 
