@@ -171,36 +171,39 @@ proc cap {name w netp netm} {
 }
 
 # COMMON LOAD, TAIL AND REPLICAS
-mos pmos xm11 10 0.13 40 lotop ci VDD VDD
-mos pmos xm12 10 0.13 1 rtop ci VDD VDD
+mos pmos xm11 4 0.13 40 lotop ci VDD VDD
+mos pmos xm12 4 0.13 1 rtop ci VDD VDD
 cap xc2 20.0 lotop VSS
 mos nmos xm3 20 0.5 40 tail tg VSS VSS
 mos nmos xm5 20 0.5 1 replica_tail tg VSS VSS
-mos nmos xm13 20 0.5 1 rtop tg VSS VSS
-mos nmos xm15 4 0.5 1 rx tg VSS VSS
-mos nmos xm4 0.8 0.13 1 replica VDD replica_tail VSS
+mos nmos xm13 20 0.5 1 level_tail tg VSS VSS
+mos nmos xm15 20 0.5 1 rx tg VSS VSS
+mos nmos xm4 0.8 0.13 1 replica lop replica_tail VSS
+mos nmos xm25 0.8 0.13 1 replica lon replica_tail VSS
+mos nmos xm26 0.8 0.13 1 rtop lop level_tail VSS
+mos nmos xm27 0.8 0.13 1 rtop lon level_tail VSS
 chain xrr 2.0 6.0 4 VDD replica {}
 
 # SWING OPAMP AND FOLLOWER
-mos nmos xm6 2 2 1 ota_mirror replica ota_tail VSS
-mos nmos xm7 2 2 1 to vref_lo ota_tail VSS
-mos pmos xm8 4 1 1 ota_mirror ota_mirror VDD VDD
-mos pmos xm9 4 1 1 to ota_mirror VDD VDD
+mos nmos xm6 1 2 1 ota_mirror replica ota_tail VSS
+mos nmos xm7 1 2 1 to vref_lo ota_tail VSS
+mos pmos xm8 8 1 2 ota_mirror ota_mirror VDD VDD
+mos pmos xm9 8 1 2 to ota_mirror VDD VDD
 mos nmos xm10 2 1 1 ota_tail vbn VSS VSS
 cap xc1 28.3 ti VSS
 cap xc4 28.3 ti VSS
-mos nmos xm16 8 1 4 VDD ti tg VSS
-mos nmos xm17 16 1 1 tg vbn VSS VSS
+mos nmos xm16 8 1 3 VDD ti tg VSS
+chain xr8 1.0 7.5 1 tg VSS {}
 
 # HIGH-LEVEL LOOP
-mos nmos xm14 2.4 0.13 1 VDD rtop rx VSS
-mos pmos xm18 4 1 1 vbp2 vbp2 VDD VDD
+mos nmos xm14 4 0.13 3 VDD rtop rx VSS
+mos pmos xm18 8 1 2 vbp2 vbp2 VDD VDD
 mos nmos xm19 2 1 1 vbp2 vbn VSS VSS
-mos pmos xm20 4 1 1 ota2_tail vbp2 VDD VDD
-mos pmos xm21 4 2 1 ota2_mirror rx ota2_tail VDD
-mos pmos xm22 4 2 1 co vk ota2_tail VDD
-mos nmos xm23 2 2 1 ota2_mirror ota2_mirror VSS VSS
-mos nmos xm24 2 2 1 co ota2_mirror VSS VSS
+mos pmos xm20 8 1 2 ota2_tail vbp2 VDD VDD
+mos pmos xm21 8 2 2 ota2_mirror rx ota2_tail ota2_tail
+mos pmos xm22 8 2 2 co vk ota2_tail ota2_tail
+mos nmos xm23 8 2 1 ota2_mirror ota2_mirror VSS VSS
+mos nmos xm24 8 2 1 co ota2_mirror VSS VSS
 chain xrk 1.0 12.2 11 VDD VSS {6 vk}
 cap xc3 20.0 ci VSS
 
@@ -208,7 +211,7 @@ cap xc3 20.0 ci VSS
 # The tracks run above the first row. The pair and R_LO sit above the tracks and to the right
 # of that row, so that the switch-gate nets reach their tracks in a few microns and no riser
 # from above meets one from below.
-set order {vk ota2_mirror ota2_tail vbp2 rx rtop ota_tail ota_mirror replica_tail replica ci co ti to vref_lo vbn tg VDD VSS tail lotop lon lop logn logp}
+set order {vk ota2_mirror ota2_tail vbp2 rx rtop level_tail ota_tail ota_mirror replica_tail replica ci co ti to vref_lo vbn tg VDD VSS tail lotop lon lop logn logp}
 set y0 [expr {$top + 3.0}]
 set ytrack {}
 set y $y0
@@ -286,6 +289,9 @@ foreach net $order {
         label $net FreeSans 0.2 0 0 0 c metal3
         port make
         puts "PORT $net $xmin $yt"
+    } else {
+        box ${xmin}um [expr {$yt - 0.25}]um [expr {$xmin + 0.5}]um [expr {$yt + 0.25}]um
+        label $net FreeSans 0.2 0 0 0 c metal3
     }
 }
 
