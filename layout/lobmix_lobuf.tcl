@@ -174,10 +174,10 @@ proc cap {name w netp netm} {
 mos pmos xm11 4 0.13 40 lotop ci VDD VDD
 mos pmos xm12 4 0.13 1 rtop ci VDD VDD
 cap xc2 20.0 lotop VSS
-mos nmos xm3 20 0.5 40 tail tg VSS VSS
-mos nmos xm5 20 0.5 1 replica_tail tg VSS VSS
-mos nmos xm13 20 0.5 1 level_tail tg VSS VSS
-mos nmos xm15 20 0.5 1 rx tg VSS VSS
+mos nmos xm3 20 0.4 40 tail tg VSS VSS
+mos nmos xm5 20 0.4 1 replica_tail tg VSS VSS
+mos nmos xm13 20 0.4 1 level_tail tg VSS VSS
+mos nmos xm15 20 0.4 1 rx tg VSS VSS
 mos nmos xm4 0.8 0.13 1 replica lop replica_tail VSS
 mos nmos xm25 0.8 0.13 1 replica lon replica_tail VSS
 mos nmos xm26 0.8 0.13 1 rtop lop level_tail VSS
@@ -199,11 +199,11 @@ chain xr8 1.0 7.5 1 tg VSS {}
 mos nmos xm14 4 0.13 3 VDD rtop rx VSS
 mos pmos xm18 8 1 2 vbp2 vbp2 VDD VDD
 mos nmos xm19 2 1 1 vbp2 vbn VSS VSS
-mos pmos xm20 8 1 2 ota2_tail vbp2 VDD VDD
+mos pmos xm20 4 1 1 ota2_tail vbp2 VDD VDD
 mos pmos xm21 8 2 2 ota2_mirror rx ota2_tail ota2_tail
 mos pmos xm22 8 2 2 co vk ota2_tail ota2_tail
-mos nmos xm23 8 2 1 ota2_mirror ota2_mirror VSS VSS
-mos nmos xm24 8 2 1 co ota2_mirror VSS VSS
+mos nmos xm23 2 2 1 ota2_mirror ota2_mirror VSS VSS
+mos nmos xm24 2 2 1 co ota2_mirror VSS VSS
 chain xrk 1.0 12.2 11 VDD VSS {6 vk}
 cap xc3 20.0 ci VSS
 
