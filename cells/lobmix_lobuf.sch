@@ -244,8 +244,8 @@ N 2900 -400 2900 -350 {}
 N 2720 -290 2720 140 {}
 N 2900 -290 2900 140 {}
 N 2900 -400 3000 -400 {}
-C {sg13g2_pr/cap_cmim.sym} 2120 -500 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {level loop pole, with M11 gate} 2145 -508 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2120 -500 0 0 {name=C3 model=cap_cmim w=20e-6 l=10e-6 m=1 spiceprefix=X}
+T {level loop pole, with M11 gate; two halves} 2145 -508 0 0 0.2 0.2 {}
 N 2080 -560 2120 -560 {}
 N 2120 -560 2120 -530 {}
 N 2120 -470 2120 140 {}
@@ -313,3 +313,7 @@ C {lab_wire.sym} 2640 -580 0 0 {name=l109 sig_type=std_logic lab=vbp2}
 C {lab_wire.sym} 2750 -580 0 0 {name=l110 sig_type=std_logic lab=ota2_tail}
 C {lab_wire.sym} 2750 -260 0 0 {name=l111 sig_type=std_logic lab=ota2_mirror}
 C {lab_wire.sym} 2950 -540 0 0 {name=l112 sig_type=std_logic lab=vk}
+C {sg13g2_pr/cap_cmim.sym} 2160 -500 0 0 {name=C5 model=cap_cmim w=20e-6 l=10e-6 m=1 spiceprefix=X}
+N 2120 -560 2160 -560 {lab=ci}
+N 2160 -560 2160 -530 {lab=ci}
+C {lab_pin.sym} 2160 -470 0 1 {name=l63 sig_type=std_logic lab=VSS}
