@@ -34,6 +34,10 @@ ITG 0 go dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 
+* LO buffer levels with the LO held: replica node, switch gates, X nodes, the loop's target
+op
+wrdata stab_lobuf_op.txt v(xdut.xlobuf.rtop) v(xdut.logp) v(xdut.logn) v(xdut.xp) v(xdut.xn) v(xdut.xlobuf.vk)
+
 foreach load 1f 2p
   alterparam cpin = $load
   reset

@@ -482,3 +482,28 @@ def settle_time(time, value, target, tolerance, start):
     if len(late) == 0:
         return 0.0
     return max(0.0, float(time[late[-1] + 1]) - start)
+
+
+# LO BUFFER
+
+def lo_level_errors(replica, gate_p, gate_n, x_p, x_n, target):
+    """Level-loop errors with the LO held, in V: the LO high level at the switch gates against
+    the replica node, and each X node against the loop's target, the larger by magnitude with
+    its sign. Every argument is one voltage or a one-point vector."""
+    values = [np.atleast_1d(np.asarray(value, dtype=float)) for value in (replica, gate_p, gate_n, x_p, x_n, target)]
+    if any(value.size != 1 or not np.isfinite(value[0]) for value in values):
+        raise MeasureError("LO buffer levels: each quantity must be one finite operating-point value")
+    replica, gate_p, gate_n, x_p, x_n, target = (float(value[0]) for value in values)
+    if abs(gate_p - gate_n) < 0.1:
+        raise MeasureError(f"LO buffer levels: the gates differ by {abs(gate_p - gate_n) * 1e3:.1f} mV, so the LO is not held")
+    level = max(gate_p, gate_n) - replica
+    x_errors = (x_p - target, x_n - target)
+    return level, max(x_errors, key=abs)
+
+
+def region_mismatch(load_vds, load_vdsat, replica_vds, replica_vdsat):
+    """Whether a device and its replica sit in different regions (one saturated, one in triode),
+    and the least distance of either from the region boundary, in V, by magnitude."""
+    load = abs(load_vds) - abs(load_vdsat)
+    replica = abs(replica_vds) - abs(replica_vdsat)
+    return (load > 0) != (replica > 0), min(abs(load), abs(replica))

@@ -220,7 +220,24 @@ def stab():
             margins.append(measure.phase_margin(frequency, gain))
             figures[f"{figure[:-4]}_{load}_unity_mhz"] = measure.unity_frequency(frequency, gain) / 1e6
         figures[figure] = measure.worst(margins, "min")
+    figures.update(lobuf_levels())
     return figures
+
+
+def lobuf_levels(name="stab_lobuf_op.txt"):
+    """LO buffer level loop at the stab bench's operating point, LO held: the high level at the
+    switch gates against the replica node rtop, and V(X) against the loop's target vk."""
+    columns = read(name)
+    level, x_node = measure.lo_level_errors(*(columns[f"v({net})"] for net in LOBUF_LEVEL_NETS))
+    return {
+        "lo_level_error_mv": abs(level) * 1e3,
+        "lo_level_error_signed_mv": level * 1e3,
+        "x_node_error_mv": abs(x_node) * 1e3,
+        "x_node_error_signed_mv": x_node * 1e3,
+    }
+
+
+LOBUF_LEVEL_NETS = ("xdut.xlobuf.rtop", "xdut.logp", "xdut.logn", "xdut.xp", "xdut.xn", "xdut.xlobuf.vk")
 
 
 STARTUP_TOLERANCE = 0.02
