@@ -228,6 +228,9 @@ def lobuf_levels(name="stab_lobuf_op.txt"):
     """LO buffer level loop at the stab bench's operating point, LO held: the high level at the
     switch gates against the replica node rtop, and V(X) against the loop's target vk."""
     columns = read(name)
+    missing = [net for net in LOBUF_LEVEL_NETS if f"v({net})" not in columns]
+    if missing:
+        raise MeasureError(f"{name}: no column for {', '.join(missing)}")
     level, x_node = measure.lo_level_errors(*(columns[f"v({net})"] for net in LOBUF_LEVEL_NETS))
     return {
         "lo_level_error_mv": abs(level) * 1e3,
