@@ -4,6 +4,7 @@ lobmix headroom: saturation margins at 60 mV RF in the low range, switch current
 .include benches/fixture.inc
 .include benches/lo_square.inc
 .include benches/probes.inc
+.include benches/probes_lobuf.inc
 
 VDD vdd 0 {vdd}
 xdut vdd 0 rfp rfn lop lon ifp ifn range lobmix
@@ -62,6 +63,47 @@ XPSV19 c_bi c_servo_mirror 0 0 probe_servo_mirror
 XPSV10 c_bleed_gate c_bi c_driver_source 0 probe_servo_driver
 XPSV9 c_bleed_gate c_bleed_gate c_vdd c_vdd probe_servo_diode
 
+* LO BUFFER PROBES
+* Copies of every lobmix_lobuf device that has a region to keep, driven from the buffer's labelled
+* nets (to and ti are one net, ti, and co and ci are one net, ci, in the channel).
+BLB_TAIL c_lb_tail 0 V = v(xdut.xcore.xlobuf.tail)
+BLB_TG c_lb_tg 0 V = v(xdut.xcore.xlobuf.tg)
+BLB_LOTOP c_lb_lotop 0 V = v(xdut.xcore.xlobuf.lotop)
+BLB_RTOP c_lb_rtop 0 V = v(xdut.xcore.xlobuf.rtop)
+BLB_LEVEL_TAIL c_lb_level_tail 0 V = v(xdut.xcore.xlobuf.level_tail)
+BLB_REPLICA c_lb_replica 0 V = v(xdut.xcore.xlobuf.replica)
+BLB_REPLICA_TAIL c_lb_replica_tail 0 V = v(xdut.xcore.xlobuf.replica_tail)
+BLB_RX c_lb_rx 0 V = v(xdut.xcore.xlobuf.rx)
+BLB_OTA_MIRROR c_lb_ota_mirror 0 V = v(xdut.xcore.xlobuf.ota_mirror)
+BLB_OTA_TAIL c_lb_ota_tail 0 V = v(xdut.xcore.xlobuf.ota_tail)
+BLB_VBP2 c_lb_vbp2 0 V = v(xdut.xcore.xlobuf.vbp2)
+BLB_OTA2_TAIL c_lb_ota2_tail 0 V = v(xdut.xcore.xlobuf.ota2_tail)
+BLB_OTA2_MIRROR c_lb_ota2_mirror 0 V = v(xdut.xcore.xlobuf.ota2_mirror)
+BLB_VK c_lb_vk 0 V = v(xdut.xcore.xlobuf.vk)
+BLB_TI c_lb_ti 0 V = v(xdut.ti)
+BLB_CI c_lb_ci 0 V = v(xdut.ci)
+BLB_VREF_LO c_lb_vref_lo 0 V = v(xdut.xcore.vref_lo)
+XPLB3 c_lb_tail c_lb_tg 0 0 probe_lobuf_m3
+XPLB5 c_lb_replica_tail c_lb_tg 0 0 probe_lobuf_m5
+XPLB13 c_lb_level_tail c_lb_tg 0 0 probe_lobuf_m13
+XPLB15 c_lb_rx c_lb_tg 0 0 probe_lobuf_m15
+XPLB6 c_lb_ota_mirror c_lb_replica c_lb_ota_tail 0 probe_lobuf_m6
+XPLB7 c_lb_ti c_lb_vref_lo c_lb_ota_tail 0 probe_lobuf_m7
+XPLB8 c_lb_ota_mirror c_lb_ota_mirror c_vdd c_vdd probe_lobuf_m8
+XPLB9 c_lb_ti c_lb_ota_mirror c_vdd c_vdd probe_lobuf_m9
+XPLB10 c_lb_ota_tail c_vbn 0 0 probe_lobuf_m10
+XPLB16 c_vdd c_lb_ti c_lb_tg 0 probe_lobuf_m16
+XPLB14 c_vdd c_lb_rtop c_lb_rx 0 probe_lobuf_m14
+XPLB18 c_lb_vbp2 c_lb_vbp2 c_vdd c_vdd probe_lobuf_m18
+XPLB19 c_lb_vbp2 c_vbn 0 0 probe_lobuf_m19
+XPLB20 c_lb_ota2_tail c_lb_vbp2 c_vdd c_vdd probe_lobuf_m20
+XPLB21 c_lb_ota2_mirror c_lb_rx c_lb_ota2_tail c_lb_ota2_tail probe_lobuf_m21
+XPLB22 c_lb_ci c_lb_vk c_lb_ota2_tail c_lb_ota2_tail probe_lobuf_m22
+XPLB23 c_lb_ota2_mirror c_lb_ota2_mirror 0 0 probe_lobuf_m23
+XPLB24 c_lb_ci c_lb_ota2_mirror 0 0 probe_lobuf_m24
+XPLB11 c_lb_lotop c_lb_ci c_vdd c_vdd probe_lobuf_m11
+XPLB12 c_lb_rtop c_lb_ci c_vdd c_vdd probe_lobuf_m12
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -101,7 +143,10 @@ foreach phase 0 120 240
   save @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss]
   save @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+  save xdut.xcore.xlobuf.tail xdut.xcore.xlobuf.tg xdut.xcore.xlobuf.lotop xdut.xcore.xlobuf.rtop xdut.xcore.xlobuf.level_tail xdut.xcore.xlobuf.replica xdut.xcore.xlobuf.replica_tail xdut.xcore.xlobuf.rx xdut.xcore.xlobuf.ota_mirror xdut.xcore.xlobuf.ota_tail xdut.xcore.xlobuf.vbp2 xdut.xcore.xlobuf.ota2_tail xdut.xcore.xlobuf.ota2_mirror xdut.xcore.xlobuf.vk xdut.ti xdut.ci xdut.xcore.vref_lo
+  save @n.xplb3.xm.nsg13_lv_nmos[vds] @n.xplb3.xm.nsg13_lv_nmos[vgs] @n.xplb3.xm.nsg13_lv_nmos[vdss] @n.xplb5.xm.nsg13_lv_nmos[vds] @n.xplb5.xm.nsg13_lv_nmos[vgs] @n.xplb5.xm.nsg13_lv_nmos[vdss] @n.xplb13.xm.nsg13_lv_nmos[vds] @n.xplb13.xm.nsg13_lv_nmos[vgs] @n.xplb13.xm.nsg13_lv_nmos[vdss] @n.xplb15.xm.nsg13_lv_nmos[vds] @n.xplb15.xm.nsg13_lv_nmos[vgs] @n.xplb15.xm.nsg13_lv_nmos[vdss] @n.xplb6.xm.nsg13_lv_nmos[vds] @n.xplb6.xm.nsg13_lv_nmos[vgs] @n.xplb6.xm.nsg13_lv_nmos[vdss] @n.xplb7.xm.nsg13_lv_nmos[vds] @n.xplb7.xm.nsg13_lv_nmos[vgs] @n.xplb7.xm.nsg13_lv_nmos[vdss] @n.xplb8.xm.nsg13_lv_pmos[vds] @n.xplb8.xm.nsg13_lv_pmos[vgs] @n.xplb8.xm.nsg13_lv_pmos[vdss] @n.xplb9.xm.nsg13_lv_pmos[vds] @n.xplb9.xm.nsg13_lv_pmos[vgs] @n.xplb9.xm.nsg13_lv_pmos[vdss] @n.xplb10.xm.nsg13_lv_nmos[vds] @n.xplb10.xm.nsg13_lv_nmos[vgs] @n.xplb10.xm.nsg13_lv_nmos[vdss] @n.xplb16.xm.nsg13_lv_nmos[vds] @n.xplb16.xm.nsg13_lv_nmos[vgs] @n.xplb16.xm.nsg13_lv_nmos[vdss] @n.xplb14.xm.nsg13_lv_nmos[vds] @n.xplb14.xm.nsg13_lv_nmos[vgs] @n.xplb14.xm.nsg13_lv_nmos[vdss] @n.xplb18.xm.nsg13_lv_pmos[vds] @n.xplb18.xm.nsg13_lv_pmos[vgs] @n.xplb18.xm.nsg13_lv_pmos[vdss] @n.xplb19.xm.nsg13_lv_nmos[vds] @n.xplb19.xm.nsg13_lv_nmos[vgs] @n.xplb19.xm.nsg13_lv_nmos[vdss] @n.xplb20.xm.nsg13_lv_pmos[vds] @n.xplb20.xm.nsg13_lv_pmos[vgs] @n.xplb20.xm.nsg13_lv_pmos[vdss] @n.xplb21.xm.nsg13_lv_pmos[vds] @n.xplb21.xm.nsg13_lv_pmos[vgs] @n.xplb21.xm.nsg13_lv_pmos[vdss] @n.xplb22.xm.nsg13_lv_pmos[vds] @n.xplb22.xm.nsg13_lv_pmos[vgs] @n.xplb22.xm.nsg13_lv_pmos[vdss] @n.xplb23.xm.nsg13_lv_nmos[vds] @n.xplb23.xm.nsg13_lv_nmos[vgs] @n.xplb23.xm.nsg13_lv_nmos[vdss] @n.xplb24.xm.nsg13_lv_nmos[vds] @n.xplb24.xm.nsg13_lv_nmos[vgs] @n.xplb24.xm.nsg13_lv_nmos[vdss] @n.xplb11.xm.nsg13_lv_pmos[vds] @n.xplb11.xm.nsg13_lv_pmos[vgs] @n.xplb11.xm.nsg13_lv_pmos[vdss] @n.xplb12.xm.nsg13_lv_pmos[vds] @n.xplb12.xm.nsg13_lv_pmos[vgs] @n.xplb12.xm.nsg13_lv_pmos[vdss]
   tran 2p 60n 0 2p
+  wrdata headroom_lobuf_{$phase}.txt v(xdut.xcore.xlobuf.tail) v(xdut.xcore.xlobuf.tg) v(xdut.xcore.xlobuf.lotop) v(xdut.xcore.xlobuf.rtop) v(xdut.xcore.xlobuf.level_tail) v(xdut.xcore.xlobuf.replica) v(xdut.xcore.xlobuf.replica_tail) v(xdut.xcore.xlobuf.rx) v(xdut.xcore.xlobuf.ota_mirror) v(xdut.xcore.xlobuf.ota_tail) v(xdut.xcore.xlobuf.vbp2) v(xdut.xcore.xlobuf.ota2_tail) v(xdut.xcore.xlobuf.ota2_mirror) v(xdut.xcore.xlobuf.vk) v(xdut.ti) v(xdut.ci) v(xdut.xcore.vref_lo) v(xdut.xcore.vbn) v(vdd) @n.xplb3.xm.nsg13_lv_nmos[vds] @n.xplb3.xm.nsg13_lv_nmos[vgs] @n.xplb3.xm.nsg13_lv_nmos[vdss] @n.xplb5.xm.nsg13_lv_nmos[vds] @n.xplb5.xm.nsg13_lv_nmos[vgs] @n.xplb5.xm.nsg13_lv_nmos[vdss] @n.xplb13.xm.nsg13_lv_nmos[vds] @n.xplb13.xm.nsg13_lv_nmos[vgs] @n.xplb13.xm.nsg13_lv_nmos[vdss] @n.xplb15.xm.nsg13_lv_nmos[vds] @n.xplb15.xm.nsg13_lv_nmos[vgs] @n.xplb15.xm.nsg13_lv_nmos[vdss] @n.xplb6.xm.nsg13_lv_nmos[vds] @n.xplb6.xm.nsg13_lv_nmos[vgs] @n.xplb6.xm.nsg13_lv_nmos[vdss] @n.xplb7.xm.nsg13_lv_nmos[vds] @n.xplb7.xm.nsg13_lv_nmos[vgs] @n.xplb7.xm.nsg13_lv_nmos[vdss] @n.xplb8.xm.nsg13_lv_pmos[vds] @n.xplb8.xm.nsg13_lv_pmos[vgs] @n.xplb8.xm.nsg13_lv_pmos[vdss] @n.xplb9.xm.nsg13_lv_pmos[vds] @n.xplb9.xm.nsg13_lv_pmos[vgs] @n.xplb9.xm.nsg13_lv_pmos[vdss] @n.xplb10.xm.nsg13_lv_nmos[vds] @n.xplb10.xm.nsg13_lv_nmos[vgs] @n.xplb10.xm.nsg13_lv_nmos[vdss] @n.xplb16.xm.nsg13_lv_nmos[vds] @n.xplb16.xm.nsg13_lv_nmos[vgs] @n.xplb16.xm.nsg13_lv_nmos[vdss] @n.xplb14.xm.nsg13_lv_nmos[vds] @n.xplb14.xm.nsg13_lv_nmos[vgs] @n.xplb14.xm.nsg13_lv_nmos[vdss] @n.xplb18.xm.nsg13_lv_pmos[vds] @n.xplb18.xm.nsg13_lv_pmos[vgs] @n.xplb18.xm.nsg13_lv_pmos[vdss] @n.xplb19.xm.nsg13_lv_nmos[vds] @n.xplb19.xm.nsg13_lv_nmos[vgs] @n.xplb19.xm.nsg13_lv_nmos[vdss] @n.xplb20.xm.nsg13_lv_pmos[vds] @n.xplb20.xm.nsg13_lv_pmos[vgs] @n.xplb20.xm.nsg13_lv_pmos[vdss] @n.xplb21.xm.nsg13_lv_pmos[vds] @n.xplb21.xm.nsg13_lv_pmos[vgs] @n.xplb21.xm.nsg13_lv_pmos[vdss] @n.xplb22.xm.nsg13_lv_pmos[vds] @n.xplb22.xm.nsg13_lv_pmos[vgs] @n.xplb22.xm.nsg13_lv_pmos[vdss] @n.xplb23.xm.nsg13_lv_nmos[vds] @n.xplb23.xm.nsg13_lv_nmos[vgs] @n.xplb23.xm.nsg13_lv_nmos[vdss] @n.xplb24.xm.nsg13_lv_nmos[vds] @n.xplb24.xm.nsg13_lv_nmos[vgs] @n.xplb24.xm.nsg13_lv_nmos[vdss] @n.xplb11.xm.nsg13_lv_pmos[vds] @n.xplb11.xm.nsg13_lv_pmos[vgs] @n.xplb11.xm.nsg13_lv_pmos[vdss] @n.xplb12.xm.nsg13_lv_pmos[vds] @n.xplb12.xm.nsg13_lv_pmos[vgs] @n.xplb12.xm.nsg13_lv_pmos[vdss]
   wrdata headroom_nets_{$phase}.txt v(rfp) v(rfn) v(vdd) v(xdut.xcore.vgrf) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.logp) v(xdut.xcore.logn) v(xdut.xcore.ctp) v(xdut.xcore.ctn) v(xdut.xcore.bleed_gate)
   wrdata headroom_probes_{$phase}.txt @n.xpgm1.xm.nsg13_lv_nmos[vds] @n.xpgm1.xm.nsg13_lv_nmos[vgs] @n.xpgm1.xm.nsg13_lv_nmos[vdss] @n.xpgm2.xm.nsg13_lv_nmos[vds] @n.xpgm2.xm.nsg13_lv_nmos[vgs] @n.xpgm2.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[vds] @n.xpsw3.xm.nsg13_lv_nmos[vgs] @n.xpsw3.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[ids] @n.xpsw4.xm.nsg13_lv_nmos[vds] @n.xpsw4.xm.nsg13_lv_nmos[vgs] @n.xpsw4.xm.nsg13_lv_nmos[vdss] @n.xpsw4.xm.nsg13_lv_nmos[ids] @n.xpsw5.xm.nsg13_lv_nmos[vds] @n.xpsw5.xm.nsg13_lv_nmos[vgs] @n.xpsw5.xm.nsg13_lv_nmos[vdss] @n.xpsw5.xm.nsg13_lv_nmos[ids] @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids] @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss] @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
   wrdata headroom_ifamp_{$phase}.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
@@ -118,6 +163,7 @@ let range_vgs = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vgs]
 let range_vth = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vth]
 let range_gds = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[gds]
 wrdata headroom_range.txt range_vgs range_vth range_gds
+wrdata headroom_lobuf_high.txt v(xdut.xcore.xlobuf.tail) v(xdut.xcore.xlobuf.tg) v(xdut.xcore.xlobuf.lotop) v(xdut.xcore.xlobuf.rtop) v(xdut.xcore.xlobuf.level_tail) v(xdut.xcore.xlobuf.replica) v(xdut.xcore.xlobuf.replica_tail) v(xdut.xcore.xlobuf.rx) v(xdut.xcore.xlobuf.ota_mirror) v(xdut.xcore.xlobuf.ota_tail) v(xdut.xcore.xlobuf.vbp2) v(xdut.xcore.xlobuf.ota2_tail) v(xdut.xcore.xlobuf.ota2_mirror) v(xdut.xcore.xlobuf.vk) v(xdut.ti) v(xdut.ci) v(xdut.xcore.vref_lo) v(xdut.xcore.vbn) v(vdd) @n.xplb3.xm.nsg13_lv_nmos[vds] @n.xplb3.xm.nsg13_lv_nmos[vgs] @n.xplb3.xm.nsg13_lv_nmos[vdss] @n.xplb5.xm.nsg13_lv_nmos[vds] @n.xplb5.xm.nsg13_lv_nmos[vgs] @n.xplb5.xm.nsg13_lv_nmos[vdss] @n.xplb13.xm.nsg13_lv_nmos[vds] @n.xplb13.xm.nsg13_lv_nmos[vgs] @n.xplb13.xm.nsg13_lv_nmos[vdss] @n.xplb15.xm.nsg13_lv_nmos[vds] @n.xplb15.xm.nsg13_lv_nmos[vgs] @n.xplb15.xm.nsg13_lv_nmos[vdss] @n.xplb6.xm.nsg13_lv_nmos[vds] @n.xplb6.xm.nsg13_lv_nmos[vgs] @n.xplb6.xm.nsg13_lv_nmos[vdss] @n.xplb7.xm.nsg13_lv_nmos[vds] @n.xplb7.xm.nsg13_lv_nmos[vgs] @n.xplb7.xm.nsg13_lv_nmos[vdss] @n.xplb8.xm.nsg13_lv_pmos[vds] @n.xplb8.xm.nsg13_lv_pmos[vgs] @n.xplb8.xm.nsg13_lv_pmos[vdss] @n.xplb9.xm.nsg13_lv_pmos[vds] @n.xplb9.xm.nsg13_lv_pmos[vgs] @n.xplb9.xm.nsg13_lv_pmos[vdss] @n.xplb10.xm.nsg13_lv_nmos[vds] @n.xplb10.xm.nsg13_lv_nmos[vgs] @n.xplb10.xm.nsg13_lv_nmos[vdss] @n.xplb16.xm.nsg13_lv_nmos[vds] @n.xplb16.xm.nsg13_lv_nmos[vgs] @n.xplb16.xm.nsg13_lv_nmos[vdss] @n.xplb14.xm.nsg13_lv_nmos[vds] @n.xplb14.xm.nsg13_lv_nmos[vgs] @n.xplb14.xm.nsg13_lv_nmos[vdss] @n.xplb18.xm.nsg13_lv_pmos[vds] @n.xplb18.xm.nsg13_lv_pmos[vgs] @n.xplb18.xm.nsg13_lv_pmos[vdss] @n.xplb19.xm.nsg13_lv_nmos[vds] @n.xplb19.xm.nsg13_lv_nmos[vgs] @n.xplb19.xm.nsg13_lv_nmos[vdss] @n.xplb20.xm.nsg13_lv_pmos[vds] @n.xplb20.xm.nsg13_lv_pmos[vgs] @n.xplb20.xm.nsg13_lv_pmos[vdss] @n.xplb21.xm.nsg13_lv_pmos[vds] @n.xplb21.xm.nsg13_lv_pmos[vgs] @n.xplb21.xm.nsg13_lv_pmos[vdss] @n.xplb22.xm.nsg13_lv_pmos[vds] @n.xplb22.xm.nsg13_lv_pmos[vgs] @n.xplb22.xm.nsg13_lv_pmos[vdss] @n.xplb23.xm.nsg13_lv_nmos[vds] @n.xplb23.xm.nsg13_lv_nmos[vgs] @n.xplb23.xm.nsg13_lv_nmos[vdss] @n.xplb24.xm.nsg13_lv_nmos[vds] @n.xplb24.xm.nsg13_lv_nmos[vgs] @n.xplb24.xm.nsg13_lv_nmos[vdss] @n.xplb11.xm.nsg13_lv_pmos[vds] @n.xplb11.xm.nsg13_lv_pmos[vgs] @n.xplb11.xm.nsg13_lv_pmos[vdss] @n.xplb12.xm.nsg13_lv_pmos[vds] @n.xplb12.xm.nsg13_lv_pmos[vgs] @n.xplb12.xm.nsg13_lv_pmos[vdss]
 wrdata headroom_servo_high.txt v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.bleed_gate) v(vdd) v(xdut.xcore.vref_m) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xservo.sense) v(xdut.xcore.xservo.sense_shift) v(xdut.xcore.xservo.reference_shift) v(xdut.xcore.xservo.servo_tail) v(xdut.xcore.xservo.servo_mirror) v(xdut.bi) v(xdut.xcore.xservo.driver_source) @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids] @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids] @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids] @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids] @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids] @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids] @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids] @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids] @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids] @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids] @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
 wrdata headroom_ifamp_high.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
 .endc

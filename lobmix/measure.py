@@ -502,8 +502,11 @@ def lo_level_errors(replica, gate_p, gate_n, x_p, x_n, target):
 
 
 def region_mismatch(load_vds, load_vdsat, replica_vds, replica_vdsat):
-    """Whether a device and its replica sit in different regions (one saturated, one in triode),
-    and the least distance of either from the region boundary, in V, by magnitude."""
-    load = abs(load_vds) - abs(load_vdsat)
-    replica = abs(replica_vds) - abs(replica_vdsat)
-    return (load > 0) != (replica > 0), min(abs(load), abs(replica))
+    """For each sample, whether a device and its replica sit in different regions (one saturated,
+    one in triode), and the least distance of either from the region boundary, in V."""
+    arrays = [np.atleast_1d(np.asarray(value, dtype=float)) for value in (load_vds, load_vdsat, replica_vds, replica_vdsat)]
+    if len({array.size for array in arrays}) != 1 or arrays[0].size == 0:
+        raise MeasureError("region check: the four vectors must have one common, non-zero length")
+    load = np.abs(arrays[0]) - np.abs(arrays[1])
+    replica = np.abs(arrays[2]) - np.abs(arrays[3])
+    return (load > 0) != (replica > 0), float(np.min(np.minimum(np.abs(load), np.abs(replica))))

@@ -488,7 +488,100 @@ def headroom():
         "range_ron_pct": 100.0 * resistance / RANGE_SWITCH_RB_OHM,
         "settle_pct": measure.worst(settles, "max") * 100,
     })
+    figures.update(lobuf_headroom())
     return figures
+
+
+# Probe devices of the LO buffer: kind, drain, gate, source, all nets of the buffer or the
+# channel (to and ti are one net, ti; co and ci are one net, ci). The common load and its
+# replica are meant to be in triode and are checked for a common region instead.
+LOBUF_PROBES = {
+    "lb3": ("nmos", "tail", "tg", None),
+    "lb5": ("nmos", "replica_tail", "tg", None),
+    "lb13": ("nmos", "level_tail", "tg", None),
+    "lb15": ("nmos", "rx", "tg", None),
+    "lb6": ("nmos", "ota_mirror", "replica", "ota_tail"),
+    "lb7": ("nmos", "ti", "vref_lo", "ota_tail"),
+    "lb8": ("pmos", "ota_mirror", "ota_mirror", "vdd"),
+    "lb9": ("pmos", "ti", "ota_mirror", "vdd"),
+    "lb10": ("nmos", "ota_tail", "vbn", None),
+    "lb16": ("nmos", "vdd", "ti", "tg"),
+    "lb14": ("nmos", "vdd", "rtop", "rx"),
+    "lb18": ("pmos", "vbp2", "vbp2", "vdd"),
+    "lb19": ("nmos", "vbp2", "vbn", None),
+    "lb20": ("pmos", "ota2_tail", "vbp2", "vdd"),
+    "lb21": ("pmos", "ota2_mirror", "rx", "ota2_tail"),
+    "lb22": ("pmos", "ci", "vk", "ota2_tail"),
+    "lb23": ("nmos", "ota2_mirror", "ota2_mirror", None),
+    "lb24": ("nmos", "ci", "ota2_mirror", None),
+}
+LOBUF_REGION_PROBES = {
+    "lb11": ("pmos", "lotop", "ci", "vdd"),
+    "lb12": ("pmos", "rtop", "ci", "vdd"),
+}
+
+
+def lobuf_net(columns, net):
+    if net is None:
+        return 0.0
+    if net == "vdd":
+        return columns["v(vdd)"]
+    if net in ("ti", "ci"):
+        return columns[f"v(xdut.{net})"]
+    if net in ("vbn", "vref_lo"):
+        return columns[f"v(xdut.xcore.{net})"]
+    return columns[f"v(xdut.xcore.xlobuf.{net})"]
+
+
+def lobuf_probe(columns, probe, quantity):
+    kind = {**LOBUF_PROBES, **LOBUF_REGION_PROBES}[probe][0]
+    return columns[f"@n.xp{probe}.xm.nsg13_lv_{kind}[{quantity}]"]
+
+
+def lobuf_margins(columns, name, start=None, stop=None):
+    """Least margin of the buffer's saturated devices and the number of samples at which the
+    common load and its replica sit in different regions, over a window or at an operating point."""
+    time = columns.get("time")
+    if start is None:
+        inside = slice(None)
+    else:
+        if time is None:
+            raise MeasureError(f"{name}: no time axis")
+        inside = (time >= start) & (time <= stop)
+    for probe, (_, drain, gate, source) in {**LOBUF_PROBES, **LOBUF_REGION_PROBES}.items():
+        for quantity, plus, minus in (("vds", drain, source), ("vgs", gate, source)):
+            error = np.abs(lobuf_probe(columns, probe, quantity)) - np.abs(lobuf_net(columns, plus) - lobuf_net(columns, minus))
+            error = np.atleast_1d(error)[inside]
+            mismatch = abs(float(np.mean(error))) if quantity == "vgs" else float(np.max(np.abs(error)))
+            if mismatch > PROBE_BIAS_TOLERANCE_V:
+                raise MeasureError(f"{name}: probe {probe} {quantity} is {mismatch * 1e3:.1f} mV off the buffer's nets")
+    margins = {
+        probe: float(np.min(np.atleast_1d(np.abs(lobuf_probe(columns, probe, "vds")) - np.abs(lobuf_probe(columns, probe, "vdss")))[inside]))
+        for probe in LOBUF_PROBES
+    }
+    load = [np.atleast_1d(lobuf_probe(columns, probe, quantity))[inside] for probe in LOBUF_REGION_PROBES for quantity in ("vds", "vdss")]
+    differ, _ = measure.region_mismatch(*load)
+    return margins, int(np.sum(differ))
+
+
+def lobuf_headroom():
+    """LO buffer margins: low range over the LO cycle at the three RF phases, high range at its
+    operating point, from the headroom bench's runs."""
+    start, stop = average_window()
+    least, regions = {}, 0
+    runs = [(f"headroom_lobuf_{phase}.txt", start, stop) for phase in PHASES] + [("headroom_lobuf_high.txt", None, None)]
+    for name, first, last in runs:
+        margins, count = lobuf_margins(read(name), name, first, last)
+        regions += count
+        for probe, margin in margins.items():
+            least[probe] = min(margin, least.get(probe, margin))
+    worst = min(least, key=least.get)
+    return {
+        "lobuf_margin_v": least[worst],
+        "lobuf_tail_margin_v": least["lb3"],
+        "lobuf_worst_device": float(worst[2:]),
+        "lobuf_load_region_count": regions,
+    }
 
 
 # RF-side sources of the noise split: the bench's source resistors, the inductor model, and

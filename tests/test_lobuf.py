@@ -64,12 +64,22 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 def test_both_in_triode_match():
     differ, distance = measure.region_mismatch(-0.22, -0.35, -0.23, -0.34)
-    assert not differ
+    assert not differ.any()
     assert distance == pytest.approx(0.11, abs=1e-9)
 
 
 @pytest.mark.parametrize("load, replica", [((-0.30, -0.25), (-0.30, -0.35)), ((-0.30, -0.35), (-0.30, -0.25))])
 def test_different_regions_in_either_order(load, replica):
     differ, distance = measure.region_mismatch(*load, *replica)
-    assert differ
+    assert differ.all()
     assert distance == pytest.approx(0.05, abs=1e-9)
+
+
+def test_region_counted_per_sample():
+    differ, _ = measure.region_mismatch([0.2, 0.3, 0.2], [0.3, 0.25, 0.3], [0.2, 0.2, 0.2], [0.3, 0.3, 0.1])
+    assert list(differ) == [False, True, True]
+
+
+def test_region_vectors_of_unequal_length_fail():
+    with pytest.raises(MeasureError):
+        measure.region_mismatch([0.2, 0.3], [0.3, 0.25], [0.2], [0.3])
