@@ -143,8 +143,8 @@ C {lab_pin.sym} 1880 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {follower: opamp output 0.3 V above the tail gate} 1890 -388 0 0 0.2 0.2 {}
 N 1840 -520 1840 -400 {}
 N 1880 -430 1880 -760 {}
-C {sg13g2_pr/rppd.sym} 1880 -200 0 0 {name=R8 w=1e-6 l=7.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {110 to 220 uA, follower pole above crossover; a resistor, so no sink leaves saturation at ff_hot} 1905 -208 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1880 -200 0 0 {name=R8 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 100 uA, follower pole above crossover; a resistor, so no sink leaves saturation at ff_hot} 1905 -208 0 0 0.2 0.2 {}
 N 1880 -370 1880 -300 {lab=tg}
 N 1880 -300 1880 -230 {lab=tg}
 N 1880 -170 1880 140 {}

@@ -535,7 +535,7 @@ set row2_end $x
 set y 41.0
 set x 79.0
 set x [small nmos xm16 8 1 3 $x $y VDD ti tg VSS]
-set x [chain xr8_ 1.0 7.5 1 $x $y tg VSS {}]
+set x [chain xr8_ 1.0 15.0 1 $x $y tg VSS {}]
 set x [chain xrr 2.0 6.0 4 [expr {$x + 0.8}] $y VDD replica {}]
 set x [chain xrk 1.0 12.2 11 [expr {$x + 0.8}] $y VDD VSS {6 vk}]
 set row3_end $x
