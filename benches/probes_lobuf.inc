@@ -4,22 +4,22 @@
 
 .subckt probe_lobuf_m3 d g s b
 * copies lobmix_lobuf XM3
-XM d g s b sg13_lv_nmos w=800u l=0.4u ng=40 m=1
+XM d g s b sg13_lv_nmos w=1600u l=0.4u ng=80 m=1
 .ends
 
 .subckt probe_lobuf_m5 d g s b
 * copies lobmix_lobuf XM5
-XM d g s b sg13_lv_nmos w=20u l=0.4u ng=1 m=1
+XM d g s b sg13_lv_nmos w=40u l=0.4u ng=2 m=1
 .ends
 
 .subckt probe_lobuf_m13 d g s b
 * copies lobmix_lobuf XM13
-XM d g s b sg13_lv_nmos w=20u l=0.4u ng=1 m=1
+XM d g s b sg13_lv_nmos w=40u l=0.4u ng=2 m=1
 .ends
 
 .subckt probe_lobuf_m15 d g s b
 * copies lobmix_lobuf XM15
-XM d g s b sg13_lv_nmos w=20u l=0.4u ng=1 m=1
+XM d g s b sg13_lv_nmos w=40u l=0.4u ng=2 m=1
 .ends
 
 .subckt probe_lobuf_m6 d g s b

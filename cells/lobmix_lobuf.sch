@@ -51,9 +51,9 @@ N 320 -250 320 -160 {lab=tail}
 N 520 -250 520 -160 {lab=tail}
 N 320 -160 420 -160 {lab=tail}
 N 420 -160 520 -160 {lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=M3 l=0.4u w=800u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=M3 l=0.4u w=1600u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -60 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {tail, 40 x M5, saturated at the crossing} 430 -48 0 0 0.2 0.2 {}
+T {tail, 40 x M5, wide so that it stays saturated at the crossing} 430 -48 0 0 0.2 0.2 {}
 N 420 -160 420 -90 {lab=tail}
 N 420 -30 420 140 {}
 N 380 -60 380 80 {lab=tg}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 940 -400 0 0 {name=l51 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 980 -400 0 1 {name=l52 sig_type=std_logic lab=VSS}
 N 980 -430 1100 -430 {lab=replica}
 N 980 -370 1100 -370 {lab=replica_tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -280 0 0 {name=M5 l=0.4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -280 0 0 {name=M5 l=0.4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -280 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {1/40 of the tail} 1110 -268 0 0 0.2 0.2 {}
 N 1100 -370 1100 -310 {lab=replica_tail}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2220 -640 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {1/40 of M11} 2230 -628 0 0 0.2 0.2 {}
 N 2220 -670 2220 -760 {}
 C {lab_pin.sym} 2180 -640 0 0 {name=l28 sig_type=std_logic lab=ci}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -280 0 0 {name=M13 l=0.4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -280 0 0 {name=M13 l=0.4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -280 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {1/40 of the tail current} 2230 -268 0 0 0.2 0.2 {}
 N 2220 -610 2220 -480 {lab=rtop}
@@ -182,7 +182,7 @@ T {switch replica, three switch fingers} 2410 -468 0 0 0.2 0.2 {}
 N 2220 -480 2300 -480 {lab=rtop}
 N 2300 -480 2360 -480 {lab=rtop}
 N 2400 -510 2400 -760 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -200 0 0 {name=M15 l=0.4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -200 0 0 {name=M15 l=0.4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {1/40 of the tail, so M14 runs at the switch current density} 2410 -188 0 0 0.2 0.2 {}
 N 2400 -450 2400 -380 {lab=rx}

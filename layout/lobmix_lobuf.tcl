@@ -142,10 +142,11 @@ proc cap_top {cx cy w xt yt} {
 # ff_hot current (5.8 mA): Metal3 and Metal4 at least 3 um where the whole current flows.
 
 # TAIL ROW
-# M3 as two 20-finger halves around the three replica sinks, a two-finger dummy at each end
+# M3 as two 40-finger halves around the three two-finger replica sinks, a two-finger dummy at
+# each end; 1600 um, so that the tail keeps its saturation margin at the LO crossing
 set y 4.0
-set x 14.0
-foreach {name nf} {xdtl 2 xm3a 20 xm5 1 xm13 1 xm15 1 xm3b 20 xdtr 2} {
+set x 2.5
+foreach {name nf} {xdtl 2 xm3a 40 xm5 2 xm13 2 xm15 2 xm3b 40 xdtr 2} {
     mos nmos $name 20 0.4 $nf $x $y
     set x [expr {[right $name] + 0.6}]
 }
@@ -155,7 +156,7 @@ set tail_right [right xm3b]
 # VSS plate over the sources and the bottom gate bars, drain bar of the tail above the centre
 set ytc [cy xm3a]
 set vss_top [expr {$ytc - 2.6}]
-rect metal3 0 0 76.0 $vss_top
+rect metal3 0 0 87 $vss_top
 foreach name {xm3a xm5 xm13 xm15 xm3b} {
     stripe_vias $name source [expr {$ytc - 7.7}] [expr {$ytc - 2.8}]
 }
@@ -165,7 +166,7 @@ foreach name {xdtl xdtr} {
 }
 set tail_y1 [expr {$ytc + 2.6}]
 set tail_y2 [expr {$ytc + 7.7}]
-rect metal3 [stripe xm3a 0] $tail_y1 [stripe xm3b 20] $tail_y2
+rect metal3 [stripe xm3a 0] $tail_y1 [stripe xm3b 40] $tail_y2
 foreach name {xm3a xm3b} {
     stripe_vias $name drain [expr {$tail_y1 + 0.1}] [expr {$tail_y2 - 0.1}]
 }
@@ -180,7 +181,11 @@ set band2 [expr {$ytc + 2.0}]
 set lane 0.5
 foreach name {xm5 xm13 xm15} {
     set xs [stripe $name 0]
-    rect via2 [expr {$xs - 0.1}] $band1 [expr {$xs + 0.1}] $band2
+    foreach i {0 2} {
+        set xd [stripe $name $i]
+        rect via2 [expr {$xd - 0.1}] $band1 [expr {$xd + 0.1}] $band2
+    }
+    rect metal3 [expr {$xs - 0.25}] $band1 [expr {[stripe $name 2] + 0.25}] $band2
     via3 [expr {$xs - 0.25}] $band1 [expr {$xs + 0.25}] $band2
     rect metal4 [expr {$xs - 0.25}] $lane [expr {$xs + 0.25}] $band2
     set replica_lane($name) $lane
@@ -191,16 +196,17 @@ foreach name {xm5 xm13 xm15} {
 # tail gate: the top gate bars joined on Metal2, out on Metal3 east of the row
 set ygt [gate_top xm3a]
 rect metal2 [stripe xm3a 0] [expr {$ygt - 0.1}] [expr {[right xm3b] + 0.2}] [expr {$ygt + 0.1}]
-set tg_x [expr {[stripe xm3b 20] - 0.2}]
+set tg_x [expr {[stripe xm3b 40] - 0.2}]
 rect via2 [expr {$tg_x - 0.2}] [expr {$ygt - 0.1}] [expr {$tg_x + 0.2}] [expr {$ygt + 0.1}]
 set tg_y $ygt
-rect metal3 [expr {$tg_x - 0.25}] [expr {$tg_y - 0.25}] 76.0 [expr {$tg_y + 0.25}]
+rect metal3 [expr {$tg_x - 0.25}] [expr {$tg_y - 0.25}] 87 [expr {$tg_y + 0.25}]
 
 # PAIR ROW
 # M1 (a, drains logn) and M2 (b, drains logp) as two eight-finger units each, abba, guard rings
 # abutted so that one tap holds them all
 set y [expr {[top xm3a] + 1.8}]
-set x [expr {([left xm3a] + [right xm3b]) / 2.0 - 12.24}]
+# centred at 44 um, so that each a unit lies under a gap between two logp stubs of R_LO
+set x [expr {44.0 - 12.24}]
 foreach {name nf} {xdpl 2 xm1a 8 xm2a 8 xm2b 8 xm1b 8 xdpr 2} {
     mos nmos $name 2 0.13 $nf $x $y
     set x [right $name]
@@ -245,12 +251,12 @@ set lop_y [gate_top xm1a]
 foreach name {xm1a xm1b} {
     gate_via $name top [stripe $name 0] [stripe $name 8]
 }
-rect metal3 [expr {[stripe xm1a 0] - 0.05}] [expr {$lop_y - 0.12}] 76.0 [expr {$lop_y + 0.45}]
+rect metal3 [expr {[stripe xm1a 0] - 0.05}] [expr {$lop_y - 0.12}] 87 [expr {$lop_y + 0.45}]
 set lon_y [gate_bottom xm2a]
 foreach name {xm2a xm2b} {
     gate_via $name bottom [stripe $name 0] [stripe $name 8]
 }
-rect metal3 [expr {[stripe xm2a 0] - 0.05}] [expr {$lon_y - 0.45}] 76.0 [expr {$lon_y + 0.12}]
+rect metal3 [expr {[stripe xm2a 0] - 0.05}] [expr {$lon_y - 0.45}] 87 [expr {$lon_y + 0.12}]
 
 # LO BUSES
 # logp below logn with a VSS shield between; each 1.5 um for 2.9 mA at ff_hot
@@ -320,6 +326,7 @@ foreach {name y2} [list xm1a $busn_y2 xm2a $busp_y2 xm2b $busp_y2 xm1b $busn_y2]
         set below [tcl::mathfunc::max {*}[lmap xp $pstubs {expr {$xp < $xc ? $xp : -1e9}}]]
         set above [tcl::mathfunc::min {*}[lmap xp $pstubs {expr {$xp > $xc ? $xp : 1e9}}]]
         set xc [expr {($below + $above) / 2.0}]
+        if {$xc - 0.8 < [stripe $name 0] - 0.1 || $xc + 0.8 > [stripe $name 8] + 0.1} {error "drain strap of $name leaves its unit"}
     }
     via3 [expr {$xc - 0.8}] [expr {$drain_y1 + 0.05}] [expr {$xc + 0.8}] [expr {$drain_y2 - 0.05}]
     via3 [expr {$xc - 0.8}] [expr {$y2 - 1.2}] [expr {$xc + 0.8}] [expr {$y2 - 0.3}]
@@ -357,7 +364,7 @@ set vdd_y1 [expr {$ccy + 0.25}]
 stripe_vias xm11 source [expr {$vdd_y1 + 0.05}] [expr {$ccy + 1.45}]
 set vdd_y2 [expr {[top xm11] + 3.5}]
 rect metal3 [expr {[left xm11] - 0.3}] $vdd_y1 [expr {[right xm11] + 0.3}] [expr {[top xm11] + 0.3}]
-rect metal3 [expr {[left xm11] - 0.3}] [expr {[top xm11] + 0.3}] 76.0 $vdd_y2
+rect metal3 [expr {[left xm11] - 0.3}] [expr {[top xm11] + 0.3}] 87 $vdd_y2
 tap [left xm11] [top xm11]
 tap [right xm11] [top xm11]
 
@@ -366,8 +373,8 @@ set ygb [gate_bottom xm11]
 rect metal2 [stripe xm11 40] [expr {$ygb - 0.1}] [expr {[right xm11] + 1.0}] [expr {$ygb + 0.1}]
 set ci_x [expr {[right xm11] + 0.8}]
 rect via2 [expr {$ci_x - 0.2}] [expr {$ygb - 0.1}] [expr {$ci_x + 0.2}] [expr {$ygb + 0.1}]
-rect metal3 [expr {$ci_x - 0.25}] [expr {$ygb - 0.25}] 78.5 [expr {$ygb + 0.25}]
-rect via3 78.1 [expr {$ygb - 0.2}] 78.3 [expr {$ygb + 0.2}]
+rect metal3 [expr {$ci_x - 0.25}] [expr {$ygb - 0.25}] 89.5 [expr {$ygb + 0.25}]
+rect via3 89.1 [expr {$ygb - 0.2}] 89.3 [expr {$ygb + 0.2}]
 
 lassign [cap xc2 20.0 12.0 $y 0] c2x c2y c2b_x c2b_y
 cap_top $c2x $c2y 20.0 [expr {$c2x - 5.0}] [expr {$lotop_y1 + 1.5}]
@@ -495,7 +502,7 @@ proc strap {net y x1 x2 {from {}}} {
 }
 
 # ROW 1: NMOS
-set x 79.0
+set x 90
 set y 4.0
 set x [small nmos xm4 0.8 0.13 1 $x $y replica lop replica_tail VSS]
 set x [small nmos xm25 0.8 0.13 1 $x $y replica lon replica_tail VSS]
@@ -512,7 +519,7 @@ set row1_end $x
 
 # ROW 2: PMOS, the level amplifier's pair in a well of its own
 set y 25.0
-set x 82.0
+set x 93
 set x [small pmos xm12 4 0.13 1 $x $y rtop ci VDD VDD]
 set x [expr {$x + 0.2}]
 set x [expr {$x + 4.0}]
@@ -533,7 +540,7 @@ set row2_end $x
 
 # ROW 3: follower, its load and the two resistor strings
 set y 41.0
-set x 79.0
+set x 90
 set x [small nmos xm16 8 1 3 $x $y VDD ti tg VSS]
 set x [chain xr8_ 1.0 15.0 1 $x $y tg VSS {}]
 set x [chain xrr 2.0 6.0 4 [expr {$x + 0.8}] $y VDD replica {}]
@@ -543,9 +550,9 @@ set row3_end $x
 # CAPACITORS
 # C1 and C4 (ti) over the small-signal rows, C3 (ci) over the common load; every bottom plate
 # is VSS and they are joined on Metal5, which also shields the rows below
-lassign [cap xc1 28.3 85.0 0.0 0] c1x c1y
-lassign [cap xc4 28.3 85.0 29.9 0] c4x c4y
-rect metal5 86.0 29.3 113.5 30.1
+lassign [cap xc1 28.3 96 0.0 0] c1x c1y
+lassign [cap xc4 28.3 96 29.9 0] c4x c4y
+rect metal5 97 29.3 124.5 30.1
 rect metal6 [expr {$c1x - 2.0}] [expr {$c1y + 12.15}] [expr {$c1x + 2.0}] [expr {$c4y - 12.15}]
 cap_top $c4x $c4y 28.3 $c4x [expr {$c4y + 17.15}]
 set ti_y [expr {$c4y + 17.15}]
@@ -553,36 +560,36 @@ place cap_cmim xc3 33.6 56.3 w 20.0 l 10.0
 place cap_cmim xc5 54.9 56.3 w 20.0 l 10.0
 rect metal5 53.0 56.3 56.5 67.5
 rect metal6 40.0 59.5 70.0 62.5
-rect metal6 70.0 59.5 [expr {77.6 + 1.0}] 62.5
-rect metal5 [expr {77.6 - 0.8}] [expr {61.0 - 0.8}] [expr {77.6 + 0.8}] [expr {61.0 + 0.8}]
-rect via5 [expr {77.6 - 0.5}] [expr {61.0 - 0.5}] [expr {77.6 + 0.5}] [expr {61.0 + 0.5}]
-rect via4 [expr {77.6 - 0.5}] [expr {61.0 - 0.5}] [expr {77.6 + 0.5}] [expr {61.0 + 0.5}]
-rect metal4 [expr {77.6 - 0.6}] [expr {61.0 - 0.6}] [expr {77.6 + 0.6}] [expr {61.0 + 0.6}]
-rect metal5 12.5 65.0 113.5 67.0
-rect metal5 87.0 58.5 89.0 67.0
+rect metal6 70.0 59.5 [expr {88.6 + 1.0}] 62.5
+rect metal5 [expr {88.6 - 0.8}] [expr {61.0 - 0.8}] [expr {88.6 + 0.8}] [expr {61.0 + 0.8}]
+rect via5 [expr {88.6 - 0.5}] [expr {61.0 - 0.5}] [expr {88.6 + 0.5}] [expr {61.0 + 0.5}]
+rect via4 [expr {88.6 - 0.5}] [expr {61.0 - 0.5}] [expr {88.6 + 0.5}] [expr {61.0 + 0.5}]
+rect metal4 [expr {88.6 - 0.6}] [expr {61.0 - 0.6}] [expr {88.6 + 0.6}] [expr {61.0 + 0.6}]
+rect metal5 12.5 65.0 124.5 67.0
+rect metal5 98 58.5 100 67.0
 
 # CORE EXITS INTO THE COLUMN
 # replica drains come in on Metal4 lanes under the core; tg, lop, lon, ci and VDD drop or rise
 # to their straps on Metal4 at the column's west edge
-foreach {name xr} {xm5 74.2 xm13 73.6 xm15 73.0} {
+foreach {name xr} {xm5 85.2 xm13 84.6 xm15 84} {
     set ly $replica_lane($name)
     rect metal4 [expr {$replica_x($name) - 0.25}] $ly [expr {$xr + 0.1}] [expr {$ly + 0.4}]
 }
-riser replica_tail 74.2 0.7
-riser level_tail 73.6 1.6
-riser rx 73.0 2.5
-riser tg 75.5 $tg_y
-riser lon 76.4 [expr {$lon_y - 0.16}]
-riser lop 77.0 [expr {$lop_y + 0.16}]
-riser VDD 77.6 34.0
-riser VDD 77.6 45.0
-rect metal4 77.5 33.8 77.7 45.2
-riser replica 87.0 37.0
-riser ci 78.2 61.0
-rect metal3 75.0 [expr {$tg_y - 0.25}] 75.8 [expr {$tg_y + 0.25}]
-rect metal3 76.0 [expr {$lon_y - 0.45}] 76.7 [expr {$lon_y + 0.12}]
-rect metal3 76.0 [expr {$lop_y - 0.12}] 77.3 [expr {$lop_y + 0.45}]
-foreach {x y} [list 75.5 $tg_y 76.4 [expr {$lon_y - 0.16}] 77.0 [expr {$lop_y + 0.16}]] {
+riser replica_tail 85.2 0.7
+riser level_tail 84.6 1.6
+riser rx 84 2.5
+riser tg 86.5 $tg_y
+riser lon 87.4 [expr {$lon_y - 0.16}]
+riser lop 88 [expr {$lop_y + 0.16}]
+riser VDD 88.6 34.0
+riser VDD 88.6 45.0
+rect metal4 88.5 33.8 88.7 45.2
+riser replica 98 37.0
+riser ci 89.2 61.0
+rect metal3 86 [expr {$tg_y - 0.25}] 86.8 [expr {$tg_y + 0.25}]
+rect metal3 87 [expr {$lon_y - 0.45}] 87.7 [expr {$lon_y + 0.12}]
+rect metal3 87 [expr {$lop_y - 0.12}] 88.3 [expr {$lop_y + 0.45}]
+foreach {x y} [list 86.5 $tg_y 87.4 [expr {$lon_y - 0.16}] 88 [expr {$lop_y + 0.16}]] {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
 }
 
@@ -591,34 +598,34 @@ foreach {x y} [list 75.5 $tg_y 76.4 [expr {$lon_y - 0.16}] 77.0 [expr {$lop_y + 
 set row1 {3.0 10.0}
 set row2 {25.0 35.0}
 set row3 {40.0 55.0}
-strap VSS 3.35 75.0 126.0 $row1
-strap co 10.0 117.6 124.2
-strap lon 10.9 76.3 88.0
-strap lop 11.8 76.9 85.0
-strap ota2_mirror 12.7 110.5 117.5
-strap level_tail 13.6 72.9 89.5
-strap ota_tail 14.5 97.9 105.5
-strap replica 15.4 79.1 95.1
-strap replica_tail 16.3 72.9 83.5
-strap rtop 17.2 82.1 91.0
-strap rx 18.1 72.9 111.2
-strap VDD 19.9 77.5 108.7 {3.0 35.0}
-strap ota_mirror 20.8 88.5 95.7
-strap to 21.7 94.6 100.6
-strap vbn 19.0 104.3 108.7
-strap vref_lo 22.6 99.5 100.0
-strap vbp2 23.5 99.0 109.4
-strap ci 35.2 76.7 81.9
-strap tg 36.1 75.4 86.6
-strap replica 37.0 86.9 99.0 {37.0 48.0}
-strap VSS 38.8 84.3 124.7 $row3
-strap vk 39.7 115.7 118.6
-strap ota2_tail 37.9 105.0 125.1
-strap VDD 55.2 76.0 103.2 $row3
-strap ti 61.8 78.5 [expr {$c4x + 0.2}]
-rect via3 [expr {100.0 - 0.1}] 38.6 [expr {100.0 + 0.1}] 39.0
-rect metal4 99.7 38.5 100.3 39.1
-rect via4 99.8 38.6 100.2 39.0
+strap VSS 3.35 86 137 $row1
+strap co 10.0 128.6 135.2
+strap lon 10.9 87.3 99
+strap lop 11.8 87.9 96
+strap ota2_mirror 12.7 121.5 128.5
+strap level_tail 13.6 83.9 100.5
+strap ota_tail 14.5 108.9 116.5
+strap replica 15.4 90.1 106.1
+strap replica_tail 16.3 83.9 94.5
+strap rtop 17.2 93.1 102
+strap rx 18.1 83.9 122.2
+strap VDD 19.9 88.5 119.7 {3.0 35.0}
+strap ota_mirror 20.8 99.5 106.7
+strap to 21.7 105.6 111.6
+strap vbn 19.0 115.3 119.7
+strap vref_lo 22.6 110.5 111
+strap vbp2 23.5 110 120.4
+strap ci 35.2 87.7 92.9
+strap tg 36.1 86.4 97.6
+strap replica 37.0 97.9 110 {37.0 48.0}
+strap VSS 38.8 95.3 135.7 $row3
+strap vk 39.7 126.7 129.6
+strap ota2_tail 37.9 116 136.1
+strap VDD 55.2 87 114.2 $row3
+strap ti 61.8 89.5 [expr {$c4x + 0.2}]
+rect via3 [expr {111 - 0.1}] 38.6 [expr {111 + 0.1}] 39.0
+rect metal4 110.7 38.5 111.3 39.1
+rect via4 110.8 38.6 111.2 39.0
 rect via3 [expr {$c4x - 0.1}] [expr {$ti_y - 0.2}] [expr {$c4x + 0.1}] [expr {$ti_y + 0.2}]
 
 # every terminal must meet a strap
@@ -641,21 +648,21 @@ foreach a $segments {
 foreach r $risers {puts "RISER $r"}
 
 # PORTS
-label_net VDD metal3 76.0 55.0 76.5 55.4 1
-label_net VSS metal3 75.0 3.15 75.5 3.55 1
-label_net lop metal3 76.0 [expr {$lop_y}] 76.4 [expr {$lop_y + 0.3}] 1
-label_net lon metal3 76.0 [expr {$lon_y - 0.3}] 76.4 [expr {$lon_y}] 1
-label_net vbn metal3 104.3 18.8 104.7 19.2 1
-label_net vref_lo metal3 99.5 22.4 100.0 22.8 1
-label_net to metal3 94.6 21.5 95.0 21.9 1
-label_net co metal3 123.7 9.8 124.2 10.2 1
-label_net ci metal3 76.7 35.0 77.1 35.4 1
-label_net ti metal3 78.5 61.6 78.9 62.0 1
+label_net VDD metal3 87 55.0 87.5 55.4 1
+label_net VSS metal3 86 3.15 86.5 3.55 1
+label_net lop metal3 87 [expr {$lop_y}] 87.4 [expr {$lop_y + 0.3}] 1
+label_net lon metal3 87 [expr {$lon_y - 0.3}] 87.4 [expr {$lon_y}] 1
+label_net vbn metal3 115.3 18.8 115.7 19.2 1
+label_net vref_lo metal3 110.5 22.4 111 22.8 1
+label_net to metal3 105.6 21.5 106 21.9 1
+label_net co metal3 134.7 9.8 135.2 10.2 1
+label_net ci metal3 87.7 35.0 88.1 35.4 1
+label_net ti metal3 89.5 61.6 89.9 62.0 1
 
 # NET LABELS
-foreach {net x y} [list lotop 50.0 [expr {$lotop_y1 + 1.5}] tail 30.0 [expr {$tail_y1 + 2.5}] tg 76.0 36.1 \
-        replica 80.0 15.4 replica_tail 80.0 16.3 level_tail 80.0 13.6 rtop 85.0 17.2 rx 80.0 18.1 \
-        ota_mirror 90.0 20.8 ota_tail 100.0 14.5 vbp2 100.0 23.5 ota2_tail 110.0 37.9 ota2_mirror 112.0 12.7 vk 116.0 39.7] {
+foreach {net x y} [list lotop 50.0 [expr {$lotop_y1 + 1.5}] tail 30.0 [expr {$tail_y1 + 2.5}] tg 87 36.1 \
+        replica 91 15.4 replica_tail 91 16.3 level_tail 91 13.6 rtop 96 17.2 rx 91 18.1 \
+        ota_mirror 101 20.8 ota_tail 111 14.5 vbp2 111 23.5 ota2_tail 121 37.9 ota2_mirror 123 12.7 vk 127 39.7] {
     label_net $net metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
 }
 puts "GEO tg_y $tg_y lop_y $lop_y lon_y $lon_y ci_y $ygb vdd $vdd_y1 $vdd_y2 vss_top $vss_top lanes [array get replica_lane] xm11 [left xm11] [right xm11] [top xm11] c2 $c2x $c2y lotop $lotop_y1 $lotop_y2 shield $shield_y1 busn $busn_y2 pcy $pcy ytc $ytc tailR [right xdtr] pair [left xdpl] [right xdpr]"
