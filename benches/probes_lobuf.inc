@@ -49,12 +49,12 @@ XM d g s b sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 .subckt probe_lobuf_m16 d g s b
 * copies lobmix_lobuf XM16
-XM d g s b sg13_lv_nmos w=24u l=1u ng=3 m=1
+XM d g s b sg13_lv_nmos w=8u l=1u ng=1 m=1
 .ends
 
 .subckt probe_lobuf_m14 d g s b
 * copies lobmix_lobuf XM14
-XM d g s b sg13_lv_nmos w=12u l=0.13u ng=3 m=1
+XM d g s b sg13_lv_nmos w=14u l=0.13u ng=4 m=1
 .ends
 
 .subckt probe_lobuf_m18 d g s b

@@ -138,7 +138,7 @@ N 1720 -520 1720 -470 {}
 N 1720 -410 1720 140 {}
 N 1780 -520 1780 -470 {}
 N 1780 -410 1780 140 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -400 0 0 {name=M16 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -400 0 0 {name=M16 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {follower: opamp output 0.3 V above the tail gate} 1890 -388 0 0 0.2 0.2 {}
 N 1840 -520 1840 -400 {}
@@ -176,7 +176,7 @@ C {lab_wire.sym} 2220 -335 0 0 {name=l57 sig_type=std_logic lab=level_tail}
 N 2220 -250 2220 140 {}
 N 2180 -280 2180 80 {lab=tg}
 N 2180 80 2360 80 {lab=tg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -480 0 0 {name=M14 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -480 0 0 {name=M14 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -480 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {switch replica, three switch fingers} 2410 -468 0 0 0.2 0.2 {}
 N 2220 -480 2300 -480 {lab=rtop}

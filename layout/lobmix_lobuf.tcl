@@ -486,6 +486,7 @@ proc end_riser {net x y} {
 proc strap {net y x1 x2 {from {}}} {
     global risers served
     set found 0
+    set vias {}
     foreach r $risers {
         lassign $r rn rx ry
         if {$rn != $net || $rx < $x1 || $rx > $x2} continue
@@ -493,7 +494,15 @@ proc strap {net y x1 x2 {from {}}} {
         rect metal4 [expr {$rx - 0.1}] [expr {min($ry, $y) - 0.2}] [expr {$rx + 0.1}] [expr {max($ry, $y) + 0.2}]
         global segments
         lappend segments [list $net $rx [expr {min($ry, $y) - 0.2}] [expr {max($ry, $y) + 0.2}]]
-        rect via3 [expr {$rx - 0.1}] [expr {$y - 0.2}] [expr {$rx + 0.1}] [expr {$y + 0.2}]
+        # a riser next to one already on this strap joins it on Metal4 instead of a via of its own
+        set near {}
+        foreach xv $vias {if {abs($xv - $rx) < 0.45} {set near $xv}}
+        if {$near == {}} {
+            rect via3 [expr {$rx - 0.1}] [expr {$y - 0.2}] [expr {$rx + 0.1}] [expr {$y + 0.2}]
+            lappend vias $rx
+        } else {
+            rect metal4 [expr {min($near, $rx) - 0.1}] [expr {$y - 0.2}] [expr {max($near, $rx) + 0.1}] [expr {$y + 0.2}]
+        }
         lappend served $r
         incr found
     }
@@ -508,7 +517,7 @@ set x [small nmos xm4 0.8 0.13 1 $x $y replica lop replica_tail VSS]
 set x [small nmos xm25 0.8 0.13 1 $x $y replica lon replica_tail VSS]
 set x [small nmos xm26 0.8 0.13 1 $x $y rtop lop level_tail VSS]
 set x [small nmos xm27 0.8 0.13 1 $x $y rtop lon level_tail VSS]
-set x [small nmos xm14 4 0.13 3 $x $y VDD rtop rx VSS]
+set x [small nmos xm14 3.5 0.13 4 $x $y VDD rtop rx VSS]
 set x [small nmos xm6 1 2 1 $x $y ota_mirror replica ota_tail VSS]
 set x [small nmos xm7 1 2 1 $x $y to vref_lo ota_tail VSS]
 set x [small nmos xm10 2 1 1 $x $y ota_tail vbn VSS VSS]
@@ -541,7 +550,7 @@ set row2_end $x
 # ROW 3: follower, its load and the two resistor strings
 set y 41.0
 set x 90
-set x [small nmos xm16 8 1 3 $x $y VDD ti tg VSS]
+set x [small nmos xm16 8 1 1 $x $y VDD ti tg VSS]
 set x [chain xr8_ 1.0 15.0 1 $x $y tg VSS {}]
 set x [chain xrr 2.0 6.0 4 [expr {$x + 0.8}] $y VDD replica {}]
 set x [chain xrk 1.0 12.2 11 [expr {$x + 0.8}] $y VDD VSS {6 vk}]
@@ -593,6 +602,7 @@ foreach {x y} [list 86.5 $tg_y 87.4 [expr {$lon_y - 0.16}] 88 [expr {$lop_y + 0.
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
 }
 
+foreach r $risers {puts "PRE $r"}
 # STRAPS
 # channel 1 between rows 1 and 2, channel 2 between rows 2 and 3, channel 3 above row 3
 set row1 {3.0 10.0}
@@ -602,24 +612,24 @@ strap VSS 3.35 86 137 $row1
 strap co 10.0 128.6 135.2
 strap lon 10.9 87.3 99
 strap lop 11.8 87.9 96
-strap ota2_mirror 12.7 121.5 128.5
+strap ota2_mirror 12.7 121.5 129.0
 strap level_tail 13.6 83.9 100.5
-strap ota_tail 14.5 108.9 116.5
-strap replica 15.4 90.1 106.1
+strap ota_tail 14.5 108.9 117.0
+strap replica 15.4 90.1 106.6
 strap replica_tail 16.3 83.9 94.5
 strap rtop 17.2 93.1 102
 strap rx 18.1 83.9 122.2
 strap VDD 19.9 88.5 119.7 {3.0 35.0}
-strap ota_mirror 20.8 99.5 106.7
-strap to 21.7 105.6 111.6
-strap vbn 19.0 115.3 119.7
-strap vref_lo 22.6 110.5 111
-strap vbp2 23.5 110 120.4
+strap ota_mirror 20.8 99.5 107.2
+strap to 21.7 105.6 112.1
+strap vbn 19.0 115.3 120.2
+strap vref_lo 22.6 110.9 111.5
+strap vbp2 23.5 110.0 120.9
 strap ci 35.2 87.7 92.9
 strap tg 36.1 86.4 97.6
 strap replica 37.0 97.9 110 {37.0 48.0}
-strap VSS 38.8 95.3 135.7 $row3
-strap vk 39.7 126.7 129.6
+strap VSS 38.8 92.5 135.7 $row3
+strap vk 39.7 124.0 129.6
 strap ota2_tail 37.9 116 136.1
 strap VDD 55.2 87 114.2 $row3
 strap ti 61.8 89.5 [expr {$c4x + 0.2}]
@@ -653,7 +663,7 @@ label_net VSS metal3 86 3.15 86.5 3.55 1
 label_net lop metal3 87 [expr {$lop_y}] 87.4 [expr {$lop_y + 0.3}] 1
 label_net lon metal3 87 [expr {$lon_y - 0.3}] 87.4 [expr {$lon_y}] 1
 label_net vbn metal3 115.3 18.8 115.7 19.2 1
-label_net vref_lo metal3 110.5 22.4 111 22.8 1
+label_net vref_lo metal3 111.0 22.4 111.5 22.8 1
 label_net to metal3 105.6 21.5 106 21.9 1
 label_net co metal3 134.7 9.8 135.2 10.2 1
 label_net ci metal3 87.7 35.0 88.1 35.4 1
