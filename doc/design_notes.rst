@@ -329,9 +329,10 @@ Vgs, and falls with the threshold.
 LO buffer layout
 ----------------
 
-The cell is drawn by layout/lobmix_lobuf.tcl from the kit's Magic generators. The devices
-stand in two rows with a channel of Metal3 tracks between them, one track a net, and every
-terminal reaches its track on a Metal4 riser. Multi-finger devices take a riser from every
+The notes in this section are from the first drawing, which is replaced by the second drawing
+described under LO buffer revision. In the first drawing the devices stood in two rows with a
+channel of Metal3 tracks between them, one track a net, and every terminal reached its track on
+a Metal4 riser. Multi-finger devices take a riser from every
 source and drain stripe, except the pair units, which are strapped inside. The LO pair (four four-finger units a side in
 abba abba order with a dummy at each end) and the R_LO array (ten units a side interleaved,
 a dummy at each end) form the upper row, so that logp and logn reach their tracks in a few
@@ -357,6 +358,243 @@ microns.
   estimate for the route to the mixer, which stays in lobmix_core.
 - **Stale cell.** Magic loads a saved lobmix_lobuf.mag from an earlier run and adds to it,
   and the GDS write then failed. The script deletes saved cells before it starts.
+
+LO buffer revision
+------------------
+
+The second LO buffer keeps the CML core's R_LO (ten 2 x 6 um units a side) and its 32 um pair,
+doubles the tail to 1600 um and changes what sets the levels. Every replica sink now sits at the
+Vds of the tail that it copies: the swing replica (M5), the level replica (M13) each hang
+below a pair of 0.8 um devices gated by lop and lon, one fortieth of a pair half, so their
+drains sit where the tail node sits at every LO phase. The level loop's amplifier has its PMOS
+pair (16/2 um) in a well of its own at the source and a 2.5 uA tail, so every device is
+saturated. The common load M11 and its replica M12 are narrower (160 and 4 um) so that both
+stay in triode at ff_hot, where the load drops 0.31 V. The follower's sink is a 15 um rppd
+instead of a MOS, because no MOS sink biased from vbn keeps 50 mV above Vdsat at tg at ff_hot.
+Internal nets carry names (lotop, tail, tg, rtop, level_tail, replica, replica_tail, rx, vk
+and the amplifier nets), labelled in the schematic and the layout, so that benches can read
+them on the extracted cell.
+
+- **Replica sinks at the wrong Vds (F5).** M13 sat at about 1 V while the tail sat at 0.22 to
+  0.27 V, and the level replica carried 29 to 46 % more than 1/40 of the tail. With the
+  LO-gated copies the error is under 3 % and the X nodes sit within 13 mV of vk (table below).
+  A third copy under the switch-replica sink M15 was tried and dropped: its drain, rx, sits
+  at 0.44 V, below the pair's drain, so the copy went into triode and moved M15 further off.
+  M15 is now made of the tail's own 20 um fingers (the 4 um finger copied 60 to 77 % of its
+  share, by the narrow-width effect), and M14 is four 3.5 um fingers. Its drain stays at rx,
+  about 0.2 V above the tail's Vds, which leaves a spread of about 23 mV in the X error
+  between ss_cold and ff_hot; M14's width puts that spread around zero.
+- **Level amplifier tail in triode (F7).** With the pair's well at VDD the pair's source sat
+  near 1.0 V and XM20 had 0.12 to 0.19 V. In its own well, 16/2 um, the tail keeps 0.13 V
+  above Vdsat at ss_cold. The loop gain rose and the level loop kept 45.2 degrees at ff_hot
+  with a 10 uA tail; at 2.5 uA it keeps 58 degrees.
+- **Common load leaving triode.** At 400 um M11 was 6 mV from saturation at ff_hot while its
+  replica sat 15 mV inside it, and the level error reached 16 mV. At 160 um both are 40 to
+  60 mV inside triode.
+- **Tail in triode at the LO crossing.** With the 800 um tail the headroom bench gave 22 mV
+  of Vds - Vdsat at tt at the crossing (low range, 60 mV RF). A pair 1.5 times wider raised the
+  tail node and gave 86 mV in the lo bench at tt, but slowed the rise by 4 ps. A tail twice as
+  wide, with each replica sink two fingers so that the current stays, gave 66 mV at tt and
+  67 mV at ss_cold in the lo bench and left the rise as it was; the tail is now 80 fingers of
+  20 x 0.4 um.
+- **Swing amplifier output at ff_hot.** The wider tail needs less Vgs, so tg and with it the
+  amplifier output (one follower Vgs above tg) fell, and M7 went 65 mV into triode at ff_hot.
+  The follower M16 is now one 8 um finger, whose larger Vgs lifts the output: M7 keeps 54 mV
+  at ff_hot and M9 78 mV at ss_cold at the operating point.
+- **Level capacitor size.** The generator draws at most 30 um a side, so a 40 x 10 um C3 came
+  out 30 x 10 um and LVS failed. C3 is two 20 x 10 um halves in the schematic and the layout.
+
+From `signoff sim signoff/lobmix.toml stab --corner C` on both drawn cells (merged), LO held,
+high range, commit 3ad7f8b:
+
++-----------+-------------------+-----------------+--------------------------+
+| Corner    | lo_level_error    | x_node_error    | lo_level_loop_stability  |
++===========+===================+=================+==========================+
+| tt        | 1.6 mV            | 3.3 mV          | 81.0 deg                 |
++-----------+-------------------+-----------------+--------------------------+
+| ss_cold   | 0.4 mV            | 11.2 mV         | 95.8 deg                 |
++-----------+-------------------+-----------------+--------------------------+
+| ff_hot    | 12.8 mV           | 11.4 mV         | 57.7 deg                 |
++-----------+-------------------+-----------------+--------------------------+
+
+The level error at ff_hot comes from the pair: there the on device is in triode with its drain
+at the LO low level (0.54 V), while the copies over M5 and M13 have their drains at 0.83 and
+0.93 V, so their sources sit a few tens of mV higher than the tail node.
+
+Headroom of the buffer's devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/headroom.sp carries a copy of every buffer device that has a region to keep
+(benches/probes_lobuf.inc), driven from the buffer's labelled nets in the runs that the bench
+already makes: the low range at 60 mV RF over the last 20 LO periods at three RF phases, and
+the high range at its operating point. lobuf_headroom is the least |Vds| - |Vdsat| of the
+devices that must be saturated (tail, the three replica sinks, the switch replica M14, both
+amplifiers with their bias devices, the follower). The pair and its 0.8 um copies switch and
+are not checked. M11 and M12 are meant to be in triode; lobuf_load_region counts the samples at
+which they are not in the same region. From `signoff sim signoff/lobmix.toml headroom --corner C`
+(both drawn cells extracted, merged), commit 29f1697, CPU about 240 s a corner:
+
++-----------+------------------+------------------+-------------------------+----------------+
+| Corner    | gm_headroom      | switch_headroom  | lobuf_headroom (device) | load region    |
++===========+==================+==================+=========================+================+
+| tt        | 0.115 V          | 0.166 V          | 0.053 V (M3)            | 0, both triode |
++-----------+------------------+------------------+-------------------------+----------------+
+| ss_cold   | 0.107 V          | 0.162 V          | 0.047 V (M5)            | 0              |
++-----------+------------------+------------------+-------------------------+----------------+
+| ff_hot    | 0.126 V          | 0.169 V          | 0.040 V (M3)            | 0              |
++-----------+------------------+------------------+-------------------------+----------------+
+
+The switches got back the margin that F5 found missing (0.037 V at ff_hot before, now 0.169 V),
+and the Gm pair gave some of it up, because the X nodes now sit at the loop's target instead of
+8 to 120 mV above it (0.131 V at ss_cold before, now 0.107 V). lobuf_headroom misses its 0.05 V
+at ss_cold (the swing replica's sink M5, which follows the tail node at each crossing) and at
+ff_hot (the tail at the crossing, 40 mV). This is open. The next devices are M13 (59 mV,
+ss_cold), M22 and M7 (48 and 53 mV, ff_hot).
+
+LO buffer layout, second drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/lobmix_lobuf.tcl places every device at a given point and draws each strap itself.
+The CML core is one column on the west: the tail row (two 20-finger halves of M3 around the
+three replica sinks, a dummy at each end) over a VSS Metal3 plate, the pair above it (abba,
+eight-finger units, abutted guard rings, a dummy at each end), the logp and logn buses with a
+VSS shield between them, one row of R_LO (pnnp repeated, a dummy at each end), the lotop
+strap and M11, with C2 beside M11 and its top plate on lotop 1.5 um from the R_LO tops. logp
+and logn leave the west edge as an adjacent pair of 0.5 um Metal3 between two VSS shields. The
+small-signal devices stand in three rows east of the core under C1 and C4, whose bottom
+plates (VSS, joined on Metal5 with those of C2, C3 and C5) cover them. Each of their terminals
+rises on Metal4 to a Metal3 strap whose height and span the script gives; the script stops if
+a terminal meets no strap or two risers of different nets meet.
+
+The cell is 137.0 x 68.2 um (9,339 um2, against 37,329 um2 before). Magic's extraction gives
+40.6 fF on logp and 36.9 fF on logn (every capacitor on the net, to VSS and to every other net),
+against 38.4 and 42.3 fF before; about 11 fF of each is to the tail (the pair's drain and source
+stripes), 14 to 16 fF to VSS, 6.0 fF between the two and 2 to 6 fF to lop and lon. The target of
+15 fF an output, with logp and logn within 1 fF, is not met; see the study below.
+`signoff run signoff/lobmix_lobuf.toml` ends SIGNOFF PASS (drc, lvs, pex, cg from 25.29 dB at
+ff_hot to 26.83 dB), and so does signoff/lobmix_fingers.toml.
+
+- **logp shorted to logn.** The a units' drain straps cross bus P on Metal4 and met the logp
+  stubs of the R_LO units above them. Each a-unit strap now sits midway between the two logp
+  stubs around it.
+- **Replica lanes crossing.** The three replica drains leave the tail row on Metal4 lanes
+  under the core; a lane that turned up west of a lower lane crossed it. The lowest lane now
+  turns up furthest east.
+- **Metal2 notches at the pair.** Stripes lengthened to 0.9 um from the centre came 0.18 um
+  from the generator's gate-contact Metal2; they stop at 0.86 um.
+
+Currents at ff_hot from an operating point of the channel (schematic, LO held, high range;
+tail 5.80 mA, all of it through one R_LO side and one pair side; the figures below use 5.73 mA,
+from the 800 um tail, and move by about 1 %), against the kit's limits
+for eleven years at 105 C. Straps under 0.2 mA are left out.
+
++------------+---------------------------------+---------+----------+-------+------+-------+
+| Net        | Strap                           | mA      | Layer    | Width | Cuts | Ratio |
++============+=================================+=========+==========+=======+======+=======+
+| VDD        | rail from the pin to M11        | 5.73    | Metal3   | 3.2   |      | 0.90  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| VDD, lotop | M11 source or drain stripe      | 0.29    | Via2     |       | 3    | 0.24  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| lotop      | strap along the R_LO tops       | 2.9     | Metal3   | 3.0   |      | 0.48  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| lotop,     | R_LO unit end                   | 0.57    | Via2     |       | 2    | 0.72  |
+| logp, logn |                                 |         |          |       |      |       |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logp       | R_LO stub, unit end to bus P    | 0.57    | Metal4   | 1.0   | 2, 4 | 0.72  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logn       | R_LO stub, unit end to bus N    | 0.57    | Metal3   | 1.1   |      | 0.26  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logp, logn | bus P, bus N (largest segment)  | 2.3     | Metal3   | 1.5   |      | 0.77  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logp, logn | pair unit drain strap           | 2.87    | Metal4   | 1.6   | 8, 8 | 0.90  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logp, logn | pair drain bar                  | 1.07    | Metal3   | 0.75  |      | 0.71  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| logp, logn | pair drain stripe               | 0.72    | Via2     |       | 2    | 0.90  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| tail       | pair source stripe              | 0.72    | Via2     |       | 2    | 0.90  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| tail       | pair unit source to tail strap  | 2.87    | Metal4   | 2.0   | 10,  | 0.72  |
+|            |                                 |         |          |       | 36   |       |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| tail       | tail drain bar                  | 1.5     | Metal3   | 5.1   |      | 0.15  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+| VSS        | plate from the tail to the pin  | 5.73    | Metal3   | 12    |      | 0.24  |
++------------+---------------------------------+---------+----------+-------+------+-------+
+
+Widths in um. Cuts were counted in the GDS (a pair of numbers: each end of the strap). The
+worst ratio is 0.90, on the VDD rail, the pair's drain straps and the pair's stripe vias.
+Capacitance-only extraction still sees none of the resistance; no resistance record was made.
+
+Study of the LO edges
+~~~~~~~~~~~~~~~~~~~~~
+
+The lo bench at ss_cold on Magic's per-finger netlists of both drawn cells (the decks of
+`signoff run signoff/lobmix_fingers.toml`, commit 2318a4a), with the netlists edited per point:
+tail fingers and R_LO units in the ratio that keeps the swing at VDD/3 (current), tail fingers
+alone (swing and current together), switch fingers per switch (width), every switch finger
+doubled (the gate load of a second quad), and the extracted capacitors on logp and logn
+scaled to 36 % (about 15 fF an output). Tail currents are at tt.
+
++-----------------------------------------------+-------------+------------+------------+
+| Point                                         | Tail (tt)   | Rise (ps)  | Fall (ps)  |
++===============================================+=============+============+============+
+| 8 units a side, 32 tail fingers               | 3.9 mA      | 56.1       | 31.1       |
++-----------------------------------------------+-------------+------------+------------+
+| 10 units, 40 fingers (as drawn)               | 4.9 mA      | 43.3       | 27.9       |
++-----------------------------------------------+-------------+------------+------------+
+| 11 units, 44 fingers                          | 5.4 mA      | 39.4       | 26.9       |
++-----------------------------------------------+-------------+------------+------------+
+| 12 units, 48 fingers                          | 5.9 mA      | 36.3       | 26.2       |
++-----------------------------------------------+-------------+------------+------------+
+| 14 units, 56 fingers                          | 6.9 mA      | 31.7       | 25.3       |
++-----------------------------------------------+-------------+------------+------------+
+| swing 0.9 VDD/3 (36 fingers)                  | 4.4 mA      | 45.3       | 27.4       |
++-----------------------------------------------+-------------+------------+------------+
+| swing 1.1 VDD/3 (44 fingers)                  | 5.4 mA      | 41.9       | 28.4       |
++-----------------------------------------------+-------------+------------+------------+
+| switches 16 um (4 fingers)                    | 4.9 mA      | 40.3       | 25.9       |
++-----------------------------------------------+-------------+------------+------------+
+| switches 32 um (8 fingers)                    | 4.9 mA      | 46.5       | 30.1       |
++-----------------------------------------------+-------------+------------+------------+
+| gate load doubled                             | 4.9 mA      | 53.0       | 34.1       |
++-----------------------------------------------+-------------+------------+------------+
+| gate load doubled, 11 units, 44 fingers       | 5.4 mA      | 47.9       | 32.6       |
++-----------------------------------------------+-------------+------------+------------+
+| gate load doubled, 12 units, 48 fingers       | 5.9 mA      | 43.9       | 31.4       |
++-----------------------------------------------+-------------+------------+------------+
+| buffer LO wiring at 36 % (about 15 fF)        | 4.9 mA      | 36.4       | 23.8       |
++-----------------------------------------------+-------------+------------+------------+
+| tail 80 fingers, replica sinks 2 fingers      | 4.9 mA      | 43.3       | 30.0       |
++-----------------------------------------------+-------------+------------+------------+
+| pair 1.5 times wider (tt)                     | 4.9 mA      | 41.4       | 27.1       |
++-----------------------------------------------+-------------+------------+------------+
+
+Each point took 14 to 17 s of CPU. The rise follows R_LO and the load: a 40 ps rise at
+ss_cold needs about 5.35 mA of tail with the LO wiring as drawn, or today's 4.9 mA with the
+buffer's LO wiring cut to 15 fF. Narrower switches buy about 3 ps for a third less width, at a
+cost in gain and offset that was not run. A doubled gate load (a quadrature channel) costs
+about 10 ps at the same current and needs about 6 mA of tail to stay within 45 ps.
+
+We keep the tail at 4.9 mA and the committed mixer sizes. With the tail doubled in width
+(same current) and the pair moved, the extracted LO wiring fell to 40.6 and 36.9 fF, and
+signoff/lobmix_fingers.toml gives:
+
++-----------+-----------+-----------+-----------+
+| Corner    | lo_rise   | lo_fall   | lo_dip    |
++===========+===========+===========+===========+
+| tt        | 35.9 ps   | 28.2 ps   | 1.9 mV    |
++-----------+-----------+-----------+-----------+
+| ss_cold   | 41.7 ps   | 29.7 ps   | 1.7 mV    |
++-----------+-----------+-----------+-----------+
+| ff_hot    | 32.8 ps   | 26.1 ps   | 0.6 mV    |
++-----------+-----------+-----------+-----------+
+
+The rise at ss_cold keeps 3.3 ps of its 45 ps, short of the 5 ps that we want; the margin
+needs the LO wiring of this cell brought to about 15 fF, or about 0.3 mA more tail. The buffer
+draws about 5.4 mA at tt (5.27 mA before; the 20 um M15 and the three-finger M14 add 0.23 mA,
+the follower 0.09 mA less), and the channel 8.71 mA at its operating point. The offset row was
+not run after these changes.
 
 Crossings
 ---------
