@@ -405,17 +405,20 @@ them on the extracted cell.
   out 30 x 10 um and LVS failed. C3 is two 20 x 10 um halves in the schematic and the layout.
 
 From `signoff sim signoff/lobmix.toml stab --corner C` on both drawn cells (merged), LO held,
-high range, commit 3ad7f8b:
+high range, commit 29f1697 (13 to 44 s of wall time a corner):
 
-+-----------+-------------------+-----------------+--------------------------+
-| Corner    | lo_level_error    | x_node_error    | lo_level_loop_stability  |
-+===========+===================+=================+==========================+
-| tt        | 1.6 mV            | 3.3 mV          | 81.0 deg                 |
-+-----------+-------------------+-----------------+--------------------------+
-| ss_cold   | 0.4 mV            | 11.2 mV         | 95.8 deg                 |
-+-----------+-------------------+-----------------+--------------------------+
-| ff_hot    | 12.8 mV           | 11.4 mV         | 57.7 deg                 |
-+-----------+-------------------+-----------------+--------------------------+
++-----------+-------------------+-----------------+-------------------+-------------------+
+| Corner    | lo_level_error    | x_node_error    | level loop margin | swing loop margin |
++===========+===================+=================+===================+===================+
+| tt        | 2.4 mV            | 8.7 mV          | 79.6 deg          | 67.3 deg          |
++-----------+-------------------+-----------------+-------------------+-------------------+
+| ss_cold   | 0.5 mV            | 15.6 mV         | 94.6 deg          | 70.4 deg          |
++-----------+-------------------+-----------------+-------------------+-------------------+
+| ff_hot    | 16.3 mV           | 7.1 mV          | 54.0 deg          | 66.6 deg          |
++-----------+-------------------+-----------------+-------------------+-------------------+
+
+The X error has the opposite sign at ss_cold (X below vk) and ff_hot (above). The swing loop
+lost about 15 degrees to the narrower follower and keeps more than 66.
 
 The level error at ff_hot comes from the pair: there the on device is in triode with its drain
 at the LO low level (0.54 V), while the copies over M5 and M13 have their drains at 0.83 and
@@ -471,8 +474,8 @@ The cell is 137.0 x 68.2 um (9,339 um2, against 37,329 um2 before). Magic's extr
 against 38.4 and 42.3 fF before; about 11 fF of each is to the tail (the pair's drain and source
 stripes), 14 to 16 fF to VSS, 6.0 fF between the two and 2 to 6 fF to lop and lon. The target of
 15 fF an output, with logp and logn within 1 fF, is not met; see the study below.
-`signoff run signoff/lobmix_lobuf.toml` ends SIGNOFF PASS (drc, lvs, pex, cg from 25.29 dB at
-ff_hot to 26.83 dB), and so does signoff/lobmix_fingers.toml.
+On commit 29f1697 `signoff run signoff/lobmix_lobuf.toml` ends SIGNOFF PASS (drc, lvs, pex, cg
+from 25.23 dB at ff_hot to 26.80 dB; 651 s of CPU), and so does signoff/lobmix_fingers.toml.
 
 - **logp shorted to logn.** The a units' drain straps cross bus P on Metal4 and met the logp
   stubs of the R_LO units above them. Each a-unit strap now sits midway between the two logp
@@ -578,23 +581,24 @@ about 10 ps at the same current and needs about 6 mA of tail to stay within 45 p
 
 We keep the tail at 4.9 mA and the committed mixer sizes. With the tail doubled in width
 (same current) and the pair moved, the extracted LO wiring fell to 40.6 and 36.9 fF, and
-signoff/lobmix_fingers.toml gives:
+signoff/lobmix_fingers.toml gives (commit 29f1697, 60 s of CPU):
 
 +-----------+-----------+-----------+-----------+
 | Corner    | lo_rise   | lo_fall   | lo_dip    |
 +===========+===========+===========+===========+
-| tt        | 35.9 ps   | 28.2 ps   | 1.9 mV    |
+| tt        | 35.9 ps   | 28.1 ps   | 2.0 mV    |
 +-----------+-----------+-----------+-----------+
-| ss_cold   | 41.7 ps   | 29.7 ps   | 1.7 mV    |
+| ss_cold   | 41.6 ps   | 29.7 ps   | 1.9 mV    |
 +-----------+-----------+-----------+-----------+
-| ff_hot    | 32.8 ps   | 26.1 ps   | 0.6 mV    |
+| ff_hot    | 32.8 ps   | 26.0 ps   | 0.8 mV    |
 +-----------+-----------+-----------+-----------+
 
-The rise at ss_cold keeps 3.3 ps of its 45 ps, short of the 5 ps that we want; the margin
-needs the LO wiring of this cell brought to about 15 fF, or about 0.3 mA more tail. The buffer
-draws about 5.4 mA at tt (5.27 mA before; the 20 um M15 and the three-finger M14 add 0.23 mA,
-the follower 0.09 mA less), and the channel 8.71 mA at its operating point. The offset row was
-not run after these changes.
+The rise at ss_cold keeps 3.4 ps of its 45 ps (commit 29f1697), short of the 5 ps that we want;
+the margin needs the LO wiring of this cell brought to about 15 fF, or about 0.3 mA more tail.
+The buffer draws 5.47 mA at tt at the channel's operating point, LO held (5.27 mA before; M15
+at the tail's finger size and M14 add about 0.23 mA, the follower draws 0.09 mA less), and the
+channel 8.67 mA there; the cg bench's transient with the buffer extracted gives 8.69 mA. The
+offset row (offset_sigma_high, 30 samples) was not run after these changes.
 
 Crossings
 ---------
