@@ -417,7 +417,9 @@ high range, commit 29f1697 (13 to 44 s of wall time a corner):
 | ff_hot    | 16.3 mV           | 7.1 mV          | 54.0 deg          | 66.6 deg          |
 +-----------+-------------------+-----------------+-------------------+-------------------+
 
-The X error has the opposite sign at ss_cold (X below vk) and ff_hot (above). The swing loop
+The X error has the opposite sign at ss_cold (X below vk) and ff_hot (above). signoff at first
+refused the level error at ss_cold (0.42 mV against a 20 mV limit looked like a figure in the
+wrong unit); the stab bench now lists both errors under as_printed. The swing loop
 lost about 15 degrees to the narrower follower and keeps more than 66.
 
 The level error at ff_hot comes from the pair: there the on device is in triode with its drain
