@@ -52,9 +52,12 @@ MERGED := $(LAYOUTS:%=build/merged/%.spice)
 
 extracted: $(MERGED)
 
+# The cell's own configuration may simulate the merged netlist, which does not exist yet, so
+# the extraction runs from a configuration written here that lists the cell and its layout only.
 build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
-	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $*
+	@mkdir -p $(@D) build/extract
+	@printf 'include = "signoff/%s.limits.toml"\nname = "%s"\n\n[library]\ncells = ["%s"]\nschematic = "build/xschem/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n' $* $* $* > build/extract/$*.toml
+	signoff extract build/extract/$*.toml $*
 	$(PYTHON_EXE) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # WIRE ESTIMATES
