@@ -1,4 +1,4 @@
-lobmix headroom: saturation margins at 60 mV RF in the low range, switch current, range switch drive, bleed servo
+lobmix headroom: saturation margins at 60 mV RF in the low range, switch current, range switch drive, bleed servo, IF amplifier and CMFB
 .param flo=5.8g frf=5.8g ampl=60m rfphase=0 hirange=0
 .param rfdelay={rfphase > 0 ? (1 - rfphase/360)/frf : 0}
 .include benches/fixture.inc
@@ -62,6 +62,46 @@ XPSV19 c_bi c_servo_mirror 0 0 probe_servo_mirror
 XPSV10 c_bleed_gate c_bi c_driver_source 0 probe_servo_driver
 XPSV9 c_bleed_gate c_bleed_gate c_vdd c_vdd probe_servo_diode
 
+* IF AMPLIFIER AND CMFB NET COPIES
+BIF_XHALFP_MIRROR c_if_xhalfp_mirror 0 V = v(xdut.xcore.xif.xhalfp.mirror)
+BIF_XHALFP_VG c_if_xhalfp_vg 0 V = v(xdut.xcore.xif.xhalfp.vg)
+BIF_XHALFP_TAIL c_if_xhalfp_tail 0 V = v(xdut.xcore.xif.xhalfp.tail)
+BIF_XHALFP_STAGE1 c_if_xhalfp_stage1 0 V = v(xdut.xcore.xif.xhalfp.stage1)
+BIF_VR c_if_vr 0 V = v(xdut.vr)
+BIF_VBN c_if_vbn 0 V = v(xdut.xcore.vbn)
+BIF_XHALFN_MIRROR c_if_xhalfn_mirror 0 V = v(xdut.xcore.xif.xhalfn.mirror)
+BIF_XHALFN_VG c_if_xhalfn_vg 0 V = v(xdut.xcore.xif.xhalfn.vg)
+BIF_XHALFN_TAIL c_if_xhalfn_tail 0 V = v(xdut.xcore.xif.xhalfn.tail)
+BIF_XHALFN_STAGE1 c_if_xhalfn_stage1 0 V = v(xdut.xcore.xif.xhalfn.stage1)
+BIF_XHALFP_RANGE_DRAIN c_if_xhalfp_range_drain 0 V = v(xdut.xcore.xif.xhalfp.range_drain)
+BIF_RNG_B c_if_rng_b 0 V = v(xdut.xcore.rng_b)
+BIF_MP c_if_mp 0 V = v(xdut.xcore.mp)
+BIF_XHALFN_RANGE_DRAIN c_if_xhalfn_range_drain 0 V = v(xdut.xcore.xif.xhalfn.range_drain)
+BIF_MN c_if_mn 0 V = v(xdut.xcore.mn)
+BIF_XCMFB_MIRROR c_if_xcmfb_mirror 0 V = v(xdut.xcore.xif.xcmfb.mirror)
+BIF_VREF_CM c_if_vref_cm 0 V = v(xdut.xcore.vref_cm)
+BIF_XCMFB_REFERENCE_SOURCE c_if_xcmfb_reference_source 0 V = v(xdut.xcore.xif.xcmfb.reference_source)
+BIF_XCMFB_SENSE c_if_xcmfb_sense 0 V = v(xdut.xcore.xif.xcmfb.sense)
+BIF_XCMFB_SENSE_SOURCE c_if_xcmfb_sense_source 0 V = v(xdut.xcore.xif.xcmfb.sense_source)
+BIF_XCMFB_LOAD c_if_xcmfb_load 0 V = v(xdut.xcore.xif.xcmfb.load)
+
+* IF AMPLIFIER AND CMFB PROBES
+* The range PMOS sits in its own well at m, so its probe's bulk is the copy of m.
+XPIF1P c_if_xhalfp_mirror c_if_xhalfp_vg c_if_xhalfp_tail 0 probe_if_input
+XPIF2P c_if_xhalfp_stage1 c_if_vr c_if_xhalfp_tail 0 probe_if_input
+XPIF5P c_if_xhalfp_tail c_if_vbn 0 0 probe_if_tail
+XPIF1N c_if_xhalfn_mirror c_if_xhalfn_vg c_if_xhalfn_tail 0 probe_if_input
+XPIF2N c_if_xhalfn_stage1 c_if_vr c_if_xhalfn_tail 0 probe_if_input
+XPIF5N c_if_xhalfn_tail c_if_vbn 0 0 probe_if_tail
+XPIFRP c_if_xhalfp_range_drain c_if_rng_b c_if_mp c_if_mp probe_range
+XPIFRN c_if_xhalfn_range_drain c_if_rng_b c_if_mn c_if_mn probe_range
+XPCM1 c_if_xcmfb_mirror c_if_vref_cm c_if_xcmfb_reference_source 0 probe_cmfb_pair
+XPCM2 c_if_vr c_if_xcmfb_sense c_if_xcmfb_sense_source 0 probe_cmfb_pair
+XPCM3 c_if_xcmfb_load c_if_xcmfb_mirror c_vdd c_vdd probe_cmfb_load
+XPCM4 c_if_vr c_if_xcmfb_mirror c_vdd c_vdd probe_cmfb_load
+XPCM5 c_if_xcmfb_reference_source c_if_vbn 0 0 probe_cmfb_tail
+XPCM6 c_if_xcmfb_sense_source c_if_vbn 0 0 probe_cmfb_tail
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -95,30 +135,38 @@ foreach phase 0 120 240
   save @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids]
   save @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids]
   save @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
-  save @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss]
-  save @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+  save v(xdut.xcore.xif.xhalfp.mirror) v(xdut.xcore.xif.xhalfp.vg) v(xdut.xcore.xif.xhalfp.tail) v(xdut.xcore.xif.xhalfp.stage1) v(xdut.vr) v(xdut.xcore.vbn) v(xdut.xcore.xif.xhalfn.mirror) v(xdut.xcore.xif.xhalfn.vg) v(xdut.xcore.xif.xhalfn.tail) v(xdut.xcore.xif.xhalfn.stage1) v(xdut.xcore.xif.xhalfp.range_drain)
+  save v(xdut.xcore.rng_b) v(xdut.xcore.mp) v(xdut.xcore.xif.xhalfn.range_drain) v(xdut.xcore.mn) v(xdut.xcore.xif.xcmfb.mirror) v(xdut.xcore.vref_cm) v(xdut.xcore.xif.xcmfb.reference_source) v(xdut.xcore.xif.xcmfb.sense) v(xdut.xcore.xif.xcmfb.sense_source) v(xdut.xcore.xif.xcmfb.load)
+  save @n.xpif1p.xm.nsg13_lv_nmos[vds] @n.xpif1p.xm.nsg13_lv_nmos[vgs] @n.xpif1p.xm.nsg13_lv_nmos[vdss]
+  save @n.xpif2p.xm.nsg13_lv_nmos[vds] @n.xpif2p.xm.nsg13_lv_nmos[vgs] @n.xpif2p.xm.nsg13_lv_nmos[vdss]
+  save @n.xpif5p.xm.nsg13_lv_nmos[vds] @n.xpif5p.xm.nsg13_lv_nmos[vgs] @n.xpif5p.xm.nsg13_lv_nmos[vdss]
+  save @n.xpif1n.xm.nsg13_lv_nmos[vds] @n.xpif1n.xm.nsg13_lv_nmos[vgs] @n.xpif1n.xm.nsg13_lv_nmos[vdss]
+  save @n.xpif2n.xm.nsg13_lv_nmos[vds] @n.xpif2n.xm.nsg13_lv_nmos[vgs] @n.xpif2n.xm.nsg13_lv_nmos[vdss]
+  save @n.xpif5n.xm.nsg13_lv_nmos[vds] @n.xpif5n.xm.nsg13_lv_nmos[vgs] @n.xpif5n.xm.nsg13_lv_nmos[vdss]
+  save @n.xpifrp.xm.nsg13_lv_pmos[vds] @n.xpifrp.xm.nsg13_lv_pmos[vgs] @n.xpifrp.xm.nsg13_lv_pmos[vdss]
+  save @n.xpifrn.xm.nsg13_lv_pmos[vds] @n.xpifrn.xm.nsg13_lv_pmos[vgs] @n.xpifrn.xm.nsg13_lv_pmos[vdss]
+  save @n.xpcm1.xm.nsg13_lv_nmos[vds] @n.xpcm1.xm.nsg13_lv_nmos[vgs] @n.xpcm1.xm.nsg13_lv_nmos[vdss]
+  save @n.xpcm2.xm.nsg13_lv_nmos[vds] @n.xpcm2.xm.nsg13_lv_nmos[vgs] @n.xpcm2.xm.nsg13_lv_nmos[vdss]
+  save @n.xpcm3.xm.nsg13_lv_pmos[vds] @n.xpcm3.xm.nsg13_lv_pmos[vgs] @n.xpcm3.xm.nsg13_lv_pmos[vdss]
+  save @n.xpcm4.xm.nsg13_lv_pmos[vds] @n.xpcm4.xm.nsg13_lv_pmos[vgs] @n.xpcm4.xm.nsg13_lv_pmos[vdss]
+  save @n.xpcm5.xm.nsg13_lv_nmos[vds] @n.xpcm5.xm.nsg13_lv_nmos[vgs] @n.xpcm5.xm.nsg13_lv_nmos[vdss]
+  save @n.xpcm6.xm.nsg13_lv_nmos[vds] @n.xpcm6.xm.nsg13_lv_nmos[vgs] @n.xpcm6.xm.nsg13_lv_nmos[vdss]
   tran 2p 60n 0 2p
   wrdata headroom_nets_{$phase}.txt v(rfp) v(rfn) v(vdd) v(xdut.xcore.vgrf) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.logp) v(xdut.xcore.logn) v(xdut.xcore.ctp) v(xdut.xcore.ctn) v(xdut.xcore.bleed_gate)
   wrdata headroom_probes_{$phase}.txt @n.xpgm1.xm.nsg13_lv_nmos[vds] @n.xpgm1.xm.nsg13_lv_nmos[vgs] @n.xpgm1.xm.nsg13_lv_nmos[vdss] @n.xpgm2.xm.nsg13_lv_nmos[vds] @n.xpgm2.xm.nsg13_lv_nmos[vgs] @n.xpgm2.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[vds] @n.xpsw3.xm.nsg13_lv_nmos[vgs] @n.xpsw3.xm.nsg13_lv_nmos[vdss] @n.xpsw3.xm.nsg13_lv_nmos[ids] @n.xpsw4.xm.nsg13_lv_nmos[vds] @n.xpsw4.xm.nsg13_lv_nmos[vgs] @n.xpsw4.xm.nsg13_lv_nmos[vdss] @n.xpsw4.xm.nsg13_lv_nmos[ids] @n.xpsw5.xm.nsg13_lv_nmos[vds] @n.xpsw5.xm.nsg13_lv_nmos[vgs] @n.xpsw5.xm.nsg13_lv_nmos[vdss] @n.xpsw5.xm.nsg13_lv_nmos[ids] @n.xpsw6.xm.nsg13_lv_nmos[vds] @n.xpsw6.xm.nsg13_lv_nmos[vgs] @n.xpsw6.xm.nsg13_lv_nmos[vdss] @n.xpsw6.xm.nsg13_lv_nmos[ids] @n.xpbl7.xm.nsg13_lv_pmos[vds] @n.xpbl7.xm.nsg13_lv_pmos[vgs] @n.xpbl7.xm.nsg13_lv_pmos[vdss] @n.xpbl8.xm.nsg13_lv_pmos[vds] @n.xpbl8.xm.nsg13_lv_pmos[vgs] @n.xpbl8.xm.nsg13_lv_pmos[vdss]
-  wrdata headroom_ifamp_{$phase}.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+  wrdata headroom_ifamp_{$phase}.txt v(vdd) v(xdut.xcore.xif.xhalfp.mirror) v(xdut.xcore.xif.xhalfp.vg) v(xdut.xcore.xif.xhalfp.tail) v(xdut.xcore.xif.xhalfp.stage1) v(xdut.vr) v(xdut.xcore.vbn) v(xdut.xcore.xif.xhalfn.mirror) v(xdut.xcore.xif.xhalfn.vg) v(xdut.xcore.xif.xhalfn.tail) v(xdut.xcore.xif.xhalfn.stage1) v(xdut.xcore.xif.xhalfp.range_drain) v(xdut.xcore.rng_b) v(xdut.xcore.mp) v(xdut.xcore.xif.xhalfn.range_drain) v(xdut.xcore.mn) v(xdut.xcore.xif.xcmfb.mirror) v(xdut.xcore.vref_cm) v(xdut.xcore.xif.xcmfb.reference_source) v(xdut.xcore.xif.xcmfb.sense) v(xdut.xcore.xif.xcmfb.sense_source) v(xdut.xcore.xif.xcmfb.load) @n.xpif1p.xm.nsg13_lv_nmos[vds] @n.xpif1p.xm.nsg13_lv_nmos[vgs] @n.xpif1p.xm.nsg13_lv_nmos[vdss] @n.xpif2p.xm.nsg13_lv_nmos[vds] @n.xpif2p.xm.nsg13_lv_nmos[vgs] @n.xpif2p.xm.nsg13_lv_nmos[vdss] @n.xpif5p.xm.nsg13_lv_nmos[vds] @n.xpif5p.xm.nsg13_lv_nmos[vgs] @n.xpif5p.xm.nsg13_lv_nmos[vdss] @n.xpif1n.xm.nsg13_lv_nmos[vds] @n.xpif1n.xm.nsg13_lv_nmos[vgs] @n.xpif1n.xm.nsg13_lv_nmos[vdss] @n.xpif2n.xm.nsg13_lv_nmos[vds] @n.xpif2n.xm.nsg13_lv_nmos[vgs] @n.xpif2n.xm.nsg13_lv_nmos[vdss] @n.xpif5n.xm.nsg13_lv_nmos[vds] @n.xpif5n.xm.nsg13_lv_nmos[vgs] @n.xpif5n.xm.nsg13_lv_nmos[vdss] @n.xpifrp.xm.nsg13_lv_pmos[vds] @n.xpifrp.xm.nsg13_lv_pmos[vgs] @n.xpifrp.xm.nsg13_lv_pmos[vdss] @n.xpifrn.xm.nsg13_lv_pmos[vds] @n.xpifrn.xm.nsg13_lv_pmos[vgs] @n.xpifrn.xm.nsg13_lv_pmos[vdss] @n.xpcm1.xm.nsg13_lv_nmos[vds] @n.xpcm1.xm.nsg13_lv_nmos[vgs] @n.xpcm1.xm.nsg13_lv_nmos[vdss] @n.xpcm2.xm.nsg13_lv_nmos[vds] @n.xpcm2.xm.nsg13_lv_nmos[vgs] @n.xpcm2.xm.nsg13_lv_nmos[vdss] @n.xpcm3.xm.nsg13_lv_pmos[vds] @n.xpcm3.xm.nsg13_lv_pmos[vgs] @n.xpcm3.xm.nsg13_lv_pmos[vdss] @n.xpcm4.xm.nsg13_lv_pmos[vds] @n.xpcm4.xm.nsg13_lv_pmos[vgs] @n.xpcm4.xm.nsg13_lv_pmos[vdss] @n.xpcm5.xm.nsg13_lv_nmos[vds] @n.xpcm5.xm.nsg13_lv_nmos[vgs] @n.xpcm5.xm.nsg13_lv_nmos[vdss] @n.xpcm6.xm.nsg13_lv_nmos[vds] @n.xpcm6.xm.nsg13_lv_nmos[vgs] @n.xpcm6.xm.nsg13_lv_nmos[vdss]
   wrdata headroom_servo_{$phase}.txt v(xdut.xcore.vref_m) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xservo.sense) v(xdut.xcore.xservo.sense_shift) v(xdut.xcore.xservo.reference_shift) v(xdut.xcore.xservo.servo_tail) v(xdut.xcore.xservo.servo_mirror) v(xdut.bi) v(xdut.xcore.xservo.driver_source) @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids] @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids] @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids] @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids] @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids] @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids] @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids] @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids] @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids] @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids] @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
   destroy all
 end
 
-* high range: range switch on, IF input pairs and tails at the higher virtual ground
+* high range: range switch on, IF input pairs and tails at the higher virtual ground, CMFB at
+* its higher vr
 alterparam rfphase = 0
 alterparam hirange = 1
 reset
 op
-let range_vgs = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vgs]
-let range_vth = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[vth]
-let range_gds = @n.xdut.xcore.xif.xhalfp.xmr.nsg13_lv_pmos[gds]
-wrdata headroom_range.txt range_vgs range_vth range_gds
+wrdata headroom_range.txt @n.xpifrp.xm.nsg13_lv_pmos[vgs] @n.xpifrp.xm.nsg13_lv_pmos[vth] @n.xpifrp.xm.nsg13_lv_pmos[gds] @n.xpifrn.xm.nsg13_lv_pmos[vgs] @n.xpifrn.xm.nsg13_lv_pmos[vth] @n.xpifrn.xm.nsg13_lv_pmos[gds]
 wrdata headroom_servo_high.txt v(xdut.xcore.mp) v(xdut.xcore.mn) v(xdut.xcore.bleed_gate) v(vdd) v(xdut.xcore.vref_m) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xservo.sense) v(xdut.xcore.xservo.sense_shift) v(xdut.xcore.xservo.reference_shift) v(xdut.xcore.xservo.servo_tail) v(xdut.xcore.xservo.servo_mirror) v(xdut.bi) v(xdut.xcore.xservo.driver_source) @n.xpsv11.xm.nsg13_lv_nmos[vds] @n.xpsv11.xm.nsg13_lv_nmos[vgs] @n.xpsv11.xm.nsg13_lv_nmos[vdss] @n.xpsv11.xm.nsg13_lv_nmos[ids] @n.xpsv12.xm.nsg13_lv_nmos[vds] @n.xpsv12.xm.nsg13_lv_nmos[vgs] @n.xpsv12.xm.nsg13_lv_nmos[vdss] @n.xpsv12.xm.nsg13_lv_nmos[ids] @n.xpsv13.xm.nsg13_lv_nmos[vds] @n.xpsv13.xm.nsg13_lv_nmos[vgs] @n.xpsv13.xm.nsg13_lv_nmos[vdss] @n.xpsv13.xm.nsg13_lv_nmos[ids] @n.xpsv14.xm.nsg13_lv_nmos[vds] @n.xpsv14.xm.nsg13_lv_nmos[vgs] @n.xpsv14.xm.nsg13_lv_nmos[vdss] @n.xpsv14.xm.nsg13_lv_nmos[ids] @n.xpsv15.xm.nsg13_lv_pmos[vds] @n.xpsv15.xm.nsg13_lv_pmos[vgs] @n.xpsv15.xm.nsg13_lv_pmos[vdss] @n.xpsv15.xm.nsg13_lv_pmos[ids] @n.xpsv16.xm.nsg13_lv_pmos[vds] @n.xpsv16.xm.nsg13_lv_pmos[vgs] @n.xpsv16.xm.nsg13_lv_pmos[vdss] @n.xpsv16.xm.nsg13_lv_pmos[ids] @n.xpsv17.xm.nsg13_lv_pmos[vds] @n.xpsv17.xm.nsg13_lv_pmos[vgs] @n.xpsv17.xm.nsg13_lv_pmos[vdss] @n.xpsv17.xm.nsg13_lv_pmos[ids] @n.xpsv18.xm.nsg13_lv_nmos[vds] @n.xpsv18.xm.nsg13_lv_nmos[vgs] @n.xpsv18.xm.nsg13_lv_nmos[vdss] @n.xpsv18.xm.nsg13_lv_nmos[ids] @n.xpsv19.xm.nsg13_lv_nmos[vds] @n.xpsv19.xm.nsg13_lv_nmos[vgs] @n.xpsv19.xm.nsg13_lv_nmos[vdss] @n.xpsv19.xm.nsg13_lv_nmos[ids] @n.xpsv10.xm.nsg13_lv_nmos[vds] @n.xpsv10.xm.nsg13_lv_nmos[vgs] @n.xpsv10.xm.nsg13_lv_nmos[vdss] @n.xpsv10.xm.nsg13_lv_nmos[ids] @n.xpsv9.xm.nsg13_lv_pmos[vds] @n.xpsv9.xm.nsg13_lv_pmos[vgs] @n.xpsv9.xm.nsg13_lv_pmos[vdss] @n.xpsv9.xm.nsg13_lv_pmos[ids]
-wrdata headroom_ifamp_high.txt @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfp.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xif.xhalfn.xm5.nsg13_lv_nmos[vdss]
+wrdata headroom_ifamp_high.txt v(vdd) v(xdut.xcore.xif.xhalfp.mirror) v(xdut.xcore.xif.xhalfp.vg) v(xdut.xcore.xif.xhalfp.tail) v(xdut.xcore.xif.xhalfp.stage1) v(xdut.vr) v(xdut.xcore.vbn) v(xdut.xcore.xif.xhalfn.mirror) v(xdut.xcore.xif.xhalfn.vg) v(xdut.xcore.xif.xhalfn.tail) v(xdut.xcore.xif.xhalfn.stage1) v(xdut.xcore.xif.xhalfp.range_drain) v(xdut.xcore.rng_b) v(xdut.xcore.mp) v(xdut.xcore.xif.xhalfn.range_drain) v(xdut.xcore.mn) v(xdut.xcore.xif.xcmfb.mirror) v(xdut.xcore.vref_cm) v(xdut.xcore.xif.xcmfb.reference_source) v(xdut.xcore.xif.xcmfb.sense) v(xdut.xcore.xif.xcmfb.sense_source) v(xdut.xcore.xif.xcmfb.load) @n.xpif1p.xm.nsg13_lv_nmos[vds] @n.xpif1p.xm.nsg13_lv_nmos[vgs] @n.xpif1p.xm.nsg13_lv_nmos[vdss] @n.xpif2p.xm.nsg13_lv_nmos[vds] @n.xpif2p.xm.nsg13_lv_nmos[vgs] @n.xpif2p.xm.nsg13_lv_nmos[vdss] @n.xpif5p.xm.nsg13_lv_nmos[vds] @n.xpif5p.xm.nsg13_lv_nmos[vgs] @n.xpif5p.xm.nsg13_lv_nmos[vdss] @n.xpif1n.xm.nsg13_lv_nmos[vds] @n.xpif1n.xm.nsg13_lv_nmos[vgs] @n.xpif1n.xm.nsg13_lv_nmos[vdss] @n.xpif2n.xm.nsg13_lv_nmos[vds] @n.xpif2n.xm.nsg13_lv_nmos[vgs] @n.xpif2n.xm.nsg13_lv_nmos[vdss] @n.xpif5n.xm.nsg13_lv_nmos[vds] @n.xpif5n.xm.nsg13_lv_nmos[vgs] @n.xpif5n.xm.nsg13_lv_nmos[vdss] @n.xpifrp.xm.nsg13_lv_pmos[vds] @n.xpifrp.xm.nsg13_lv_pmos[vgs] @n.xpifrp.xm.nsg13_lv_pmos[vdss] @n.xpifrn.xm.nsg13_lv_pmos[vds] @n.xpifrn.xm.nsg13_lv_pmos[vgs] @n.xpifrn.xm.nsg13_lv_pmos[vdss] @n.xpcm1.xm.nsg13_lv_nmos[vds] @n.xpcm1.xm.nsg13_lv_nmos[vgs] @n.xpcm1.xm.nsg13_lv_nmos[vdss] @n.xpcm2.xm.nsg13_lv_nmos[vds] @n.xpcm2.xm.nsg13_lv_nmos[vgs] @n.xpcm2.xm.nsg13_lv_nmos[vdss] @n.xpcm3.xm.nsg13_lv_pmos[vds] @n.xpcm3.xm.nsg13_lv_pmos[vgs] @n.xpcm3.xm.nsg13_lv_pmos[vdss] @n.xpcm4.xm.nsg13_lv_pmos[vds] @n.xpcm4.xm.nsg13_lv_pmos[vgs] @n.xpcm4.xm.nsg13_lv_pmos[vdss] @n.xpcm5.xm.nsg13_lv_nmos[vds] @n.xpcm5.xm.nsg13_lv_nmos[vgs] @n.xpcm5.xm.nsg13_lv_nmos[vdss] @n.xpcm6.xm.nsg13_lv_nmos[vds] @n.xpcm6.xm.nsg13_lv_nmos[vgs] @n.xpcm6.xm.nsg13_lv_nmos[vdss]
 .endc
 .end

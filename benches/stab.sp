@@ -34,6 +34,10 @@ ITG 0 go dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 
+* output common mode against its reference
+op
+wrdata stab_cm_op.txt v(ifp) v(ifn) v(xdut.vref_cm)
+
 foreach load 1f 2p
   alterparam cpin = $load
   reset

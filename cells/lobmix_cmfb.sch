@@ -41,6 +41,7 @@ N 100 -350 -200 -350 {}
 N 400 -640 400 -550 {}
 N 400 -490 400 -450 {}
 N 400 -450 400 -410 {}
+N 400 -410 400 -350 {}
 N 400 -350 400 50 {}
 N 400 110 400 180 {}
 N 400 180 400 300 {}
@@ -72,20 +73,22 @@ C {sg13g2_pr/cap_cmim.sym} -600 -240 0 0 {name=CS1 model=cap_cmim w=14u l=14u m=
 T {0.3 pF, removes the sense pole near 9 MHz} -840 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -80 2 0 {name=CS2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 T {matches CS1} -580 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -520 0 1 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -520 0 1 {name=M3 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -520 0 0 {name=l1 lab=VDD}
-T {long L for gain} -120 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -520 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u, long L for gain} -120 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -520 0 0 {name=M4 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -520 0 1 {name=l2 lab=VDD}
 T {matches M3} 540 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -380 0 0 {name=RL w=0.5u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {9.5k puts the balanced vr near 0.8 V} -410 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -380 0 0 {name=RL2 w=0.5u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {matches RL, same drain voltages} 540 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 80 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 -380 0 0 {name=RL w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {7.8k lifts M3's drain toward vr
+for equal M3 and M4 Vsd} -460 -400 0 0 0.2 0.2 {}
+T {no shift below vr, so M2
+keeps its Vds at ff_hot} 420 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 80 0 0 {name=M1 l=2u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 80 0 1 {name=l3 lab=VSS}
-T {wide for low Vgs at ss_cold} -60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u for less DIBL, whose offset
+follows the M1 and M2 drains} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=M2 l=2u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 80 0 1 {name=l4 lab=VSS}
 T {vr falls as the CM rises} 540 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 180 3 0 {name=RD w=0.5u l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -98,3 +101,8 @@ C {lab_pin.sym} 400 330 0 1 {name=l6 lab=VSS}
 T {2 unit fingers, 20 uA} 540 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -380 0 0 {name=CV model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 T {3.5 pF, dominant pole of the CM loop} 930 -390 0 0 0.2 0.2 {}
+C {lab_wire.sym} 300 -40 0 0 {name=l7 lab=sense}
+C {lab_wire.sym} 100 -440 0 0 {name=l8 lab=mirror}
+C {lab_wire.sym} -200 -450 0 0 {name=l9 lab=load}
+C {lab_wire.sym} -200 240 0 0 {name=l10 lab=reference_source}
+C {lab_wire.sym} 400 240 0 0 {name=l11 lab=sense_source}

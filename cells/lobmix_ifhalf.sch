@@ -133,3 +133,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=M7 l=1u w=80u ng=40 m=1 model=
 C {lab_pin.sym} 1100 300 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 1060 300 0 0 {name=l11 lab=vbn}
 T {40 unit fingers, 400 uA} 1140 230 0 0 0.2 0.2 {}
+C {lab_wire.sym} -90 -100 0 0 {name=l12 lab=vg}
+C {lab_wire.sym} -350 30 0 0 {name=l13 lab=range_drain}
+C {lab_wire.sym} 150 -550 0 0 {name=l14 lab=mirror}
+C {lab_wire.sym} 360 -350 0 0 {name=l15 lab=stage1}
+C {lab_wire.sym} 75 -20 0 0 {name=l16 lab=tail}

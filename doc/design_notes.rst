@@ -1142,3 +1142,72 @@ at ff_hot, its lowest corner, and signoff's faults check of run B (commit 72e7e2
 The earlier fault, the pair at a quarter of its area, no longer applied to
 the redrawn schematic, and with the quad term from the quad deck it gives 19.0 mV at tt, so
 it was replaced.
+
+IF amplifier second cut
+-----------------------
+
+CMFB level shift
+~~~~~~~~~~~~~~~~
+
+- **The CMFB's sense device went into triode at ff_hot (F8).** The mirror of the CM
+  amplifier had a level-shift resistor on each side, RL on the diode side and RL2 between
+  vr and the drain of the sense device XM2. RL2 held XM2's drain 0.26 V below vr, and at
+  ff_hot in the low range vr sits at 0.78 V while XM2's source sits near 0.42 V, so XM2 had
+  0.11 V against a Vdsat of 0.16 V. The CM loop's DC gain fell to 14.3 dB there, the output
+  CM sat 26 mV above vref_cm, and cmfb_stability read its best value because the gain had
+  collapsed. RL2 is gone, so XM2's drain is vr itself. RL stays on the diode side only,
+  shortened to 15 um (about 7.8 kOhm), which puts M3's Vsd near M4's. The mirror went to
+  32 um by 4 um and the input pair to 48 um by 2 um. Without RL2 the two input drains sit
+  apart by vr less the mirror node, which shows as an input offset. This is the offset that
+  the matching resistor of an earlier note above was added for; the longer devices take
+  about 2 mV of it back, and output_cm_error now watches the rest.
+- **Output CM error is set by vr, not by the loop gain.** Each range needs its own vr
+  (0.70 to 0.74 V low, 0.82 to 0.90 V high), and the amplifier balances at one vr only.
+  Longer mirror devices and a quarter less degeneration each moved the error by 1.5 mV or
+  less, so the residue is the input pair's Vds difference rather than the loop gain. The high range has the larger error
+  (about 12 mV at tt and ss_cold against 15 mV).
+
+The variants were run on the stab bench's decks with the CMFB netlist swapped and an
+operating point added (schematic, six cases each). Worst figures over tt, ss_cold and
+ff_hot, both ranges:
+
+| Variant | CM DC gain | Output CM error | CM phase margin | Least CMFB margin |
+|---|---|---|---|---|
+| first cut (RL = RL2 = 18.5 um) | 14.3 dB | 26.4 mV | 59.8 deg | -54 mV (XM2) |
+| no RL, no RL2 | 23.8 dB | 26.0 mV | 60.2 deg | 68 mV |
+| RL 13 um, no RL2 | 23.7 dB | 16.3 mV | 60.1 deg | 65 mV |
+| RL 13 um, mirror 32/4 um | 25.5 dB | 14.6 mV | 55.7 deg | 65 mV |
+| RL 17 um, RL2 10 um, pair 48/2 um | 25.4 dB | 10.1 mV | 52.4 deg | 49 mV (XM2) |
+| RL 15 um, no RL2, mirror 32/4, pair 48/2 um (landed) | 26.4 dB | 11.9 mV | 52.7 deg | 64 mV |
+
+The landed CMFB on the schematic, from `signoff sim signoff/lobmix.toml stab --corner C` and
+the same for headroom:
+
+| Corner | cm_loop_gain low / high | output_cm_error low / high | cmfb_stability | if_loop_stability | cmfb_headroom |
+|---|---|---|---|---|---|
+| tt | 28.4 / 38.2 dB | 3.7 / 11.8 mV | 52.8 deg | 57.4 deg | 0.113 V |
+| ss_cold | 29.9 / 40.8 dB | 5.6 / 11.9 mV | 52.7 deg | 62.4 deg | 0.133 V |
+| ff_hot | 26.4 / 32.6 dB | 1.6 / 10.8 mV | 53.3 deg | 52.7 deg | 0.064 V |
+
+cmfb_headroom's least device is the mirror output M4 in the high range (0.064 V at ff_hot),
+where vr is highest. The IF rows that the CMFB could move still hold at ss_cold: if_bandwidth
+15.6 MHz and if_input_headroom 0.094 V, both as before.
+
+Headroom by probes
+~~~~~~~~~~~~~~~~~~
+
+The headroom bench no longer reads any device of the IF amplifier by instance name (G5). The
+IF halves name their inner nets (vg, mirror, stage1, tail, range_drain) and the CMFB names
+sense, mirror, load, reference_source and sense_source, so the nets keep their names once a
+cell is extracted. Probe copies in benches/probes.inc sit on B-source copies of those nets:
+the input pair and tail of each half, both range PMOS and all six CMFB devices. The range
+row reads Vsg - |Vth| and the on-resistance from the weaker of the two range probes. Each
+probe's .subckt line is followed by `* copies CELL XMn`, and tests/test_probes.py holds every
+probe of every benches/probes*.inc to the W, L and ng of that device in
+build/xschem/CELL.spice.
+
+To check the copies, the ff_hot headroom deck was rerun with an operating point in each range
+that prints every probe beside the channel device it copies, read by instance name on the
+schematic, from a scratch deck that the project does not keep: all 84 pairs of Vds, Vdsat,
+Vgs, Vth and gds agreed to the printed digits. In the transient the post-processing
+holds each probe's Vds and mean Vgs to the channel's nets within 1 mV.

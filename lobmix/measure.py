@@ -287,6 +287,29 @@ def phase_margin(frequency, loop_gain):
     return float(180.0 - lag)
 
 
+def dc_loop_gain_db(frequency, loop_gain, flat_db=0.1):
+    """Loop gain in dB at the lowest frequency, which must lie on the flat part below the first pole.
+
+    The gain an octave up must be within flat_db of it, or the sweep starts too high to read DC.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    if frequency.shape != magnitude.shape or len(frequency) < 2:
+        raise MeasureError("frequency and loop gain differ in shape or are too short")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not rising")
+    if not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
+        raise MeasureError("loop gain is not finite and positive at the lowest frequency")
+    octave = np.nonzero(frequency >= 2 * frequency[0])[0]
+    if len(octave) == 0:
+        raise MeasureError("the sweep does not reach an octave above its lowest frequency")
+    low = 20 * np.log10(magnitude[0])
+    above = 20 * np.log10(np.interp(np.log10(2 * frequency[0]), np.log10(frequency), magnitude))
+    if abs(low - above) > flat_db:
+        raise MeasureError(f"loop gain falls {low - above:.2f} dB in the first octave, so the sweep misses its DC value")
+    return float(low)
+
+
 def unity_frequency(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(loop_gain))

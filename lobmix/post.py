@@ -220,7 +220,33 @@ def stab():
             margins.append(measure.phase_margin(frequency, gain))
             figures[f"{figure[:-4]}_{load}_unity_mhz"] = measure.unity_frequency(frequency, gain) / 1e6
         figures[figure] = measure.worst(margins, "min")
+    figures.update(common_mode_state())
     return figures
+
+
+# COMMON-MODE LOOP
+# The loop gain at the sweep's lowest frequency is its DC gain; the output CM comes from the
+# operating point that the deck writes before its sweeps.
+CM_OPERATING_POINT = ("v(ifp)", "v(ifn)", "v(xdut.vref_cm)")
+
+
+def output_cm_error(columns):
+    """|V_OCM - vref_cm| in volts, from the operating point's output pins and reference."""
+    for name in CM_OPERATING_POINT:
+        if name not in columns or len(columns[name]) != 1:
+            raise MeasureError(f"stab_cm_op.txt: {name} is missing or not one operating point")
+    values = [float(columns[name][0]) for name in CM_OPERATING_POINT]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("stab_cm_op.txt: a value is not finite")
+    return abs(0.5 * (values[0] + values[1]) - values[2])
+
+
+def common_mode_state():
+    gains = [measure.dc_loop_gain_db(*loop_gain("cm", load)) for load in STAB_LOADS]
+    return {
+        "cm_gain_db": measure.worst(gains, "min"),
+        "cm_error_mv": output_cm_error(read("stab_cm_op.txt")) * 1e3,
+    }
 
 
 STARTUP_TOLERANCE = 0.02
@@ -320,7 +346,6 @@ SERVO_SUPPLY_PROBES = ("sv11", "sv12", "sv15", "sv9")
 GM_PROBES = ("gm1", "gm2")
 SWITCH_PROBES = {"mp": ("sw3", "sw5"), "mn": ("sw4", "sw6")}
 BLEED_PROBES = ("bl7", "bl8")
-IF_INPUT_DEVICES = tuple(f"xif.xhalf{side}.xm{number}.nsg13_lv_nmos" for side in "pn" for number in (1, 2, 5))
 PROBE_BIAS_TOLERANCE_V = 1e-3
 RANGE_SWITCH_RB_OHM = 5465.0
 
@@ -378,14 +403,92 @@ def least_probe_margin(time, probes, group, start, stop):
     )
 
 
-def least_ifamp_margin(columns, start=None, stop=None):
-    if start is None:
-        margins = [np.abs(columns[f"@n.xdut.xcore.{device}[vds]"][0]) - np.abs(columns[f"@n.xdut.xcore.{device}[vdss]"][0]) for device in IF_INPUT_DEVICES]
-        return measure.worst((float(margin) for margin in margins), "min")
-    return measure.worst(
-        (least_margin(columns["time"], columns[f"@n.xdut.xcore.{device}[vds]"], columns[f"@n.xdut.xcore.{device}[vdss]"], start, stop) for device in IF_INPUT_DEVICES),
-        "min",
-    )
+# IF AMPLIFIER AND CMFB PROBES
+# Each probe: its kind, drain, gate, source, as channel nets below xdut (None is VSS). Both cells
+# are read only through labelled nets, so the readings stand with either cell extracted.
+def _if_half_probes(side):
+    half = f"xcore.xif.xhalf{side}"
+    return {
+        f"if1{side}": ("nmos", f"{half}.mirror", f"{half}.vg", f"{half}.tail"),
+        f"if2{side}": ("nmos", f"{half}.stage1", "vr", f"{half}.tail"),
+        f"if5{side}": ("nmos", f"{half}.tail", "xcore.vbn", None),
+    }
+
+
+IF_PROBES = {**_if_half_probes("p"), **_if_half_probes("n")}
+RANGE_PROBES = {
+    "ifrp": ("pmos", "xcore.xif.xhalfp.range_drain", "xcore.rng_b", "xcore.mp"),
+    "ifrn": ("pmos", "xcore.xif.xhalfn.range_drain", "xcore.rng_b", "xcore.mn"),
+}
+CMFB_PROBES = {
+    "cm1": ("nmos", "xcore.xif.xcmfb.mirror", "xcore.vref_cm", "xcore.xif.xcmfb.reference_source"),
+    "cm2": ("nmos", "vr", "xcore.xif.xcmfb.sense", "xcore.xif.xcmfb.sense_source"),
+    "cm3": ("pmos", "xcore.xif.xcmfb.load", "xcore.xif.xcmfb.mirror", "vdd"),
+    "cm4": ("pmos", "vr", "xcore.xif.xcmfb.mirror", "vdd"),
+    "cm5": ("nmos", "xcore.xif.xcmfb.reference_source", "xcore.vbn", None),
+    "cm6": ("nmos", "xcore.xif.xcmfb.sense_source", "xcore.vbn", None),
+}
+IF_AMPLIFIER_PROBES = {**IF_PROBES, **RANGE_PROBES, **CMFB_PROBES}
+
+
+def if_net(columns, net):
+    if net is None:
+        return 0.0
+    name = "v(vdd)" if net == "vdd" else f"v(xdut.{net})"
+    if name not in columns:
+        raise MeasureError(f"{name} is missing from the IF amplifier's readings")
+    return columns[name]
+
+
+def if_probe(columns, probe, quantity):
+    name = f"@n.xp{probe}.xm.nsg13_lv_{IF_AMPLIFIER_PROBES[probe][0]}[{quantity}]"
+    if name not in columns:
+        raise MeasureError(f"{name} is missing from the IF amplifier's readings")
+    return columns[name]
+
+
+def check_if_probes(columns, name):
+    """Each probe's |Vds| and |Vgs| must equal its channel nets within PROBE_BIAS_TOLERANCE_V.
+
+    Vgs is compared as a window mean in a transient, for the kit's gate resistance as in
+    check_probe_bias.
+    """
+    time = columns.get("time")
+    start, stop = average_window()
+    for probe, (_, drain, gate, source) in IF_AMPLIFIER_PROBES.items():
+        drain_error = np.abs(if_probe(columns, probe, "vds")) - np.abs(if_net(columns, drain) - if_net(columns, source))
+        gate_error = np.abs(if_probe(columns, probe, "vgs")) - np.abs(if_net(columns, gate) - if_net(columns, source))
+        gate_mismatch = float(np.max(np.abs(gate_error))) if time is None else abs(measure.window_mean(time, gate_error, start, stop))
+        for quantity, error in (("vds", float(np.max(np.abs(drain_error)))), ("vgs", gate_mismatch)):
+            if error > PROBE_BIAS_TOLERANCE_V:
+                raise MeasureError(f"{name}: probe {probe} {quantity} is {error * 1e3:.1f} mV off the channel's nets")
+
+
+def least_if_margin(columns, group, start=None, stop=None):
+    """Least |Vds| - |Vdsat| over a probe group, over the window or at an operating point."""
+    margins = []
+    for probe in group:
+        vds, vdss = if_probe(columns, probe, "vds"), if_probe(columns, probe, "vdss")
+        if start is None:
+            margins.append(float(np.min(np.abs(vds) - np.abs(vdss))))
+        else:
+            margins.append(least_margin(columns["time"], vds, vdss, start, stop))
+    return measure.worst(margins, "min")
+
+
+def range_switch_state(columns):
+    """Least Vsg - |Vth| and the larger on-resistance of the two range PMOS, high range."""
+    overdrives, resistances = [], []
+    for probe in RANGE_PROBES:
+        values = [f"@n.xp{probe}.xm.nsg13_lv_pmos[{quantity}]" for quantity in ("vgs", "vth", "gds")]
+        if any(value not in columns for value in values):
+            raise MeasureError(f"headroom_range.txt: probe {probe} is missing")
+        vgs, vth, gds = (float(columns[value][0]) for value in values)
+        if not gds > 0:
+            raise MeasureError(f"headroom_range.txt: probe {probe} conducts nothing")
+        overdrives.append(abs(vgs) - abs(vth))
+        resistances.append(1.0 / gds)
+    return measure.worst(overdrives, "min"), measure.worst(resistances, "max")
 
 
 def servo_operating_point(columns, name):
@@ -417,7 +520,7 @@ def switch_state(time, nets, probes, start, stop):
 def headroom():
     """Margins at 60 mV RF in the low range, least over the LO cycle and the three RF phases."""
     start, stop = average_window()
-    margins = {"gm": [], "switch": [], "bleed": [], "ifamp_low": [], "servo": []}
+    margins = {"gm": [], "switch": [], "bleed": [], "ifamp_low": [], "cmfb_low": [], "servo": []}
     switch_current, mixer_cm, settles, servo_errors, servo_currents = [], [], [], [], []
     for phase in PHASES:
         nets = read(f"headroom_nets_{phase}.txt")
@@ -435,7 +538,9 @@ def headroom():
         margins["gm"].append(least_probe_margin(time, probes, GM_PROBES, start, stop))
         margins["switch"].append(least_probe_margin(time, probes, sum(SWITCH_PROBES.values(), ()), start, stop))
         margins["bleed"].append(least_probe_margin(time, probes, BLEED_PROBES, start, stop))
-        margins["ifamp_low"].append(least_ifamp_margin(ifamp, start, stop))
+        check_if_probes(ifamp, f"headroom phase {phase}")
+        margins["ifamp_low"].append(least_if_margin(ifamp, IF_PROBES, start, stop))
+        margins["cmfb_low"].append(least_if_margin(ifamp, CMFB_PROBES, start, stop))
         margins["servo"].append(least_probe_margin(time, probes, SERVO_PROBES, start, stop))
         cm_error = 0.5 * (net_vector(nets, "mp") + net_vector(nets, "mn")) - net_vector(nets, "vref_m")
         servo_errors.append(measure.window_mean(time, cm_error, start, stop))
@@ -448,16 +553,19 @@ def headroom():
             settles.append(measure.check_settled(latest, earlier, SETTLE_TOLERANCE, f"headroom phase {phase}"))
         switch_current.extend(sides)
         mixer_cm.append(cm)
-    high = least_ifamp_margin(read("headroom_ifamp_high.txt"))
+    ifamp_high = read("headroom_ifamp_high.txt")
+    check_if_probes(ifamp_high, "headroom high range")
+    high = least_if_margin(ifamp_high, IF_PROBES)
+    cmfb_high = least_if_margin(ifamp_high, CMFB_PROBES)
     servo_high_margin, servo_high_error = servo_operating_point(read("headroom_servo_high.txt"), "headroom high range")
     margins["servo"].append(servo_high_margin)
     servo_errors.append(servo_high_error)
-    on_state = read("headroom_range.txt")
-    overdrive = abs(on_state["range_vgs"][0]) - abs(on_state["range_vth"][0])
-    resistance = 1.0 / on_state["range_gds"][0]
+    overdrive, resistance = range_switch_state(read("headroom_range.txt"))
     figures = {f"{group}_margin_v": measure.worst(values, "min") for group, values in margins.items()}
     figures["ifamp_high_margin_v"] = high
     figures["ifamp_margin_v"] = measure.worst((figures["ifamp_low_margin_v"], high), "min")
+    figures["cmfb_high_margin_v"] = cmfb_high
+    figures["cmfb_margin_v"] = measure.worst((figures["cmfb_low_margin_v"], cmfb_high), "min")
     figures.update({
         "isw_ma": float(np.mean(switch_current)) * 1e3,
         "isw_least_side_ma": measure.worst(switch_current, "min") * 1e3,

@@ -348,3 +348,27 @@ def test_crossing_dip_without_crossings_fails():
     time = np.linspace(0, 2e-9, 2001)
     with pytest.raises(MeasureError, match="crossings"):
         measure.crossing_dip(time, np.full_like(time, 1.1), np.full_like(time, 0.7), 1e-9, 2e-9)
+
+
+# DC LOOP GAIN
+
+def test_dc_loop_gain_of_a_two_pole_loop():
+    frequency = np.logspace(2, 10, 161)
+    assert measure.dc_loop_gain_db(frequency, two_pole_loop(frequency, dc_gain=50.0)) == pytest.approx(20 * math.log10(50.0), abs=0.01)
+    assert measure.dc_loop_gain_db(frequency, -two_pole_loop(frequency, dc_gain=20.0)) == pytest.approx(26.02, abs=0.01)
+
+
+def test_dc_loop_gain_above_the_first_pole_fails():
+    frequency = np.logspace(4, 10, 121)
+    with pytest.raises(MeasureError, match="misses its DC value"):
+        measure.dc_loop_gain_db(frequency, two_pole_loop(frequency, pole1=1e4))
+
+
+def test_dc_loop_gain_of_a_garbled_sweep_fails():
+    frequency = np.logspace(2, 10, 161)
+    with pytest.raises(MeasureError):
+        measure.dc_loop_gain_db(frequency[::-1], two_pole_loop(frequency))
+    with pytest.raises(MeasureError):
+        measure.dc_loop_gain_db(frequency[:1], two_pole_loop(frequency[:1]))
+    with pytest.raises(MeasureError):
+        measure.dc_loop_gain_db(frequency, np.full(len(frequency), np.nan))

@@ -518,6 +518,12 @@ PROBE_DEVICES = {
     "probe_servo_mirror": ("lobmix_servo", ("M18", "M19")),
     "probe_servo_driver": ("lobmix_servo", ("M10",)),
     "probe_servo_diode": ("lobmix_servo", ("M9",)),
+    "probe_if_input": ("lobmix_ifhalf", ("M1", "M2")),
+    "probe_if_tail": ("lobmix_ifhalf", ("M5",)),
+    "probe_range": ("lobmix_ifhalf", ("MR",)),
+    "probe_cmfb_pair": ("lobmix_cmfb", ("M1", "M2")),
+    "probe_cmfb_load": ("lobmix_cmfb", ("M3", "M4")),
+    "probe_cmfb_tail": ("lobmix_cmfb", ("M5", "M6")),
 }
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -531,10 +537,10 @@ def device_sizes(text, pattern):
 
 
 def test_every_probe_has_the_size_of_its_devices():
-    probes = device_sizes((ROOT / "benches/probes.inc").read_text(), r"^\.subckt (\w+) d g s b\nXM d g s b (\w+) (.*)$")
+    probes = device_sizes((ROOT / "benches/probes.inc").read_text(), r"^\.subckt (\w+) d g s b\n(?:\* copies .*\n)?XM d g s b (\w+) (.*)$")
     assert set(probes) == set(PROBE_DEVICES)
     for probe, (cell, devices) in PROBE_DEVICES.items():
-        schematic = device_sizes((ROOT / f"cells/{cell}.sch").read_text(), r"\{name=(M\d+) (?=.*model=(\w+))(.*)\}")
+        schematic = device_sizes((ROOT / f"cells/{cell}.sch").read_text(), r"\{name=(M\w+) (?=.*model=(\w+))(.*)\}")
         for device in devices:
             assert schematic[device] == probes[probe], f"{probe} differs from {device} of {cell}"
 
@@ -591,3 +597,102 @@ def test_range_step_without_its_three_edges_fails(run_folder):
     range_step_run(run_folder, edges=(0.2e-6, 2.0e-6, 12.0e-6))
     with pytest.raises(MeasureError, match="RANGE"):
         post.rangestep()
+
+
+# COMMON-MODE LOOP AND IF AMPLIFIER PROBES
+
+def test_common_mode_state_from_stab_files(run_folder):
+    def one_pole(frequency):
+        return 30.0 / (1 + 1j * frequency / 1e5)
+
+    for load in post.STAB_LOADS:
+        stab_files(run_folder, "cm", load, zs=300.0, zl=20e3, loop_gain_function=one_pole)
+    write_columns(run_folder / "stab_cm_op.txt", {"v(ifp)": np.array([0.66]), "v(ifn)": np.array([0.64]), "v(xdut.vref_cm)": np.array([0.662])})
+    state = post.common_mode_state()
+    assert state["cm_gain_db"] == pytest.approx(20 * math.log10(30.0), abs=0.01)
+    assert state["cm_error_mv"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_output_cm_error_is_a_magnitude():
+    low = {"v(ifp)": np.array([0.60]), "v(ifn)": np.array([0.62]), "v(xdut.vref_cm)": np.array([0.6])}
+    high = {"v(ifp)": np.array([0.60]), "v(ifn)": np.array([0.58]), "v(xdut.vref_cm)": np.array([0.6])}
+    assert post.output_cm_error(low) == pytest.approx(0.01)
+    assert post.output_cm_error(high) == pytest.approx(0.01)
+
+
+def test_output_cm_error_without_reference_fails():
+    with pytest.raises(MeasureError, match="vref_cm"):
+        post.output_cm_error({"v(ifp)": np.array([0.6]), "v(ifn)": np.array([0.6])})
+
+
+def if_probe_point(shift=0.0, triode=None):
+    """An operating point of the IF amplifier's nets and probes that copy them."""
+    nets = {
+        "vdd": 1.2, "vr": 0.80, "xcore.vbn": 0.45, "xcore.vref_cm": 0.62, "xcore.rng_b": 0.0,
+        "xcore.mp": 0.90, "xcore.mn": 0.90,
+    }
+    for side in "pn":
+        half = f"xcore.xif.xhalf{side}"
+        nets.update({f"{half}.mirror": 0.62, f"{half}.vg": 0.80, f"{half}.tail": 0.40, f"{half}.stage1": 0.62, f"{half}.range_drain": 0.89})
+    nets.update({
+        "xcore.xif.xcmfb.mirror": 0.55, "xcore.xif.xcmfb.load": 0.70, "xcore.xif.xcmfb.sense": 0.62,
+        "xcore.xif.xcmfb.reference_source": 0.28, "xcore.xif.xcmfb.sense_source": 0.28,
+    })
+    columns = {("v(vdd)" if net == "vdd" else f"v(xdut.{net})"): np.array([value]) for net, value in nets.items()}
+    for probe, (kind, drain, gate, source) in post.IF_AMPLIFIER_PROBES.items():
+        level = {None: 0.0, **nets}
+        vds = level[drain] - level[source] + (shift if probe == "cm2" else 0.0)
+        vgs = level[gate] - level[source]
+        prefix = f"@n.xp{probe}.xm.nsg13_lv_{kind}"
+        columns[f"{prefix}[vds]"] = np.array([vds])
+        columns[f"{prefix}[vgs]"] = np.array([vgs])
+        columns[f"{prefix}[vdss]"] = np.array([0.1 * (1 if kind == "nmos" else -1)])
+    if triode:
+        probe, margin = triode
+        kind = post.IF_AMPLIFIER_PROBES[probe][0]
+        vds = columns[f"@n.xp{probe}.xm.nsg13_lv_{kind}[vds]"][0]
+        columns[f"@n.xp{probe}.xm.nsg13_lv_{kind}[vdss]"] = np.array([abs(vds) - margin]) * np.sign(vds)
+    return columns
+
+
+def test_if_margins_pick_the_least_device():
+    columns = if_probe_point(triode=("cm3", -0.02))
+    post.check_if_probes(columns, "case")
+    assert post.least_if_margin(columns, post.CMFB_PROBES) == pytest.approx(-0.02)
+    assert post.least_if_margin(columns, post.IF_PROBES) == pytest.approx(0.12)
+    columns = if_probe_point(triode=("if5n", 0.03))
+    assert post.least_if_margin(columns, post.IF_PROBES) == pytest.approx(0.03)
+    assert post.least_if_margin(columns, post.CMFB_PROBES) == pytest.approx(0.17)
+
+
+def test_if_probe_off_its_nets_fails():
+    with pytest.raises(MeasureError, match="probe cm2 vds"):
+        post.check_if_probes(if_probe_point(shift=5e-3), "case")
+
+
+def test_if_probe_missing_fails():
+    columns = if_probe_point()
+    del columns["@n.xpcm6.xm.nsg13_lv_nmos[vdss]"]
+    with pytest.raises(MeasureError, match="xpcm6"):
+        post.least_if_margin(columns, post.CMFB_PROBES)
+
+
+def range_columns(first, second):
+    columns = {}
+    for probe, (vgs, vth, gds) in zip(post.RANGE_PROBES, (first, second)):
+        for quantity, value in (("vgs", vgs), ("vth", vth), ("gds", gds)):
+            columns[f"@n.xp{probe}.xm.nsg13_lv_pmos[{quantity}]"] = np.array([value])
+    return columns
+
+
+def test_range_switch_takes_the_weaker_half_in_both_orders():
+    strong, weak = (-0.90, -0.40, 1e-2), (-0.80, -0.42, 5e-3)
+    for first, second in ((strong, weak), (weak, strong)):
+        overdrive, resistance = post.range_switch_state(range_columns(first, second))
+        assert overdrive == pytest.approx(0.38)
+        assert resistance == pytest.approx(200.0)
+
+
+def test_range_switch_that_conducts_nothing_fails():
+    with pytest.raises(MeasureError, match="conducts nothing"):
+        post.range_switch_state(range_columns((-0.9, -0.4, 1e-2), (-0.9, -0.4, 0.0)))
