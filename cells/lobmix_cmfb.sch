@@ -10,7 +10,10 @@ N -1400 -640 -200 -640 {}
 N -200 -640 400 -640 {}
 N -1400 520 -200 520 {}
 N -200 520 400 520 {}
-N 400 520 900 520 {}
+N 400 520 600 520 {}
+N 600 520 700 520 {}
+N 700 520 800 520 {}
+N 800 520 900 520 {}
 N -1400 -300 -1000 -300 {}
 N -1000 -300 -600 -300 {}
 N -1000 -300 -1000 -270 {}
@@ -54,10 +57,19 @@ N -260 330 -260 430 {}
 N -260 430 340 430 {}
 N 340 430 340 330 {}
 N 340 330 360 330 {}
-N 400 -450 900 -450 {}
+N 400 -450 600 -450 {}
+N 600 -450 700 -450 {}
+N 700 -450 800 -450 {}
+N 800 -450 900 -450 {}
 N 900 -450 1000 -450 {}
 N 900 -450 900 -410 {}
 N 900 -350 900 520 {}
+N 600 -450 600 -410 {}
+N 600 -350 600 520 {}
+N 700 -450 700 -410 {}
+N 700 -350 700 520 {}
+N 800 -450 800 -410 {}
+N 800 -350 800 520 {}
 C {iopin.sym} -1400 -640 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1400 520 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -1400 -300 0 0 {name=p3 lab=op}
@@ -99,8 +111,12 @@ T {2 unit fingers, 20 uA} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 330 0 0 {name=M6 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 330 0 1 {name=l6 lab=VSS}
 T {2 unit fingers, 20 uA} 540 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -380 0 0 {name=CV model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
-T {3.5 pF, dominant pole of the CM loop} 930 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -380 0 0 {name=CV1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -380 0 0 {name=CV2 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -380 0 0 {name=CV3 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CV4 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {3.5 pF in four 24 um units,
+dominant pole of the CM loop} 930 -390 0 0 0.2 0.2 {}
 C {lab_wire.sym} 300 -40 0 0 {name=l7 lab=sense}
 C {lab_wire.sym} 100 -440 0 0 {name=l8 lab=mirror}
 C {lab_wire.sym} -200 -450 0 0 {name=l9 lab=load}
