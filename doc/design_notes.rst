@@ -1211,3 +1211,66 @@ that prints every probe beside the channel device it copies, read by instance na
 schematic, from a scratch deck that the project does not keep: all 84 pairs of Vds, Vdsat,
 Vgs, Vth and gds agreed to the printed digits. In the transient the post-processing
 holds each probe's Vds and mean Vgs to the channel's nets within 1 mV.
+
+CMFB layout
+~~~~~~~~~~~
+
+layout/lobmix_cmfb.tcl draws the CMFB from the kit's generators, placed and strapped by hand.
+The NMOS row holds the input pair as D M1 M2 M2 M1 D (two four-finger units a device, 6 um
+fingers) and, beside it, the tails as D M5 M6 D. The PMOS row above holds the mirror as
+D M3 M4 M4 M3 D (two two-finger units a device) in one n-well. Units share their guard rings,
+and every dummy is the same generated unit with all its terminals shorted to its ring. The
+sense resistors are eight 49.25 um units a side, interleaved A B A B between two shorted
+dummies; A links sit on Metal3 at the pads and B links 1 um further out, so neither side's
+chain crosses the other's. RD is four 32.5 um units in series below the tails and RL one unit
+beside the mirror. CS1 and CS2 sit below the sense resistors, and CV is four 24 um units in a
+2 x 2 block below the pair, because the generator draws a MIM of at most 30 um a side; the
+schematic carries the same four units (CV1 to CV4).
+
+The cell is 112.6 um by 124.3 um (13,995 um2), most of it the sense resistors and CV. Its
+extraction holds 382 fF of wiring capacitance. No wire estimate of lobmix_core lies inside the
+CMFB (cw_ifp and cw_ifn are routes between cells), so none was dropped.
+
+Every current in the cell is at most 40 uA, so the narrowest straps carry at least 15 times
+margin against the kit's limits (SG13G2 Process Specification, section 2.15):
+
+| Strap | Current (ff_hot) | Layer, width | Cuts | Limit |
+|---|---|---|---|---|
+| VDD, VSS tracks | 40 uA | Metal3, 0.6 um | one via2 a tie | 1.2 mA, 0.4 mA a cut |
+| drain and source bars of a pair unit | 10 uA | Metal3, 0.4 um | one via2 a stripe, one via3 | 0.8 mA |
+| risers to the tracks | 20 uA at most | Metal4, 0.36 um | one via3 each end | 0.6 mA |
+| resistor links and drops | 20 uA | Metal2, 0.38 um; Metal3, 0.4 um | one via2 | 0.6 mA |
+| gate drops | none at DC | Metal2, 0.2 to 3.8 um | one via2 | |
+
+While drawing, three faults were met and mended:
+
+- **Gate drops left notches.** A 0.4 um Metal2 drop at the unit's centre sat between two
+  fingers' via landings on the gate bar and left 0.1 um notches (M2.b). Each drop now lies
+  on one finger and is exactly as wide as that finger's landing.
+- **NMOS stripes too close to the gate bars.** With the stripes' vias at 100 % the Metal2
+  ends of the 2 um pair came 0.15 um from the gate bars (M2.b). They are at 80 %, as the
+  PMOS already were.
+- **RD's first unit shorted to VSS.** Its Metal2 drop to reference_source ran through the via
+  stack that ties the left tail dummy to VSS, and LVS found reference_source and
+  sense_source merged into VSS. RD moved 1 um to the right.
+
+The CMFB's analog configuration, signoff/lobmix_cmfb.toml, lists the cell with its layout
+and runs the stab bench with the other cells as schematics. Its inner-wiring file,
+spice/wires_core_schematic.spice, holds both the mixer core's and the LO buffer's extracted
+wiring, because neither is extracted there. `signoff run signoff/lobmix_cmfb.toml` on commit
+1a980af with that file gave SIGNOFF PASS: DRC, LVS and extraction passed and
+cmfb_stability read 52.6 deg at ss_cold in the high range (six values from 52.6 to 77.0 deg),
+in 162 CPU-seconds (159 user, 3 system).
+
+With the CMFB's layout key in signoff/lobmix.toml (mixer, LO buffer and CMFB extracted),
+`signoff sim signoff/lobmix.toml stab --corner C` gave:
+
+| Corner | cm_loop_gain low / high | output_cm_error low / high | cmfb_stability | if_loop_stability |
+|---|---|---|---|---|
+| tt | 28.4 / 38.2 dB | 3.7 / 11.8 mV | 53.3 deg | 57.4 deg |
+| ss_cold | 29.8 / 40.8 dB | 5.6 / 11.9 mV | 53.1 deg | 62.4 deg |
+| ff_hot | 26.4 / 32.6 dB | 1.6 / 10.8 mV | 53.7 deg | 52.7 deg |
+
+The headroom bench at ff_hot on the same netlists read every CMFB probe through the
+extracted cell's labelled nets and gave cmfb_headroom 0.064 V, as on the schematic, and
+model_figures at tt ran with the CMFB extracted (model_offset 13.48 mV).
