@@ -1274,3 +1274,63 @@ With the CMFB's layout key in signoff/lobmix.toml (mixer, LO buffer and CMFB ext
 The headroom bench at ff_hot on the same netlists read every CMFB probe through the
 extracted cell's labelled nets and gave cmfb_headroom 0.064 V, as on the schematic, and
 model_figures at tt ran with the CMFB extracted (model_offset 13.48 mV).
+
+IF half layout
+~~~~~~~~~~~~~~
+
+layout/lobmix_ifhalf.tcl draws one IF half in the same manner as the CMFB. The rows, bottom
+to top:
+
+- M7 as four ten-finger units on o, below the VSS track.
+- The input pair as D M1 M2 M2 M1 D (two four-finger 5 um units a device) and, beside it,
+  M5 as D M5 M5 D.
+- The mirror as D M3 M4 M4 M3 D (two five-finger 6 um units a device) in one n-well.
+- M6 as D M6 M6 M6 M6 D (six-finger 10 um units) in a second n-well.
+
+To the left stand the input resistors, unit for unit in series and interleaved as
+D A F A F A A B A A F A F A F A D, with Rin_a (A) nine 21.6 um units, Rf (F) five 21.74 um
+units and Rin_b (B) one 21 um unit, all 1 um wide. The range PMOS sits below them in its own
+n-well, whose ring is on m, with the Miller switch MS beside it. RY1 and RY2 are eight
+49.25 um units each, interleaved as the CMFB's sense resistors. CC2A and CC2B are four
+21 um units each in 2 x 2 blocks, and CC (26 um) stands beside them with RZ above it.
+LVS matches the four units of CC2A and of CC2B against the schematic's one 42 um device
+each, so the IF half's schematic is unchanged; only its inner nets are labelled.
+
+The cell is 151.4 um by 123.8 um (18,749 um2) with 672 fF of extracted wiring. No wire
+estimate of lobmix_core lies inside the IF half, so none was dropped. The only fault met
+while drawing was the Miller switch's single gate landing, whose Metal2 alone was below the
+0.144 um2 minimum area (M2.d); a small Metal2 patch widens it.
+
+The output branch sets the straps. Its current is 400 uA at tt (the schematic's M7), at
+most about 0.5 mA at ff_hot (not measured in the layout):
+
+| Strap | Current | Layer, width | Cuts | Limit |
+|---|---|---|---|---|
+| o tracks | 0.5 mA | Metal3, 0.4 um | | 0.8 mA |
+| o riser between the M6 and M7 rows | 0.5 mA | Metal4, 1.2 um | two via3 each end | 2.4 mA, 0.8 mA |
+| VDD track above M6, with the pin | 0.6 mA | Metal3, 0.8 um | | 1.6 mA |
+| VDD riser to the mirror row | 80 uA | Metal4, 1.0 um | two via3 each end | |
+| VSS track | 0.6 mA | Metal3, 0.6 um | | 1.2 mA |
+| M6 and M7 unit bars and risers | 0.13 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.4 mA a cut |
+| pair, M5 and mirror straps | 40 uA at most | as the CMFB's | | |
+
+`signoff run signoff/lobmix_ifhalf.toml` on commit 2d5b8f6 gave SIGNOFF PASS: DRC, LVS and
+extraction passed and if_loop_stability read 48.3 deg at ff_hot in the low range (six values
+from 48.3 to 76.9 deg), in 498 CPU-seconds. The extracted IF half costs the low range about
+4 degrees against the schematic's 52.7 deg.
+
+Circuit faults in the drawn IF half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the IF half is extracted, a patch to its schematic alone no longer reaches any bench
+(G3). Both circuit faults therefore patch cells/lobmix_ifhalf.sch and
+layout/lobmix_ifhalf.tcl together, so that LVS still passes and the extraction carries the
+slip, and their [[fault]] entries build with `make netlists layouts extracted`:
+
+- tests/faults/miller_to_mirror.patch takes CC's top plate off the stage1 strap under the
+  capacitor blocks and brings it through a TopVia1 and a Metal5 riser to the mirror track,
+  which it lengthens to reach CC. The patched extraction holds `cap_cmim mirror net1`.
+- tests/faults/input_pair_default_length.patch sets the pair's unit length to 0.13 um in the
+  script as in the schematic. The tracks of the rows above do not follow the pair's pitch, so
+  the narrower pair still strapped cleanly. The patched extraction holds the pair at
+  l=0.13u, w=40u, ng=8.

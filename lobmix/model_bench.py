@@ -175,12 +175,59 @@ def channel_ends(nets, x_node):
     return x_node in ends and bool(ends & {"mp", "mn"})
 
 
+def merge_series_resistors(devices):
+    """rppd units in series, as a layout draws a long resistor, joined into one device of their summed length.
+
+    A net that only two rppd ends of equal width touch is inner to a chain. The ends' own
+    resistance of the units in between is left out, a fraction of a percent for these units.
+    """
+    devices = list(devices)
+    while True:
+        uses = {}
+        for device in devices:
+            for net in device[1]:
+                uses[net] = uses.get(net, 0) + 1
+        join = None
+        for net, count in uses.items():
+            if count != 2:
+                continue
+            ends = [device for device in devices if device[2] == "rppd" and net in device[1][:2]]
+            if len(ends) == 2 and ends[0] is not ends[1] and ends[0][3].get("w") == ends[1][3].get("w"):
+                join = net, ends
+                break
+        if join is None:
+            return devices
+        net, (first, second) = join
+        outer = [end for end in first[1][:2] + second[1][:2] if end != net]
+        if len(outer) != 2:
+            return devices
+        length = number(first[3]["l"]) + number(second[3]["l"])
+        merged = (first[0], outer + first[1][2:], "rppd", {**first[3], "l": f"{length * 1e6:.6g}u"})
+        devices = [device for device in devices if device is not first and device is not second] + [merged]
+
+
+def channel(device):
+    """Both channel ends of a MOS device, which an extraction may write in either order."""
+    return {device[1][0], device[1][2]}
+
+
 def inverting_input(half):
-    """The IF opamp's inverting input: the gate of the input device whose source it shares with the one on vr."""
+    """The IF opamp's inverting input: the gate of the device that matches the one on vr and shares a channel end with it.
+
+    The tail device shares that end too, so the partner is told apart by its width and length.
+    """
     nmos = [device for device in half if device[2] == "sg13_lv_nmos"]
-    tails = {device[1][2] for device in nmos if device[1][1] == "vr"}
-    gates = {device[1][1] for device in nmos if device[1][2] in tails and device[1][1] != "vr"}
-    if len(tails) != 1 or len(gates) != 1:
+    on_vr = [device for device in nmos if device[1][1] == "vr"]
+    if len(on_vr) != 1:
+        raise MeasureError("no single IF input pair with one device on vr in lobmix_ifhalf")
+    reference = on_vr[0]
+    size = (reference[3].get("w"), reference[3].get("l"))
+    gates = {
+        device[1][1] for device in nmos
+        if device is not reference and device[1][1] != "vr" and channel(device) & channel(reference)
+        and (device[3].get("w"), device[3].get("l")) == size
+    }
+    if len(gates) != 1:
         raise MeasureError("no single IF input pair with one device on vr in lobmix_ifhalf")
     return gates.pop()
 
@@ -192,7 +239,7 @@ def channel_devices(text):
     itself, so only port names are taken as given.
     """
     mixer = cell_devices(text, "lobmix_mixer")
-    half = cell_devices(text, "lobmix_ifhalf")
+    half = merge_series_resistors(cell_devices(text, "lobmix_ifhalf"))
     inn = inverting_input(half)
     found = {
         "gm_p": pick(mixer, "sg13_lv_nmos", lambda nets: nets[1] == "rfp" and "xp" in (nets[0], nets[2]), "Gm device on rfp", "lobmix_mixer"),
@@ -207,11 +254,13 @@ def channel_devices(text):
         "range_switch": pick(half, "sg13_lv_pmos", lambda nets: nets[1] == "rng_b", "range switch", "lobmix_ifhalf"),
         "input_pair": pick(half, "sg13_lv_nmos", lambda nets: nets[1] in (inn, "vr"), "input pair", "lobmix_ifhalf"),
     }
-    inputs = {device[1][2] for device in found["input_pair"]}
-    found["mirror"] = pick(half, "sg13_lv_pmos", lambda nets: nets[0] != nets[1] and nets[0] in {device[1][0] for device in found["input_pair"]}
-                           and nets[1] in {device[1][0] for device in found["input_pair"]}, "input pair load", "lobmix_ifhalf")
-    if len(inputs) != 1:
+    pair = found["input_pair"]
+    tails = channel(pair[0]) & channel(pair[-1])
+    if len(pair) != 2 or len(tails) != 1:
         raise MeasureError("the IF input pair does not share one tail")
+    drains = (channel(pair[0]) | channel(pair[1])) - tails
+    found["mirror"] = pick(half, "sg13_lv_pmos", lambda nets: nets[1] in drains and nets[1] not in (nets[0], nets[2])
+                           and bool({nets[0], nets[2]} & drains), "input pair load", "lobmix_ifhalf")
     return found, {"inn": inn}
 
 

@@ -231,6 +231,36 @@ def test_inverting_input_found_by_connections():
     assert model_bench.inverting_input(model_bench.cell_devices(renamed, "lobmix_ifhalf")) == "net9"
 
 
+def test_inverting_input_with_channel_ends_swapped():
+    swapped = HALF.replace("XM5 net5 vbn VSS VSS", "XM5 VSS vbn net5 VSS").replace("XM1 net3 net1 net5", "XM1 net5 net1 net3")
+    swapped = swapped.replace("XM4 net4 net3 VDD VDD", "XM4 VDD net3 net4 VDD")
+    assert model_bench.inverting_input(model_bench.cell_devices(swapped, "lobmix_ifhalf")) == "net1"
+    devices, inner = model_bench.channel_devices(swapped)
+    assert [device[0] for device in devices["input_pair"]] == ["xm1", "xm2"]
+    assert [device[0] for device in devices["mirror"]] == ["xm4"]
+
+
+def test_inverting_input_needs_a_matched_partner():
+    half = model_bench.cell_devices(HALF.replace("XM1 net3 net1 net5 VSS sg13_lv_nmos w=40u", "XM1 net3 net1 net5 VSS sg13_lv_nmos w=20u"), "lobmix_ifhalf")
+    with pytest.raises(MeasureError):
+        model_bench.inverting_input(half)
+
+
+def test_series_units_found_as_one_resistor():
+    units = HALF.replace("XRF fb net1 VSS rppd w=1u l=108.7u m=1 b=0",
+                         "XRF1 fb net20 VSS rppd w=1u l=21.74u m=1 b=0\nXRF2 net21 net20 VSS rppd w=1u l=43.48u m=1 b=0\nXRF3 net21 net1 VSS rppd w=1u l=43.48u m=1 b=0")
+    devices, inner = model_bench.channel_devices(units)
+    assert len(devices["r_f"]) == 1
+    assert model_bench.number(devices["r_f"][0][3]["l"]) == pytest.approx(108.7e-6)
+    assert set(devices["r_f"][0][1][:2]) == {"fb", "net1"}
+    assert [device[0] for device in devices["r_in_a"]] == ["xra"]
+
+
+def test_series_merge_keeps_a_net_with_a_third_device():
+    devices = model_bench.merge_series_resistors(model_bench.cell_devices(HALF, "lobmix_ifhalf"))
+    assert sorted(device[0] for device in devices if device[2] == "rppd") == ["xra", "xrb", "xrf"]
+
+
 def test_inverting_input_needs_the_pair():
     half = model_bench.cell_devices(HALF.replace("XM2 net4 vr net5", "XM2 net4 vr net6"), "lobmix_ifhalf")
     with pytest.raises(MeasureError):

@@ -39,8 +39,8 @@ datasheet.
 | lobmix_mixer | cells/lobmix_mixer.sch, layout/lobmix_mixer.tcl | the RF core: Gm pair with gate bias, switch quad, RL and Cpole, two bleed halves |
 | lobmix_servo | cells/lobmix_servo.sch | bleed servo: senses the M+/M- common mode through NMOS followers into a PMOS-input OTA, drives the bleed gate through a mirror |
 | lobmix_ind | spice/lobmix_ind.spice | lumped centre-tapped inductor, Q = 10, split tap with Cmid |
-| lobmix_ifhalf | cells/lobmix_ifhalf.sch | two-stage Miller opamp, Rf, Rin_a, switched Rin_b |
-| lobmix_cmfb | cells/lobmix_cmfb.sch | output CM sense and amplifier driving both halves |
+| lobmix_ifhalf | cells/lobmix_ifhalf.sch, layout/lobmix_ifhalf.tcl | two-stage Miller opamp, Rf, Rin_a, switched Rin_b |
+| lobmix_cmfb | cells/lobmix_cmfb.sch, layout/lobmix_cmfb.tcl | output CM sense and amplifier driving both halves |
 | lobmix_rangebuf | cells/lobmix_rangebuf.sch | two inverters |
 | lobmix_ifamp, lobmix_core, lobmix | spice/ | levels above the leaf cells, estimates of the routes between cells |
 | lobmix_inner_wires | spice/wires_*.spice | empty with both drawn cells extracted; in the analog configuration of one drawn cell, the other cell's extracted wiring as an estimate |
