@@ -1334,3 +1334,32 @@ slip, and their [[fault]] entries build with `make netlists layouts extracted`:
   script as in the schematic. The tracks of the rows above do not follow the pair's pitch, so
   the narrower pair still strapped cleanly. The patched extraction holds the pair at
   l=0.13u, w=40u, ng=8.
+
+Each fault was applied with `patch -p1` to a copy of the worktree at commit 2d5b8f6 (the
+model fix of commit 8bc3cd4 copied in for the second), built with
+`make netlists layouts extracted` (LVS passed in `signoff extract` for both), and its row's
+bench was run with signoff sim at the named corners; `signoff run --only faults` was not run.
+
+| Fault | Command | Figure on the patched copy | Without the patch |
+|---|---|---|---|
+| miller_to_mirror | `signoff sim signoff/lobmix.toml stab --corner ff_hot` | if_loop_stability -76.5 deg (high range), -5.2 deg (low range) | 49.9 deg |
+| input_pair_default_length | `signoff sim signoff/lobmix.toml model_figures --corner tt`, then `--corner ff_hot` | model_offset 22.00 mV at tt, 21.80 mV at ff_hot | 13.48 mV at tt |
+
+Model bench on the extracted IF half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The model bench stopped on the extracted IF half.** It took the inverting input as the
+  gate of the device whose source it shares with the device on vr, but the merged extraction
+  writes M5 with its source first, so the tail device also matched and the search found two
+  inputs. The partner is now the device of the vr device's width and length that shares a
+  channel end with it, and the mirror load is found by either channel end.
+- **No single Rf, Rin_a or Rin_b in the extraction.** The layout draws each as units in
+  series, and the model looked for one resistor between fb (or m) and the inverting input.
+  Series rppd units of one width whose inner net touches nothing else are now joined into
+  one device of their summed length before the search. The ends of the inner units are left
+  out of the resistance, which moves Rf/Rin by well under 1 %.
+
+With both fixes, `signoff sim signoff/lobmix.toml model_figures --corner tt` with all four
+drawn cells extracted gave model_offset 13.48 mV (13.48 mV with the IF half as a schematic)
+and `signoff sim signoff/lobmix.toml model --corner tt` gave model_agreement 0.48 dB
+(transistors 26.39 dB, model 26.88 dB, Rin 5.01 kOhm, Rf 28.0 kOhm).
