@@ -1314,9 +1314,9 @@ most about 0.5 mA at ff_hot (not measured in the layout):
 | M6 and M7 unit bars and risers | 0.13 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.4 mA a cut |
 | pair, M5 and mirror straps | 40 uA at most | as the CMFB's | | |
 
-`signoff run signoff/lobmix_ifhalf.toml` on commit 2d5b8f6 gave SIGNOFF PASS: DRC, LVS and
+`signoff run signoff/lobmix_ifhalf.toml` on commit 1fc17a3 gave SIGNOFF PASS: DRC, LVS and
 extraction passed and if_loop_stability read 48.3 deg at ff_hot in the low range (six values
-from 48.3 to 76.9 deg), in 498 CPU-seconds. The extracted IF half costs the low range about
+from 48.3 to 76.9 deg), in 450 CPU-seconds (442 user, 8 system). The extracted IF half costs the low range about
 4 degrees against the schematic's 52.7 deg.
 
 Circuit faults in the drawn IF half
@@ -1363,3 +1363,24 @@ With both fixes, `signoff sim signoff/lobmix.toml model_figures --corner tt` wit
 drawn cells extracted gave model_offset 13.48 mV (13.48 mV with the IF half as a schematic)
 and `signoff sim signoff/lobmix.toml model --corner tt` gave model_agreement 0.48 dB
 (transistors 26.39 dB, model 26.88 dB, Rin 5.01 kOhm, Rf 28.0 kOhm).
+
+Rows with all four drawn cells extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mixer core, LO buffer, CMFB and IF half extracted in signoff/lobmix.toml (commit
+1fc17a3), single benches were run with `signoff sim signoff/lobmix.toml BENCH --corner C`:
+
+| Bench, corner | Figures |
+|---|---|
+| stab, tt | if_loop_stability 54.5 deg, cmfb_stability 54.4 deg, cm_loop_gain 28.4 / 38.2 dB, output_cm_error 3.7 / 11.8 mV (low / high) |
+| stab, ss_cold | if_loop_stability 59.5 deg, cmfb_stability 54.0 deg, cm_loop_gain 29.8 / 40.8 dB, output_cm_error 5.6 / 11.9 mV |
+| stab, ff_hot | if_loop_stability 49.9 deg, cmfb_stability 55.0 deg, cm_loop_gain 26.4 / 32.6 dB, output_cm_error 1.6 / 10.9 mV |
+| headroom, ss_cold | if_input_headroom 0.094 V, cmfb_headroom 0.133 V, range_switch_drive 0.328 V, every other headroom row as before |
+| ifbw, ss_cold and ff_hot | if_bandwidth 15.9 MHz (ss_cold, high range) and 27.0 MHz (ff_hot) |
+| cg, ss_cold | conversion_gain_low 8.86 dB, conversion_gain_high 26.99 dB |
+| model_figures and model, tt | model_offset 13.48 mV, model_agreement 0.48 dB |
+
+The headroom bench read every IF and CMFB probe through the extracted cells' labelled nets,
+with each probe's Vds and mean Vgs within 1 mV of the channel's nets. The other corners of
+headroom, cg and the model, and the flatness, p1db, offset, beat, nf, startup and rangestep
+benches, were not run with the IF half extracted.
