@@ -1301,18 +1301,20 @@ estimate of lobmix_core lies inside the IF half, so none was dropped. The only f
 while drawing was the Miller switch's single gate landing, whose Metal2 alone was below the
 0.144 um2 minimum area (M2.d); a small Metal2 patch widens it.
 
-The output branch sets the straps. Its current is 400 uA at tt (the schematic's M7), at
-most about 0.5 mA at ff_hot (not measured in the layout):
+The output branch sets the straps. At ff_hot in the high range the schematic's operating
+point (the stab deck with an added op, devices read by instance name) gives 0.645 mA in M7,
+0.636 mA in M6, 0.126 mA in M5 and 63 uA in each mirror device. The o tracks were first drawn
+0.4 um wide, which leaves 0.8 mA against those 0.645 mA; they are 0.6 um now.
 
-| Strap | Current | Layer, width | Cuts | Limit |
+| Strap | Current (ff_hot) | Layer, width | Cuts | Limit |
 |---|---|---|---|---|
-| o tracks | 0.5 mA | Metal3, 0.4 um | | 0.8 mA |
-| o riser between the M6 and M7 rows | 0.5 mA | Metal4, 1.2 um | two via3 each end | 2.4 mA, 0.8 mA |
-| VDD track above M6, with the pin | 0.6 mA | Metal3, 0.8 um | | 1.6 mA |
-| VDD riser to the mirror row | 80 uA | Metal4, 1.0 um | two via3 each end | |
-| VSS track | 0.6 mA | Metal3, 0.6 um | | 1.2 mA |
-| M6 and M7 unit bars and risers | 0.13 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.4 mA a cut |
-| pair, M5 and mirror straps | 40 uA at most | as the CMFB's | | |
+| o tracks | 0.65 mA | Metal3, 0.6 um | | 1.2 mA |
+| o riser between the M6 and M7 rows | 0.65 mA | Metal4, 1.2 um | two via3 each end | 2.4 mA, 0.8 mA |
+| VDD track above M6, with the pin | 0.76 mA | Metal3, 0.8 um | | 1.6 mA |
+| VDD riser to the mirror row | 0.13 mA | Metal4, 1.0 um | two via3 each end | 2 mA, 0.8 mA |
+| VSS track | 0.77 mA | Metal3, 0.6 um | | 1.2 mA |
+| M6 and M7 unit bars and risers | 0.16 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.8 mA, 0.4 mA a cut |
+| pair, M5 and mirror straps | 63 uA at most | as the CMFB's | one via3 | 0.4 mA a cut |
 
 `signoff run signoff/lobmix_ifhalf.toml` on commit 1fc17a3 gave SIGNOFF PASS: DRC, LVS and
 extraction passed and if_loop_stability read 48.3 deg at ff_hot in the low range (six values

@@ -396,11 +396,11 @@ track $y_mirror [expr {-2 * $mir_pitch}] [expr {2 * $mir_pitch + 0.5}]
 track $y_stage1 [expr {$x_st - 0.5}] [expr {1.5 * $pair_pitch}]
 track $y_tail [expr {-2 * $pair_pitch}] [expr {$x_t0 + 2.5 * $tail_pitch}]
 track $y_vss $x_left $x_right 0.6
-track $y_o_low [expr {-2 * $sink_pitch}] [expr {max($x_o_riser, $x_cc) + 0.6}]
+track $y_o_low [expr {-2 * $sink_pitch}] [expr {max($x_o_riser, $x_cc) + 0.6}] 0.6
 track $y_vbn_low [expr {-2 * $sink_pitch - 1.0}] [expr {$x_vbn_riser + 0.3}]
 track $y_vdd1 [expr {-3 * $mir_pitch}] [expr {$x_vdd_riser + 0.5}] 0.8
 track $y_stage1b [expr {$x_stage1_riser - 0.3}] [expr {2 * $out_pitch}]
-track $y_o_high [expr {-2 * $out_pitch}] [expr {$x_o_riser + 0.6}]
+track $y_o_high [expr {-2 * $out_pitch}] [expr {$x_o_riser + 0.6}] 0.6
 track $y_vdd2 [expr {-3 * $out_pitch}] [expr {$x_vdd_riser + 0.5}] 0.8
 track $y_m [expr {$x_r0 + $r_pitch - 0.3}] [expr {$x_mr_tie + 0.3}]
 track $y_fb [expr {$x_r0 + 2 * $r_pitch - 0.3}] [expr {$x_r0 + 2 * $r_pitch + 1.5}]
