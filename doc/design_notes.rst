@@ -1296,7 +1296,7 @@ n-well, whose ring is on m, with the Miller switch MS beside it. RY1 and RY2 are
 LVS matches the four units of CC2A and of CC2B against the schematic's one 42 um device
 each, so the IF half's schematic is unchanged; only its inner nets are labelled.
 
-The cell is 151.4 um by 123.8 um (18,749 um2) with 672 fF of extracted wiring. No wire
+The cell is 151.4 um by 123.8 um (18,749 um2) with 677 fF of extracted wiring. No wire
 estimate of lobmix_core lies inside the IF half, so none was dropped. The only fault met
 while drawing was the Miller switch's single gate landing, whose Metal2 alone was below the
 0.144 um2 minimum area (M2.d); a small Metal2 patch widens it.
@@ -1316,9 +1316,10 @@ point (the stab deck with an added op, devices read by instance name) gives 0.64
 | M6 and M7 unit bars and risers | 0.16 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.8 mA, 0.4 mA a cut |
 | pair, M5 and mirror straps | 63 uA at most | as the CMFB's | one via3 | 0.4 mA a cut |
 
-`signoff run signoff/lobmix_ifhalf.toml` on commit 1fc17a3 gave SIGNOFF PASS: DRC, LVS and
+`signoff run signoff/lobmix_ifhalf.toml` on commit 92357f2 gave SIGNOFF PASS: DRC, LVS and
 extraction passed and if_loop_stability read 48.3 deg at ff_hot in the low range (six values
-from 48.3 to 76.9 deg), in 450 CPU-seconds (442 user, 8 system). The extracted IF half costs the low range about
+from 48.3 to 76.9 deg), in 471 CPU-seconds (464 user, 7 system). The same run on commit
+1fc17a3, with the o tracks at 0.4 um, gave 48.3 deg as well. The extracted IF half costs the low range about
 4 degrees against the schematic's 52.7 deg.
 
 Circuit faults in the drawn IF half
@@ -1370,7 +1371,8 @@ Rows with all four drawn cells extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the mixer core, LO buffer, CMFB and IF half extracted in signoff/lobmix.toml (commit
-1fc17a3), single benches were run with `signoff sim signoff/lobmix.toml BENCH --corner C`:
+1fc17a3), single benches were run with `signoff sim signoff/lobmix.toml BENCH --corner C`. The IF half's
+o tracks were 0.4 um wide in these runs:
 
 | Bench, corner | Figures |
 |---|---|
@@ -1378,9 +1380,13 @@ With the mixer core, LO buffer, CMFB and IF half extracted in signoff/lobmix.tom
 | stab, ss_cold | if_loop_stability 59.5 deg, cmfb_stability 54.0 deg, cm_loop_gain 29.8 / 40.8 dB, output_cm_error 5.6 / 11.9 mV |
 | stab, ff_hot | if_loop_stability 49.9 deg, cmfb_stability 55.0 deg, cm_loop_gain 26.4 / 32.6 dB, output_cm_error 1.6 / 10.9 mV |
 | headroom, ss_cold | if_input_headroom 0.094 V, cmfb_headroom 0.133 V, range_switch_drive 0.328 V, every other headroom row as before |
+| headroom, ff_hot | if_input_headroom 0.101 V, cmfb_headroom 0.064 V, range_switch_drive 0.613 V, switch_headroom 0.037 V |
 | ifbw, ss_cold and ff_hot | if_bandwidth 15.9 MHz (ss_cold, high range) and 27.0 MHz (ff_hot) |
 | cg, ss_cold | conversion_gain_low 8.86 dB, conversion_gain_high 26.99 dB |
 | model_figures and model, tt | model_offset 13.48 mV, model_agreement 0.48 dB |
+
+With the 0.6 um o tracks (commit 92357f2) the stab bench at ff_hot gave if_loop_stability
+49.9 deg and cmfb_stability 55.3 deg.
 
 The headroom bench read every IF and CMFB probe through the extracted cells' labelled nets,
 with each probe's Vds and mean Vgs within 1 mV of the channel's nets. The other corners of
