@@ -1342,6 +1342,9 @@ Each fault was applied with `patch -p1` to a copy of the worktree at commit 2d5b
 model fix of commit 8bc3cd4 copied in for the second), built with
 `make netlists layouts extracted` (LVS passed in `signoff extract` for both), and its row's
 bench was run with signoff sim at the named corners; `signoff run --only faults` was not run.
+On commit cb2a232 both patched copies, and an unpatched export of the commit, were built
+again from clean with `make netlists layouts extracted`; all three passed LVS in the
+extraction, and the patched extractions hold the slips. Their benches were not rerun there.
 
 | Fault | Command | Figure on the patched copy | Without the patch |
 |---|---|---|---|
