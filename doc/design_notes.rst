@@ -1161,10 +1161,12 @@ CMFB level shift
   apart by vr less the mirror node, which shows as an input offset. This is the offset that
   the matching resistor of an earlier note above was added for; the longer devices take
   about 2 mV of it back, and output_cm_error now watches the rest.
-- **Output CM error is set by vr, not by the loop gain.** Each range needs its own vr
-  (0.70 to 0.74 V low, 0.82 to 0.90 V high), and the amplifier balances at one vr only.
-  Longer mirror devices and a quarter less degeneration each moved the error by 1.5 mV or
-  less, so the residue is the input pair's Vds difference rather than the loop gain. The high range has the larger error
+- **Output CM error follows vr, not the loop gain.** Each range needs its own vr (0.70 to
+  0.74 V low, 0.82 to 0.90 V high), and the amplifier balances at one vr only. Longer
+  mirror devices and a quarter less degeneration each moved the error by 1.5 mV or less.
+  At ss_cold in the high range the two sources of the pair sit within 3 mV of each other
+  while the sense node sits 11.6 mV below vref_cm, so the residue acts as an input offset
+  that grows with the input drains' Vds difference. The high range has the larger error
   (about 12 mV at tt and ss_cold against 15 mV).
 
 The variants were run on the stab bench's decks with the CMFB netlist swapped and an
@@ -1180,8 +1182,8 @@ ff_hot, both ranges:
 | RL 17 um, RL2 10 um, pair 48/2 um | 25.4 dB | 10.1 mV | 52.4 deg | 49 mV (XM2) |
 | RL 15 um, no RL2, mirror 32/4, pair 48/2 um (landed) | 26.4 dB | 11.9 mV | 52.7 deg | 64 mV |
 
-The landed CMFB on the schematic, from `signoff sim signoff/lobmix.toml stab --corner C` and
-the same for headroom:
+The landed CMFB on the schematic (commit b3a099b, CV still one 48 um device), from
+`signoff sim signoff/lobmix.toml stab --corner C` and the same for headroom:
 
 | Corner | cm_loop_gain low / high | output_cm_error low / high | cmfb_stability | if_loop_stability | cmfb_headroom |
 |---|---|---|---|---|---|
