@@ -1164,7 +1164,8 @@ CMFB level shift
 - **Output CM error follows vr, not the loop gain.** Each range needs its own vr (0.70 to
   0.74 V low, 0.82 to 0.90 V high), and the amplifier balances at one vr only. Longer
   mirror devices and a quarter less degeneration each moved the error by 1.5 mV or less.
-  At ss_cold in the high range the two sources of the pair sit within 3 mV of each other
+  At ss_cold in the high range (read on the variant with RL at 17 um) the two sources of the
+  pair sit within 3 mV of each other
   while the sense node sits 11.6 mV below vref_cm, so the residue acts as an input offset
   that grows with the input drains' Vds difference. The high range has the larger error
   (about 12 mV at tt and ss_cold against 15 mV).
