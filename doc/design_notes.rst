@@ -1691,3 +1691,259 @@ at ff_hot, its lowest corner, and signoff's faults check of run B (commit 72e7e2
 The earlier fault, the pair at a quarter of its area, no longer applied to
 the redrawn schematic, and with the quad term from the quad deck it gives 19.0 mV at tt, so
 it was replaced.
+
+IF amplifier second cut
+-----------------------
+
+CMFB level shift
+~~~~~~~~~~~~~~~~
+
+- **The CMFB's sense device went into triode at ff_hot (F8).** The mirror of the CM
+  amplifier had a level-shift resistor on each side, RL on the diode side and RL2 between
+  vr and the drain of the sense device XM2. RL2 held XM2's drain 0.26 V below vr, and at
+  ff_hot in the low range vr sits at 0.78 V while XM2's source sits near 0.42 V, so XM2 had
+  0.11 V against a Vdsat of 0.16 V. The CM loop's DC gain fell to 14.3 dB there, the output
+  CM sat 26 mV above vref_cm, and cmfb_stability read its best value because the gain had
+  collapsed. RL2 is gone, so XM2's drain is vr itself. RL stays on the diode side only,
+  shortened to 15 um (about 7.8 kOhm), which puts M3's Vsd near M4's. The mirror went to
+  32 um by 4 um and the input pair to 48 um by 2 um. Without RL2 the two input drains sit
+  apart by vr less the mirror node, which shows as an input offset. This is the offset that
+  the matching resistor of an earlier note above was added for; the longer devices take
+  about 2 mV of it back, and output_cm_error now watches the rest.
+- **Output CM error follows vr, not the loop gain.** Each range needs its own vr (0.70 to
+  0.74 V low, 0.82 to 0.90 V high), and the amplifier balances at one vr only. Longer
+  mirror devices and a quarter less degeneration each moved the error by 1.5 mV or less.
+  At ss_cold in the high range (read on the variant with RL at 17 um) the two sources of the
+  pair sit within 3 mV of each other
+  while the sense node sits 11.6 mV below vref_cm, so the residue acts as an input offset
+  that grows with the input drains' Vds difference. The high range has the larger error
+  (about 12 mV at tt and ss_cold against 15 mV).
+
+The variants were run on the stab bench's decks with the CMFB netlist swapped and an
+operating point added (schematic, six cases each). Worst figures over tt, ss_cold and
+ff_hot, both ranges:
+
+| Variant | CM DC gain | Output CM error | CM phase margin | Least CMFB margin |
+|---|---|---|---|---|
+| first cut (RL = RL2 = 18.5 um) | 14.3 dB | 26.4 mV | 59.8 deg | -54 mV (XM2) |
+| no RL, no RL2 | 23.8 dB | 26.0 mV | 60.2 deg | 68 mV |
+| RL 13 um, no RL2 | 23.7 dB | 16.3 mV | 60.1 deg | 65 mV |
+| RL 13 um, mirror 32/4 um | 25.5 dB | 14.6 mV | 55.7 deg | 65 mV |
+| RL 17 um, RL2 10 um, pair 48/2 um | 25.4 dB | 10.1 mV | 52.4 deg | 49 mV (XM2) |
+| RL 15 um, no RL2, mirror 32/4, pair 48/2 um (landed) | 26.4 dB | 11.9 mV | 52.7 deg | 64 mV |
+
+The landed CMFB on the schematic (commit b3a099b, CV still one 48 um device), from
+`signoff sim signoff/lobmix.toml stab --corner C` and the same for headroom:
+
+| Corner | cm_loop_gain low / high | output_cm_error low / high | cmfb_stability | if_loop_stability | cmfb_headroom |
+|---|---|---|---|---|---|
+| tt | 28.4 / 38.2 dB | 3.7 / 11.8 mV | 52.8 deg | 57.4 deg | 0.113 V |
+| ss_cold | 29.9 / 40.8 dB | 5.6 / 11.9 mV | 52.7 deg | 62.4 deg | 0.133 V |
+| ff_hot | 26.4 / 32.6 dB | 1.6 / 10.8 mV | 53.3 deg | 52.7 deg | 0.064 V |
+
+cmfb_headroom's least device is the mirror output M4 in the high range (0.064 V at ff_hot),
+where vr is highest. The IF rows that the CMFB could move still hold at ss_cold: if_bandwidth
+15.6 MHz and if_input_headroom 0.094 V, both as before.
+
+Headroom by probes
+~~~~~~~~~~~~~~~~~~
+
+The headroom bench no longer reads any device of the IF amplifier by instance name (G5). The
+IF halves name their inner nets (vg, mirror, stage1, tail, range_drain) and the CMFB names
+sense, mirror, load, reference_source and sense_source, so the nets keep their names once a
+cell is extracted. Probe copies in benches/probes.inc sit on B-source copies of those nets:
+the input pair and tail of each half, both range PMOS and all six CMFB devices. The range
+row reads Vsg - |Vth| and the on-resistance from the weaker of the two range probes. Each
+probe's .subckt line is followed by `* copies CELL XMn`, and tests/test_probes.py holds every
+probe of every benches/probes*.inc to the W, L and ng of that device in
+build/xschem/CELL.spice.
+
+To check the copies, the ff_hot headroom deck was rerun with an operating point in each range
+that prints every probe beside the channel device it copies, read by instance name on the
+schematic, from a scratch deck that the project does not keep: all 84 pairs of Vds, Vdsat,
+Vgs, Vth and gds agreed to the printed digits. In the transient the post-processing
+holds each probe's Vds and mean Vgs to the channel's nets within 1 mV.
+
+CMFB layout
+~~~~~~~~~~~
+
+layout/lobmix_cmfb.tcl draws the CMFB from the kit's generators, placed and strapped by hand.
+The NMOS row holds the input pair as D M1 M2 M2 M1 D (two four-finger units a device, 6 um
+fingers) and, beside it, the tails as D M5 M6 D. The PMOS row above holds the mirror as
+D M3 M4 M4 M3 D (two two-finger units a device) in one n-well. Units share their guard rings,
+and every dummy is the same generated unit with all its terminals shorted to its ring. The
+sense resistors are eight 49.25 um units a side, interleaved A B A B between two shorted
+dummies; A links sit on Metal3 at the pads and B links 1 um further out, so neither side's
+chain crosses the other's. RD is four 32.5 um units in series below the tails and RL one unit
+beside the mirror. CS1 and CS2 sit below the sense resistors, and CV is four 24 um units in a
+2 x 2 block below the pair, because the generator draws a MIM of at most 30 um a side; the
+schematic carries the same four units (CV1 to CV4).
+
+The cell is 112.6 um by 124.3 um (13,995 um2), most of it the sense resistors and CV. Its
+extraction holds 382 fF of wiring capacitance. No wire estimate of lobmix_core lies inside the
+CMFB (cw_ifp and cw_ifn are routes between cells), so none was dropped.
+
+Every current in the cell is at most 40 uA, so the narrowest straps carry at least 15 times
+margin against the kit's limits (SG13G2 Process Specification, section 2.15):
+
+| Strap | Current (ff_hot) | Layer, width | Cuts | Limit |
+|---|---|---|---|---|
+| VDD, VSS tracks | 40 uA | Metal3, 0.6 um | one via2 a tie | 1.2 mA, 0.4 mA a cut |
+| drain and source bars of a pair unit | 10 uA | Metal3, 0.4 um | one via2 a stripe, one via3 | 0.8 mA |
+| risers to the tracks | 20 uA at most | Metal4, 0.36 um | one via3 each end | 0.6 mA |
+| resistor links and drops | 20 uA | Metal2, 0.38 um; Metal3, 0.4 um | one via2 | 0.6 mA |
+| gate drops | none at DC | Metal2, 0.2 to 3.8 um | one via2 | |
+
+While drawing, three faults were met and mended:
+
+- **Gate drops left notches.** A 0.4 um Metal2 drop at the unit's centre sat between two
+  fingers' via landings on the gate bar and left 0.1 um notches (M2.b). Each drop now lies
+  on one finger and is exactly as wide as that finger's landing.
+- **NMOS stripes too close to the gate bars.** With the stripes' vias at 100 % the Metal2
+  ends of the 2 um pair came 0.15 um from the gate bars (M2.b). They are at 80 %, as the
+  PMOS already were.
+- **RD's first unit shorted to VSS.** Its Metal2 drop to reference_source ran through the via
+  stack that ties the left tail dummy to VSS, and LVS found reference_source and
+  sense_source merged into VSS. RD moved 1 um to the right.
+
+The CMFB's analog configuration, signoff/lobmix_cmfb.toml, lists the cell with its layout
+and runs the stab bench with the other cells as schematics. Its inner-wiring file,
+spice/wires_core_schematic.spice, holds both the mixer core's and the LO buffer's extracted
+wiring, because neither is extracted there. `signoff run signoff/lobmix_cmfb.toml` on commit
+1a980af with that file gave SIGNOFF PASS: DRC, LVS and extraction passed and
+cmfb_stability read 52.6 deg at ss_cold in the high range (six values from 52.6 to 77.0 deg),
+in 162 CPU-seconds (159 user, 3 system).
+
+With the CMFB's layout key in signoff/lobmix.toml (mixer, LO buffer and CMFB extracted),
+`signoff sim signoff/lobmix.toml stab --corner C` gave:
+
+| Corner | cm_loop_gain low / high | output_cm_error low / high | cmfb_stability | if_loop_stability |
+|---|---|---|---|---|
+| tt | 28.4 / 38.2 dB | 3.7 / 11.8 mV | 53.3 deg | 57.4 deg |
+| ss_cold | 29.8 / 40.8 dB | 5.6 / 11.9 mV | 53.1 deg | 62.4 deg |
+| ff_hot | 26.4 / 32.6 dB | 1.6 / 10.8 mV | 53.7 deg | 52.7 deg |
+
+The headroom bench at ff_hot on the same netlists read every CMFB probe through the
+extracted cell's labelled nets and gave cmfb_headroom 0.064 V, as on the schematic, and
+model_figures at tt ran with the CMFB extracted (model_offset 13.48 mV).
+
+IF half layout
+~~~~~~~~~~~~~~
+
+layout/lobmix_ifhalf.tcl draws one IF half in the same manner as the CMFB. The rows, bottom
+to top:
+
+- M7 as four ten-finger units on o, below the VSS track.
+- The input pair as D M1 M2 M2 M1 D (two four-finger 5 um units a device) and, beside it,
+  M5 as D M5 M5 D.
+- The mirror as D M3 M4 M4 M3 D (two five-finger 6 um units a device) in one n-well.
+- M6 as D M6 M6 M6 M6 D (six-finger 10 um units) in a second n-well.
+
+To the left stand the input resistors, unit for unit in series and interleaved as
+D A F A F A A B A A F A F A F A D, with Rin_a (A) nine 21.6 um units, Rf (F) five 21.74 um
+units and Rin_b (B) one 21 um unit, all 1 um wide. The range PMOS sits below them in its own
+n-well, whose ring is on m, with the Miller switch MS beside it. RY1 and RY2 are eight
+49.25 um units each, interleaved as the CMFB's sense resistors. CC2A and CC2B are four
+21 um units each in 2 x 2 blocks, and CC (26 um) stands beside them with RZ above it.
+LVS matches the four units of CC2A and of CC2B against the schematic's one 42 um device
+each, so the IF half's schematic is unchanged; only its inner nets are labelled.
+
+The cell is 151.4 um by 123.8 um (18,749 um2) with 677 fF of extracted wiring. No wire
+estimate of lobmix_core lies inside the IF half, so none was dropped. The only fault met
+while drawing was the Miller switch's single gate landing, whose Metal2 alone was below the
+0.144 um2 minimum area (M2.d); a small Metal2 patch widens it.
+
+The output branch sets the straps. At ff_hot in the high range the schematic's operating
+point (the stab deck with an added op, devices read by instance name) gives 0.645 mA in M7,
+0.636 mA in M6, 0.126 mA in M5 and 63 uA in each mirror device. The o tracks were first drawn
+0.4 um wide, which leaves 0.8 mA against those 0.645 mA; they are 0.6 um now.
+
+| Strap | Current (ff_hot) | Layer, width | Cuts | Limit |
+|---|---|---|---|---|
+| o tracks | 0.65 mA | Metal3, 0.6 um | | 1.2 mA |
+| o riser between the M6 and M7 rows | 0.65 mA | Metal4, 1.2 um | two via3 each end | 2.4 mA, 0.8 mA |
+| VDD track above M6, with the pin | 0.76 mA | Metal3, 0.8 um | | 1.6 mA |
+| VDD riser to the mirror row | 0.13 mA | Metal4, 1.0 um | two via3 each end | 2 mA, 0.8 mA |
+| VSS track | 0.77 mA | Metal3, 0.6 um | | 1.2 mA |
+| M6 and M7 unit bars and risers | 0.16 mA | Metal3 0.4 um, Metal4 0.36 um | one via3, one via2 a stripe | 0.8 mA, 0.4 mA a cut |
+| pair, M5 and mirror straps | 63 uA at most | as the CMFB's | one via3 | 0.4 mA a cut |
+
+`signoff run signoff/lobmix_ifhalf.toml` on commit 92357f2 gave SIGNOFF PASS: DRC, LVS and
+extraction passed and if_loop_stability read 48.3 deg at ff_hot in the low range (six values
+from 48.3 to 76.9 deg), in 471 CPU-seconds (464 user, 7 system). The same run on commit
+1fc17a3, with the o tracks at 0.4 um, gave 48.3 deg as well. The extracted IF half costs the low range about
+4 degrees against the schematic's 52.7 deg.
+
+Circuit faults in the drawn IF half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the IF half is extracted, a patch to its schematic alone no longer reaches any bench
+(G3). Both circuit faults therefore patch cells/lobmix_ifhalf.sch and
+layout/lobmix_ifhalf.tcl together, so that LVS still passes and the extraction carries the
+slip, and their [[fault]] entries build with `make netlists layouts extracted`:
+
+- tests/faults/miller_to_mirror.patch takes CC's top plate off the stage1 strap under the
+  capacitor blocks and brings it through a TopVia1 and a Metal5 riser to the mirror track,
+  which it lengthens to reach CC. The patched extraction holds `cap_cmim mirror net1`.
+- tests/faults/input_pair_default_length.patch sets the pair's unit length to 0.13 um in the
+  script as in the schematic. The tracks of the rows above do not follow the pair's pitch, so
+  the narrower pair still strapped cleanly. The patched extraction holds the pair at
+  l=0.13u, w=40u, ng=8.
+
+Each fault was applied with `patch -p1` to a copy of the worktree at commit 2d5b8f6 (the
+model fix of commit 8bc3cd4 copied in for the second), built with
+`make netlists layouts extracted` (LVS passed in `signoff extract` for both), and its row's
+bench was run with signoff sim at the named corners; `signoff run --only faults` was not run.
+On commit cb2a232 both patched copies, and an unpatched export of the commit, were built
+again from clean with `make netlists layouts extracted`; all three passed LVS in the
+extraction, and the patched extractions hold the slips. Their benches were not rerun there.
+
+| Fault | Command | Figure on the patched copy | Without the patch |
+|---|---|---|---|
+| miller_to_mirror | `signoff sim signoff/lobmix.toml stab --corner ff_hot` | if_loop_stability -76.5 deg (high range), -5.2 deg (low range) | 49.9 deg |
+| input_pair_default_length | `signoff sim signoff/lobmix.toml model_figures --corner tt`, then `--corner ff_hot` | model_offset 22.00 mV at tt, 21.80 mV at ff_hot | 13.48 mV at tt |
+
+Model bench on the extracted IF half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The model bench stopped on the extracted IF half.** It took the inverting input as the
+  gate of the device whose source it shares with the device on vr, but the merged extraction
+  writes M5 with its source first, so the tail device also matched and the search found two
+  inputs. The partner is now the device of the vr device's width and length that shares a
+  channel end with it, and the mirror load is found by either channel end.
+- **No single Rf, Rin_a or Rin_b in the extraction.** The layout draws each as units in
+  series, and the model looked for one resistor between fb (or m) and the inverting input.
+  Series rppd units of one width whose inner net touches nothing else are now joined into
+  one device of their summed length before the search. The ends of the inner units are left
+  out of the resistance, which moves Rf/Rin by well under 1 %.
+
+With both fixes, `signoff sim signoff/lobmix.toml model_figures --corner tt` with all four
+drawn cells extracted gave model_offset 13.48 mV (13.48 mV with the IF half as a schematic)
+and `signoff sim signoff/lobmix.toml model --corner tt` gave model_agreement 0.48 dB
+(transistors 26.39 dB, model 26.88 dB, Rin 5.01 kOhm, Rf 28.0 kOhm).
+
+Rows with all four drawn cells extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mixer core, LO buffer, CMFB and IF half extracted in signoff/lobmix.toml (commit
+1fc17a3), single benches were run with `signoff sim signoff/lobmix.toml BENCH --corner C`. The IF half's
+o tracks were 0.4 um wide in these runs:
+
+| Bench, corner | Figures |
+|---|---|
+| stab, tt | if_loop_stability 54.5 deg, cmfb_stability 54.4 deg, cm_loop_gain 28.4 / 38.2 dB, output_cm_error 3.7 / 11.8 mV (low / high) |
+| stab, ss_cold | if_loop_stability 59.5 deg, cmfb_stability 54.0 deg, cm_loop_gain 29.8 / 40.8 dB, output_cm_error 5.6 / 11.9 mV |
+| stab, ff_hot | if_loop_stability 49.9 deg, cmfb_stability 55.0 deg, cm_loop_gain 26.4 / 32.6 dB, output_cm_error 1.6 / 10.9 mV |
+| headroom, ss_cold | if_input_headroom 0.094 V, cmfb_headroom 0.133 V, range_switch_drive 0.328 V, every other headroom row as before |
+| headroom, ff_hot | if_input_headroom 0.101 V, cmfb_headroom 0.064 V, range_switch_drive 0.613 V, switch_headroom 0.037 V |
+| ifbw, ss_cold and ff_hot | if_bandwidth 15.9 MHz (ss_cold, high range) and 27.0 MHz (ff_hot) |
+| cg, ss_cold | conversion_gain_low 8.86 dB, conversion_gain_high 26.99 dB |
+| model_figures and model, tt | model_offset 13.48 mV, model_agreement 0.48 dB |
+
+With the 0.6 um o tracks (commit 92357f2) the stab bench at ff_hot gave if_loop_stability
+49.9 deg and cmfb_stability 55.3 deg.
+
+The headroom bench read every IF and CMFB probe through the extracted cells' labelled nets,
+with each probe's Vds and mean Vgs within 1 mV of the channel's nets. The other corners of
+headroom, cg and the model, and the flatness, p1db, offset, beat, nf, startup and rangestep
+benches, were not run with the IF half extracted.
