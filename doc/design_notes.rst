@@ -494,14 +494,19 @@ the core-alone run 12.0 CPU-minutes.
   cuts on each source stripe and the four Via3 cuts at each source bar. The Gm units now put
   their sources on the three outer stripes (the drains on the two inner ones), with 1.6 um
   bars, four Via2 cuts a stripe, a 1.2 um source riser with 12 and 18 Via3 cuts, and the VSS
-  pin at the centre of its strap: 1.9 ohm. With it the core-alone run loses 0.43 dB at ss_cold and
-  0.45 dB at ff_hot, and the supply current falls by 0.04 and 0.05 mA. This is still above
-  the 0.1 dB bound and stays open. The contacts and Via1 cuts inside the generated device
-  (about 0.4 ohm for a device) and the rest of the Via2, Via3 and strap resistance remain,
-  and the loss was not split further between them and the other nets. Two ways on were not
-  tried: a Gm source path with no Via3 (source bars strapped to VSS on Metal3, with rfp and
-  rfn moved off Metal3), and a V_GRF replica drawn with the same source wiring for each unit
-  of width, so that the Gm current holds on silicon as it does in the schematic.
+  pin at the centre of its strap: 1.9 ohm. With it the core-alone run loses 0.43 dB at
+  ss_cold and 0.45 dB at ff_hot, and the supply current falls by 0.04 and 0.05 mA. This is
+  still above the 0.1 dB bound and stays open. A split at ff_hot (cg alone, on the core's RC
+  netlist with the wire resistors of some nets set to 1 mOhm, given to signoff through an
+  ``extracted`` key in a scratch configuration that was not kept) puts 0.25 dB on VSS, which
+  also holds the whole fall of the supply current, 0.03 dB on rfp and rfn, 0.02 dB on logp
+  and logn, and by difference about 0.17 dB on xp, xn, mp and mn. On VSS, the contacts and
+  Via1 cuts inside the generated device (about 0.4 ohm for a device) and the rest of the
+  Via2, Via3 and strap resistance remain. Two ways on were not tried: a Gm source path with
+  no Via3 (source bars strapped to VSS on Metal3, with rfp and rfn moved off Metal3), and a
+  V_GRF replica drawn with the same source wiring for each unit of width, so that the Gm
+  current holds on silicon as it does in the schematic. The X and M share was not looked
+  into.
 
 IF amplifier
 ------------
