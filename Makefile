@@ -63,7 +63,7 @@ build/merged/%.spice: build/gds/%.gds $(NETLISTS) tools/merge_fingers.py
 # WIRE ESTIMATES
 # A configuration that extracts one drawn cell gives the other its extracted wiring as an
 # estimate. The files are written from the extractions, so a redraw cannot leave them stale.
-WIRES := build/wires/wires_lobuf_drawn.spice build/wires/wires_mixer_drawn.spice
+WIRES := build/wires/wires_lobuf_drawn.spice build/wires/wires_mixer_drawn.spice build/wires/wires_core_schematic.spice
 
 wires: $(WIRES)
 
@@ -76,6 +76,14 @@ build/wires/wires_mixer_drawn.spice: build/merged/lobmix_lobuf.spice tools/wire_
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) tools/wire_totals.py build/extracted/lobmix_lobuf.spice lobmix_lobuf --nets logp,logn \
 	  --prefix cl --title "the mixer core is extracted and the LO buffer is a schematic" --out $@
+
+# With both drawn cells as schematics (the IF half's and the CMFB's own configurations) both estimates apply.
+build/wires/wires_core_schematic.spice: build/wires/wires_lobuf_drawn.spice build/wires/wires_mixer_drawn.spice
+	{ echo "* lobmix inner wiring while the mixer core and the LO buffer are both schematics"; \
+	  echo "* Written by make from the capacitors of $(notdir $^)."; \
+	  echo ".subckt lobmix_inner_wires VSS logp logn xp xn mp mn"; \
+	  grep -h '^c[ml]_' $^; echo ".ends lobmix_inner_wires"; } > $@
+	@test $$(grep -c '^c[ml]_' $@) -eq 8 || { echo "$@: expected eight capacitors"; rm -f $@; exit 1; }
 
 # SEQUENCER FOR THE RANGE STEP
 # ngspice's d_cosim runs lobmix_seq in Icarus behind a wrapper with one input and one output vector.

@@ -1812,9 +1812,10 @@ While drawing, three faults were met and mended:
   sense_source merged into VSS. RD moved 1 um to the right.
 
 The CMFB's analog configuration, signoff/lobmix_cmfb.toml, lists the cell with its layout
-and runs the stab bench with the other cells as schematics. Its inner-wiring file,
-spice/wires_core_schematic.spice, holds both the mixer core's and the LO buffer's extracted
-wiring, because neither is extracted there. `signoff run signoff/lobmix_cmfb.toml` on commit
+and runs the stab bench with the other cells as schematics. Its inner-wiring file holds
+both the mixer core's and the LO buffer's extracted wiring, because neither is extracted
+there. It was first typed from the old extractions and is now written by make
+(build/wires/wires_core_schematic.spice) from the two generated estimates. `signoff run signoff/lobmix_cmfb.toml` on commit
 1a980af with that file gave SIGNOFF PASS: DRC, LVS and extraction passed and
 cmfb_stability read 52.6 deg at ss_cold in the high range (six values from 52.6 to 77.0 deg),
 in 162 CPU-seconds (159 user, 3 system).
