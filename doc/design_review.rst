@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading and calculation, in three in
 passes (ordinary operation, limits and mode changes, budgets), and a second review added the
 cases C1 to C5. Neither review ran a simulation; the runs named below are the project's own.
 The first cut was then reviewed device by device with short runs of its own, which gave
-the cases E1 to E12.
+the cases E1 to E12. The drawn core, its layouts and CI's cost were reviewed once more, which
+gave F1 to F9, and a reading of the plan that followed gave G1 to G5. G2 concerns the
+assembled die and comes with it.
 Each row gives the failing case, its severity, what the design does about it
 and the test or run that covers it. A case whose part is not built yet is on
 signoff/pending under that part.
@@ -230,3 +232,107 @@ signoff/pending under that part.
        ready rises when 640 cycles have passed since reset and 64 since the last change.
      - row seq_bench (requests during the hold, late in the hold and toggled back during
        the hold); planted fault seq_load_once
+   * - F1
+     - Every LO buffer net was one 0.5 um Metal3 track up to 484 um long with one via3 cut
+       a riser. The 4.9 mA CML current crossed about 70 Ohm of lotop and 0.25 V of tail
+       strap, at 9.8 mA/um against the kit's 2 mA/um, and 1.2 mA through one via3 cut.
+       Capacitance-only extraction sees none of it.
+     - serious
+     - The CML core is one column with every high-current strap at most 15 um long and
+       sized for its current at ff_hot, with via arrays where the current changes layer.
+       The worst strap carries 0.90 of the kit's limit.
+     - current tables in the design notes (every strap above 0.2 mA against the kit's
+       limits); `make rc-record`, the drawn cells extracted with resistance
+   * - F2
+     - The buffer's script placed devices in schematic order and gave every net a track with
+       automatic spans: 37,329 um2, 13 % devices, 1,520 fF of wiring.
+     - serious
+     - Hand placement and hand straps in a short script: 137.0 x 68.2 um.
+     - cell area and wiring in lobmix_lobuf.toml
+   * - F3
+     - The buffer's LO outputs left 11 um inside the cell, the mixer's LO pins sat on its RF
+       edge, and the 5 fF route estimate between them could not be drawn.
+     - moderate
+     - The LO outputs leave the buffer as an adjacent pair between VSS shields on the edge
+       that faces the mixer, whose LO entry moved to the facing edge. The route estimate
+       comes from a shielded pair between facing pins 5 um apart. Inside the buffer each LO
+       output still carries 37 to 41 fF, against 15 fF asked, which is open in
+       signoff/pending.
+     - extracted wiring per LO phase; lo rows in lobmix_fingers.toml
+   * - F4
+     - The mixer's supply straps carried 1.7 times the kit's limit, the X tracks were 0.4 um
+       at up to 1 mA, every Gm unit dropped through one via3 cut, the Gm pair, RL and bleed
+       halves were ABAB with centroids 3 to 8 um apart, and the RL dummies were bare poly.
+     - moderate
+     - Straps and via arrays sized for current, ABBA units, dummies drawn as real shorted
+       devices. The quad stays a two-row common centroid.
+     - current table; device centroids; lvs of lobmix_mixer and its planted fault
+   * - F5
+     - The LO level replica's sink sat at 0.94 to 1.02 V while the tail that it copies sat at
+       0.22 to 0.27 V, so the X nodes sat up to 120 mV above the level loop's target.
+     - serious
+     - The swing and level replica sinks hang below LO-gated copies of the pair, so their
+       drains sit at the tail node, and the switch replica's sink is made of the tail's own
+       fingers.
+     - project rows lo_level_error and x_node_error at every corner; switch_headroom and
+       gm_headroom at every corner and at the crossings
+   * - F6
+     - The LO buffer drew 5.27 of the channel's 8.71 mA, and its passive rise kept 1.4 ps of
+       its 45 ps limit at ss_cold.
+     - serious
+     - A study of rise against current, swing, switch width and a doubled gate load on the
+       per-finger extraction. The tail stays at 4.9 mA. The rise keeps 3.4 ps at ss_cold and
+       the buffer draws 5.47 mA, both open in signoff/pending.
+     - the study in the design notes; lo rows; supply_current; offset_sigma_high
+   * - F7
+     - The LO level loop's amplifier tail was 60 to 106 mV into triode, and the loop gain
+       spread 15 dB over the corners.
+     - moderate
+     - The amplifier's PMOS pair sits in a well of its own, so every device is saturated.
+     - headroom rows of the LO buffer; lo_level_loop_stability
+   * - F8
+     - The CMFB's sense-side input device was 54 mV into triode at ff_hot in the low range;
+       the common-mode loop gain fell to 14.3 dB and the output CM sat 27 mV above its
+       reference.
+     - serious
+     - RL2 is gone, so the sense device's drain is the output vr; RL, the mirror and the
+       pair were resized.
+     - project rows cm_loop_gain, output_cm_error and the CMFB headroom row, both ranges,
+       every corner
+   * - F9
+     - CI took 45 minutes of wall time and 267 CPU-minutes on one machine of this kind.
+     - moderate
+     - The configurations run side by side; the p1db ladder keeps the points that bracket
+       compression; the analog configurations of the drawn cells simulate the merged
+       netlists.
+     - CI wall time and CPU per bench (tools/bench_cpu.py) in the README
+   * - G1
+     - At 4 mA the buffer's rise at ss_cold would be 42 to 59 ps unless the switch load
+       fell by about 30 %.
+     - serious
+     - The study sets the budget in the order rise within 40 ps at ss_cold, offset at or
+       below 14.50 mV, then the least current. A 40 ps rise needs about 5.35 mA of tail with
+       today's LO wiring or 4.9 mA with 15 fF; both are open in signoff/pending.
+     - the study in the design notes; lo rows; offset_sigma_high; supply_current
+   * - G3
+     - Both circuit faults patched only the IF half's schematic, which an extracted IF half
+       no longer simulates.
+     - serious
+     - Each circuit fault patches the schematic and the layout script together and rebuilds
+       both, so lvs passes and the extraction carries the slip.
+     - faults check of lobmix.toml
+   * - G4
+     - CI's CPU would take more than 120 minutes on a 2-core machine once more cells are
+       drawn.
+     - serious
+     - As F9; the small configurations run beside lobmix.toml.
+     - CI wall time and CPU per bench in the README
+   * - G5
+     - headroom.sp read the IF opamp and the range PMOS by instance name, which fails on an
+       extracted IF half; a saturation margin on the LO buffer's common load would have
+       lowered the LO high level.
+     - serious
+     - Every reading comes from probe copies at labelled nets, with a test that holds each
+       probe's W, L and ng to the netlist. The common load and its replica are checked for
+       the same region.
+     - headroom rows on the extracted IF half; tests/test_probes.py
