@@ -7,10 +7,10 @@ two gain ranges chosen by the RANGE pin: high for distant, weak targets and low 
 strong ones. It runs from one 1.2 V supply and uses only sg13_lv devices, rppd resistors and
 cmim capacitors, with a lumped centre-tapped inductor beside the drawn core.
 
-- Conversion gain 26.3 dB (high range) and 8.2 dB (low range) at 5.8 GHz RF and 2 MHz IF, typical
-- IF bandwidth at least 15 MHz in both ranges, 1 dB compression 147 mV or more in the low range
-- 8.6 mA from 1.2 V, settled within 5 us of the supply ramp
-- No trim, with an output offset sigma of 14.5 mV in the high range
+- Conversion gain 26.1 dB (high range) and 7.9 dB (low range) at 5.8 GHz RF and 2 MHz IF, typical
+- IF bandwidth at least 15.9 MHz in both ranges, 1 dB compression 147 mV or more in the low range
+- 8.7 mA from 1.2 V, settled within 5.1 us of the supply ramp
+- No trim, with an output offset sigma of 15.4 mV in the high range
 - lobmix_seq, a small sequencer in SystemVerilog, moves the range only between chirps
 
 Block diagram
@@ -112,10 +112,12 @@ Electrical characteristics
 --------------------------
 
 The source column says where a figure comes from. Extracted means a transistor simulation of
-the whole channel with the two drawn cells (mixer core and LO buffer) extracted from their
-layouts and the other cells as schematics. Model means lobmix/model.py with its parameters
-from block simulations at the same corner. Unless noted, the figures come from
-`signoff run signoff/lobmix.toml` on commit 72e7e24 (run B below); the typical value is the
+the whole channel with the four drawn cells (mixer core, LO buffer, IF half and CMFB)
+extracted from their layouts and the bias cell, servo and range buffer as schematics. The
+extraction is capacitance only; records/lobmix_rc.txt (`make rc-record`) gives the LO levels,
+V(X), the LO rise and the gain with the drawn core's wire resistance. Model means
+lobmix/model.py with its parameters from block simulations at the same corner. Unless noted,
+the figures come from the CI run of commit 8703e7d (run C below); the typical value is the
 tt corner's.
 
 .. list-table::
@@ -131,128 +133,128 @@ tt corner's.
      - Source
    * - Conversion gain, high range
      - RF 5.8 GHz, IF 2 MHz, RANGE = 1
-     - 25.64
-     - 26.31
-     - 26.91
+     - 25.32
+     - 26.11
+     - 26.88
      - dB
      - extracted, cg
    * - Conversion gain, low range
      - RF 5.8 GHz, IF 2 MHz, RANGE = 0
-     - 7.47
-     - 8.19
-     - 8.87
+     - 7.07
+     - 7.92
+     - 8.75
      - dB
      - extracted, cg
    * - Gain flatness, high range
      - RF 5.725 to 5.875 GHz
      -
-     - 0.075
-     - 0.078
+     - 0.060
+     - 0.060
      - dB
      - extracted, flatness
    * - FMCW beat gain, high range
      - LO chirp 5.725 to 5.875 GHz in 600 ns, echo 8 ns late, 2 mV
-     - 25.66
-     - 26.34
-     - 26.96
+     - 25.31
+     - 26.14
+     - 26.94
      - dB
      - extracted, beat
    * - IF -3 dB bandwidth, high range
      - switches held at one LO phase
-     - 15.6
-     - 20.4
-     - 26.3
+     - 15.9
+     - 20.9
+     - 27.1
      - MHz
      - extracted, ifbw
    * - IF -3 dB bandwidth, low range
      - switches held at one LO phase
-     - 27.2
-     - 35.3
-     - 44.0
+     - 28.0
+     - 35.8
+     - 44.2
      - MHz
      - extracted, ifbw
    * - Input 1 dB compression, low range
      - peak differential at the RF pins
-     - 147.6
-     - 159.8
-     - 165.6
+     - 147.5
+     - 165.2
+     - 177.4
      - mV
      - extracted, p1db
    * - Output offset, high range, untrimmed
      - sigma of 30 mismatch samples at tt
      -
-     - 14.5
+     - 15.4
      -
      - mV
      - extracted, offset
    * - SSB noise figure, high range (estimate)
      - 2 MHz IF, .noise at frozen LO phases
-     - 13.33
-     - 13.47
-     - 13.72
+     - 13.40
+     - 13.69
+     - 14.06
      - dB
      - extracted, nf
    * - Flicker corner at the IF output
      - high range
-     - 142.3
-     - 142.3
-     - 149.7
+     - 146.2
+     - 146.2
+     - 152.6
      - kHz
      - model
    * - Supply current
      - LO running, either range
-     - 7.37
-     - 8.62
-     - 10.31
+     - 7.33
+     - 8.68
+     - 10.40
      - mA
      - extracted, cg
    * - Output common mode
      - LO and RF idle
-     - 0.607
-     - 0.643
-     - 0.688
+     - 0.606
+     - 0.638
+     - 0.672
      - V
      - extracted, startup
    * - Start-up time
      - VDD ramp of 1 or 100 us, from 95 % of VDD to every bias within 2 %
-     - 1.76
+     - 1.72
      -
-     - 4.98
+     - 5.09
      - us
      - extracted, startup
    * - Range-step settling
      - lobmix_seq driving RANGE, to 1 % of the final tone and output CM
-     - 0.08
      - 0.11
-     - 0.14
+     - 0.13
+     - 0.15
      - us
      - extracted, rangestep
    * - Phase margin, IF halves
      - both ranges, 2 pF loads on or off
-     - 52.6
+     - 49.9
      -
-     - 78.1
+     - 77.4
      - deg
      - extracted, stab
    * - Phase margin, CMFB loop
      - both ranges, 2 pF loads on or off
-     - 59.8
+     - 54.6
      -
-     - 92.6
+     - 77.7
      - deg
      - extracted, stab
    * - Phase margin, bleed servo
      - both ranges
-     - 64.1
+     - 63.9
      -
-     - 72.5
+     - 72.7
      - deg
      - extracted, stab
    * - Model against transistors
      - conversion gain, high range, same corner
      -
-     - 0.56
-     - 0.65
+     - 0.63
+     - 0.64
      - dB
      - model against extracted
 
@@ -261,7 +263,7 @@ no noise in a transient, so the RF-side sources are taken from .noise at 5.8 GHz
 held, in both sidebands, and the switch, load and IF-side sources from .noise at 2 MHz with
 the LO frozen at 16 instants of one period, averaged; both are referred through the
 channel's own three-phase gain. The offset is a sigma about the mean over 30 samples of the
-kit's mismatch models; without mismatch the output offset is -0.08 mV. Figures at other
+kit's mismatch models. Figures at other
 supply and temperature combinations than the three corners (the crossings) are in the
 README.
 
@@ -304,13 +306,13 @@ chirp already runs in the requested range.
      -
      - seq_flow
 
-With the sequencer in the loop the channel settles within 0.14 us of a range change at every
+With the sequencer in the loop the channel settles within 0.15 us of a range change at every
 corner, well inside the 1.28 us that ready stays low.
 
 Typical curves
 --------------
 
-Made by tools/datasheet_plots.py (`make plots`) from the run folders of run B.
+Made by tools/datasheet_plots.py (`make plots`) from the run folders of run C.
 
 .. image:: lobmix_flatness.png
    :alt: conversion gain over RF frequency, high range, three corners
@@ -330,10 +332,11 @@ Made by tools/datasheet_plots.py (`make plots`) from the run folders of run B.
 Layout
 ------
 
-The mixer core and the LO buffer are drawn in Magic from the kit's device generators. The
-switch quad is a two-row common centroid with dummies, the Gm pair is interdigitated, and
-RL and the bleed halves are interleaved with dummies. The inductor is a lumped model outside
-the drawn core.
+Four cells are drawn in Magic from the kit's device generators, with every strap sized for
+its current within the kit's limits. The switch quad is a two-row common centroid with
+dummies, the Gm pair, RL and the bleed halves are ABBA units with real dummies, the LO
+buffer's CML core is one column whose LO outputs face the mixer's LO entry, and the IF half's
+and CMFB's pairs are common centroid. The inductor is a lumped model outside the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -342,17 +345,29 @@ the drawn core.
      - Size
      - Extracted wiring
    * - lobmix_mixer
-     - 60.4 x 63.2 um
-     - 298 fF
+     - 60.4 x 71.0 um
+     - 319 fF
    * - lobmix_lobuf
-     - 488.6 x 76.4 um
-     - 1,520 fF
+     - 137.0 x 68.2 um
+     - 1,045 fF
+   * - lobmix_ifhalf
+     - 151.4 x 123.8 um
+     - 677 fF
+   * - lobmix_cmfb
+     - 112.6 x 124.3 um
+     - 382 fF
 
 .. image:: lobmix_mixer_layout.png
    :alt: layout of the mixer core
 
 .. image:: lobmix_lobuf_layout.png
    :alt: layout of the LO buffer
+
+.. image:: lobmix_ifhalf_layout.png
+   :alt: layout of the IF amplifier half
+
+.. image:: lobmix_cmfb_layout.png
+   :alt: layout of the CMFB
 
 Runs
 ----
@@ -364,16 +379,16 @@ Runs
    * - Run
      - Command
      - Commit
-   * - B
-     - `signoff run signoff/lobmix.toml` (every row at tt, ss_cold and ff_hot, and the
-       planted faults), 108.5 CPU-minutes
-     - 72e7e24
+   * - C
+     - `bash .ci/run` on a fresh clone with an empty HOME: every configuration in signoff/
+       whole and the project's tests, 160 CPU-minutes
+     - 8703e7d
    * - CI
      - `bash .ci/run` on a fresh clone: every configuration in signoff/ whole and the
        project's tests
      - the commit that carries this page
 
-Model against transistors (model bench, run B):
+Model against transistors (model bench, run C):
 
 .. list-table::
    :header-rows: 1
@@ -384,21 +399,17 @@ Model against transistors (model bench, run B):
      - Difference
      - Flicker corner (model)
    * - tt
-     - 26.87 dB
-     - 26.31 dB
-     - 0.56 dB
-     - 142.3 kHz
+     - 26.75 dB
+     - 26.11 dB
+     - 0.63 dB
+     - 146.2 kHz
    * - ss_cold
      - 27.34 dB
-     - 26.91 dB
-     - 0.43 dB
-     - 143.5 kHz
-   * - ff_hot
-     - 26.30 dB
-     - 25.64 dB
-     - 0.65 dB
+     - 26.88 dB
+     - 0.46 dB
      - 149.7 kHz
-
-The model's own estimates at the same corners are 132.9 to 174.0 mV for the low range's
-compression (transistors 147.6 to 165.6 mV), 13.2 to 13.7 mV for the output offset sigma
-(transistors 14.5 mV at tt) and 13.0 to 13.2 dB for the noise figure (nf bench 13.3 to 13.7 dB).
+   * - ff_hot
+     - 25.96 dB
+     - 25.32 dB
+     - 0.64 dB
+     - 152.6 kHz

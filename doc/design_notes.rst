@@ -1207,6 +1207,19 @@ Benches and measurement
   Two more were tried and dropped. KLU took 5 % off cg at tt with the same figures, but it
   breaks .noise. The offset runs cannot be shortened: of three mismatch samples at tt, two
   still moved by 0.5 and 0.6 mV between 40 ns and 60 ns.
+- **The extraction needed the merged netlist that it makes.** Once the analog configurations
+  of the mixer core and the LO buffer took build/merged as their extracted netlist,
+  `signoff extract signoff/CELL.toml` on a fresh clone failed, because that file does not exist
+  before the extraction. The Makefile now writes build/extract/CELL.toml, which lists the cell
+  and its layout only, and extracts from it.
+- **CI with four extracted cells took 160 CPU-minutes.** Run C (`bash .ci/run` on a fresh clone
+  of commit 8703e7d, 23.6 minutes of wall time on the 8-core machine) spent 149 CPU-minutes in
+  the benches (README). cg at tt on an idle machine took 274 CPU-seconds for its six
+  transients, about 46 s a 60 ns run, against 31 s with two extracted cells, at the same
+  14,000 time points a run. The extracted IF halves and CMFB bring 78 rppd units, each an
+  OSDI instance, and about 890 wiring capacitors; the cost was not split by cell. Joining
+  series resistor units and dropping shorted resistor dummies in tools/merge_fingers.py is the
+  next step, and the row stays open in signoff/pending.
 - **xschem PMOS pins.** In the kit's PMOS symbol the source is the upper pin and the drain
   the lower one, unlike the NMOS symbol. Labels are placed from the symbol file.
 

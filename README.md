@@ -12,11 +12,13 @@ current through a centre-tapped inductor that tunes out the switch-source capaci
 the load drop stays small and every device stays saturated at 1.14 V. A servo holds that drop
 at VDD/4. Around the core sit a CML LO buffer whose swing is held at VDD/3 and whose high
 level follows a switch replica, a constant-gm bias with start-up, and a pseudo-differential
-resistive-feedback IF amplifier with CMFB. The mixer core and the LO buffer are drawn in
-Magic, and every row is signed off with both of them extracted. A small sequencer in
-SystemVerilog, lobmix_seq, moves the range only in the gaps between chirps, and a Python
-model of the channel is held to the transistors at every corner. doc/datasheet.rst is the
-datasheet.
+resistive-feedback IF amplifier with CMFB. Four leaf cells are drawn in Magic (the mixer core,
+the LO buffer, the IF amplifier half and the CMFB), and every row of signoff/lobmix.toml runs
+with all four extracted. CI's extraction is capacitance only; the resistance record
+(`make rc-record`, records/lobmix_rc.txt) reruns the LO and gain benches with the wiring's
+resistance. A small sequencer in SystemVerilog, lobmix_seq, moves the range only in the gaps
+between chirps, and a Python model of the channel is held to the transistors at every corner.
+doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -35,7 +37,7 @@ datasheet.
 | Cell | Source | Content |
 |---|---|---|
 | lobmix_bias | cells/lobmix_bias.sch | beta multiplier (K = 4), start-up, Gm replica loop for V_GRF, reference divider |
-| lobmix_lobuf | cells/lobmix_lobuf.sch, layout/lobmix_lobuf.tcl | CML pair, R_LO, replica loop holding the swing at VDD/3, common PMOS load set from a switch replica |
+| lobmix_lobuf | cells/lobmix_lobuf.sch, layout/lobmix_lobuf.tcl | CML pair, R_LO, replica loop holding the swing at VDD/3, common PMOS load set from a switch replica; replica sinks below LO-gated copies of the pair, so they sit at the tail's Vds |
 | lobmix_mixer | cells/lobmix_mixer.sch, layout/lobmix_mixer.tcl | the RF core: Gm pair with gate bias, switch quad, RL and Cpole, two bleed halves |
 | lobmix_servo | cells/lobmix_servo.sch | bleed servo: senses the M+/M- common mode through NMOS followers into a PMOS-input OTA, drives the bleed gate through a mirror |
 | lobmix_ind | spice/lobmix_ind.spice | lumped centre-tapped inductor, Q = 10, split tap with Cmid |
@@ -43,108 +45,153 @@ datasheet.
 | lobmix_cmfb | cells/lobmix_cmfb.sch, layout/lobmix_cmfb.tcl | output CM sense and amplifier driving both halves |
 | lobmix_rangebuf | cells/lobmix_rangebuf.sch | two inverters |
 | lobmix_ifamp, lobmix_core, lobmix | spice/ | levels above the leaf cells, estimates of the routes between cells |
-| lobmix_inner_wires | spice/wires_*.spice | empty with both drawn cells extracted; in the analog configuration of one drawn cell, the other cell's extracted wiring as an estimate |
+| lobmix_inner_wires | spice/wires_drawn.spice, build/wires/ | empty with both core cells extracted; where the mixer core or the LO buffer is a schematic, its extracted wiring as an estimate, written by `make wires` from the extraction (tools/wire_totals.py) |
 | lobmix_seq | rtl/lobmix_seq.sv | range sequencer (50 MHz): request synchroniser, changes at a rising chirp_gap, ready after 64 cycles and at least 640 after reset |
 | model | lobmix/model.py, lobmix/model_bench.py, benches/model/ | the channel as equations, with parameters from block simulations at the same corner |
 
 ## Results
 
-Figures from `signoff run signoff/lobmix.toml` on commit 72e7e24 (run B, 2026-12-22), at the
-corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives), except
-where a row names another run. Both drawn cells are extracted in every row. In
-signoff/lobmix.toml their netlists are Magic's with the parallel fingers merged
+Figures from the CI run of commit 8703e7d (run C: `bash .ci/run` on a fresh clone with an empty
+HOME, 2026-12-22), at the corners tt, ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff,
+1.26 V, 85 C, bcs passives), except where a row names another configuration. Four drawn cells
+are extracted in every row of signoff/lobmix.toml: the mixer core, the LO buffer, the IF half
+and the CMFB. Their netlists are Magic's with the parallel fingers merged
 (tools/merge_fingers.py); the LO edge rows run on Magic's own netlists in
 signoff/lobmix_fingers.toml, because the kit's model gives a merged device less gate
-capacitance. The other five cells are schematics, which is why signoff prints "met on the
-schematic". Model figures come from lobmix/model.py with its parameters from block
-simulations at the same corner. doc/datasheet.rst gives the same figures as minimum,
-typical and maximum.
+capacitance. The bias cell, the servo and the range buffer are schematics, which is why
+signoff prints "met on the schematic". CI's extraction is capacitance only. Model figures
+come from lobmix/model.py with its parameters from block simulations at the same corner.
+doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 The specification's rows (signoff/lobmix.toml). Every row and every planted fault passed in
-run B; its verdict was still FAIL, because signoff/pending listed model_agreement, which
-was met, and signoff fails a pending row under which nothing fails. The list is now empty.
+run C. The verdict of lobmix.toml was SIGNOFF OPEN, because the project row lobuf_headroom
+misses its bar and is listed in signoff/pending; the five other configurations ended SIGNOFF
+PASS.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
-| conversion_gain_high | at least 22 dB | 25.64 dB | ff_hot hirange=1 | 25.64 to 26.91 | extracted |
-| conversion_gain_low | 5 to 11 dB | 8.87 dB | ss_cold hirange=0 | 7.47 to 8.87 | extracted |
-| gain_flatness | at most 1 dB | 0.078 dB | ff_hot hirange=1 | 0.074 to 0.078 | extracted |
-| if_bandwidth | at least 10 MHz | 15.6 MHz | ss_cold hirange=1 | 15.6 to 44.0 | extracted |
-| compression_low | at least 60 mV | 147.6 mV | ss_cold hirange=0 | 147.6 to 165.6 | extracted |
-| offset_sigma_high | at most 20 mV | 14.50 mV | tt hirange=1, sigma of 30 samples | 14.50 | extracted |
-| supply_current | at most 14 mA | 8.62 mA | tt hirange=1 | 8.62 | extracted |
-| beat_typical | at least 22 dB | 26.34 dB | tt | 26.34 | extracted |
-| beat_corners | at least 22 dB | 25.66 dB | ff_hot | 25.66 to 26.96 | extracted |
-| if_loop_stability | at least 45 deg | 52.6 deg | ff_hot hirange=0 | 52.6 to 78.1 | extracted |
-| cmfb_stability | at least 45 deg | 59.8 deg | ss_cold hirange=1 | 59.8 to 92.6 | extracted |
-| bleed_loop_stability | at least 45 deg | 64.1 deg | ff_hot hirange=1 | 64.1 to 72.5 | extracted |
-| startup | at most 10 us | 4.98 us | ss_cold ramp_us=1 | 1.76 to 4.98 | extracted |
-| noise_figure (stretch, estimate) | at most 15 dB | 13.72 dB | ff_hot hirange=1 | 13.33 to 13.72 | extracted |
-| flicker_corner (stretch) | at most 200 kHz | 149.7 kHz | ff_hot | 142.3 to 149.7 | model |
-| model_agreement | at most 1 dB | 0.65 dB | ff_hot | 0.43 to 0.65 | model against extracted |
-| seq_bench | 0 | 0 failures in 169,576 checks | | | RTL |
-| seq_reset | 0 | 0 unknown outputs in 2,451 checks | | | RTL |
+| conversion_gain_high | at least 22 dB | 25.32 dB | ff_hot hirange=1 | 25.32 to 26.89 | extracted |
+| conversion_gain_low | 5 to 11 dB | 7.07 dB | ff_hot hirange=0 | 7.07 to 8.75 | extracted |
+| gain_flatness | at most 1 dB | 0.060 dB | tt hirange=1 | 0.059 to 0.060 | extracted |
+| if_bandwidth | at least 10 MHz | 15.9 MHz | ss_cold hirange=1 | 15.9 to 44.2 | extracted |
+| compression_low | at least 60 mV | 147.5 mV | ss_cold hirange=0 | 147.5 to 177.4 | extracted |
+| offset_sigma_high | at most 20 mV | 15.36 mV | tt hirange=1, sigma of 30 samples | 15.36 | extracted |
+| supply_current | at most 14 mA | 8.68 mA | tt hirange=1 | 8.68 | extracted |
+| beat_typical | at least 22 dB | 26.14 dB | tt | 26.14 | extracted |
+| beat_corners | at least 22 dB | 25.31 dB | ff_hot | 25.31 to 26.93 | extracted |
+| if_loop_stability | at least 45 deg | 49.9 deg | ff_hot hirange=0 | 49.9 to 77.4 | extracted |
+| cmfb_stability | at least 45 deg | 54.6 deg | ss_cold hirange=1 | 54.6 to 77.7 | extracted |
+| bleed_loop_stability | at least 45 deg | 63.9 deg | ff_hot hirange=1 | 63.9 to 72.7 | extracted |
+| startup | at most 10 us | 5.09 us | ss_cold ramp_us=1 | 1.72 to 5.09 | extracted |
+| noise_figure (stretch, estimate) | at most 15 dB | 14.06 dB | ff_hot hirange=1 | 13.40 to 14.06 | extracted |
+| flicker_corner (stretch) | at most 200 kHz | 152.6 kHz | ff_hot | 146.2 to 152.6 | model |
+| model_agreement | at most 1 dB | 0.64 dB | ff_hot | 0.46 to 0.64 | model against extracted |
+| seq_bench | 0 | 0 failures | | | RTL |
+| seq_reset | 0 | 0 unknown outputs | | | RTL |
 | seq_routing | 0 | 0 violations | | | stock OpenROAD flow |
-| seq_setup_slack | at least 0 ns | 13.96 ns | slow | 13.96 (slow), 15.04 (fast) | stock OpenROAD flow |
-| seq_hold_slack | at least 0 ns | 0.068 ns | fast | 0.068 (fast), 0.230 (slow) | stock OpenROAD flow |
+| seq_setup_slack | at least 0 ns | 13.96 ns | slow | | stock OpenROAD flow |
+| seq_hold_slack | at least 0 ns | 0.068 ns | fast | | stock OpenROAD flow |
 
 The project's own rows hold the margins of the DC plan, the loops that the specification's
-rows do not name, the LO edges, the range step with the sequencer in the loop, the model's own
-estimates and the kit check behind the noise figure:
+rows do not name, the LO buffer's levels and devices, the common-mode loop, the LO edges, the
+range step with the sequencer in the loop, the model's own estimates and the kit check behind
+the noise figure:
 
 | Row | Limit | Worst | Where | Range over corners |
 |---|---|---|---|---|
-| gm_headroom | at least 0.1 V | 0.131 V | ss_cold | 0.131 to 0.245 |
-| switch_headroom | at least 0 V | 0.037 V | ff_hot | 0.037 to 0.131 |
-| bleed_headroom | at least 0.05 V | 0.324 V | ff_hot | 0.324 to 0.435 |
-| if_input_headroom | at least 0.05 V | 0.094 V | ss_cold | 0.094 to 0.099 |
+| gm_headroom | at least 0.1 V | 0.109 V | ss_cold | 0.109 to 0.127 |
+| switch_headroom | at least 0 V | 0.162 V | ss_cold | 0.162 to 0.169 |
+| bleed_headroom | at least 0.05 V | 0.464 V | ss_cold | 0.464 to 0.469 |
+| if_input_headroom | at least 0.05 V | 0.094 V | ss_cold | 0.094 to 0.101 |
+| cmfb_headroom | at least 0.05 V | 0.063 V | ff_hot | 0.063 to 0.133 |
 | servo_headroom | at least 0.05 V | 0.130 V | ff_hot | 0.130 to 0.175 |
-| switch_current | at least 0.15 mA | 0.218 mA | ss_cold | 0.218 to 0.287 |
+| lobuf_headroom (unmet, in signoff/pending) | at least 0.05 V | 0.040 V | ff_hot | 0.040 to 0.053 |
+| lobuf_load_region | 0 samples | 0 | | 0 |
+| switch_current | at least 0.15 mA | 0.217 mA | ss_cold | 0.217 to 0.287 |
 | range_switch_drive | at least 0.15 V | 0.328 V | ss_cold | 0.328 to 0.613 |
-| range_step_settling | at most 1.28 us | 0.14 us | ss_cold | 0.08 to 0.14 |
+| cm_loop_gain | at least 20 dB | 26.4 dB | ff_hot hirange=0 | 26.4 to 40.8 |
+| output_cm_error | at most 15 mV | 11.9 mV | ss_cold hirange=1 | 1.6 to 11.9 |
+| lo_level_error | at most 20 mV | 16.3 mV | ff_hot | 0.5 to 16.3 |
+| x_node_error | at most 20 mV | 15.6 mV | ss_cold | 7.2 to 15.6 |
+| range_step_settling | at most 1.28 us | 0.15 us | ss_cold | 0.11 to 0.15 |
 | resistor_noise | 0.97 to 1.03 | 1.000 | tt | 1.000 |
-| lo_swing_loop_stability | at least 45 deg | 75.0 deg | ff_hot hirange=0 | 75.0 to 79.3 |
-| lo_level_loop_stability | at least 45 deg | 59.1 deg | ff_hot hirange=1 | 59.1 to 89.9 |
-| replica_loop_stability | at least 45 deg | 141.4 deg | tt hirange=1 | 141.4 to 143.5 |
-| model_compression (model) | at least 60 mV | 132.9 mV | ss_cold | 132.9 to 174.0 |
-| model_offset (model) | at most 20 mV | 13.71 mV | ss_cold | 13.16 to 13.71 |
-| model_noise (model, stretch) | at most 15 dB | 13.20 dB | ff_hot | 13.03 to 13.20 |
-| lo_rise (lobmix_fingers) | at most 45 ps | 43.6 ps | ss_cold | 35.4 to 43.6 |
-| lo_fall (lobmix_fingers) | at most 45 ps | 27.7 ps | ss_cold | 25.6 to 27.7 |
-| lo_dip (lobmix_fingers) | at most 30 mV | 0.55 mV | ss_cold | 0.47 to 0.55 |
+| lo_swing_loop_stability | at least 45 deg | 66.6 deg | ff_hot hirange=0 | 66.6 to 70.6 |
+| lo_level_loop_stability | at least 45 deg | 53.9 deg | ff_hot hirange=1 | 53.9 to 94.6 |
+| replica_loop_stability | at least 45 deg | 140.8 deg | tt hirange=1 | 140.8 to 143.5 |
+| model_compression (model) | at least 60 mV | 133.1 mV | ss_cold | 133.1 to 185.9 |
+| model_offset (model) | at most 20 mV | 14.10 mV | ss_cold | 13.17 to 14.10 |
+| model_noise (model, stretch) | at most 15 dB | 13.54 dB | ff_hot | 13.12 to 13.54 |
+| lo_rise (lobmix_fingers) | at most 45 ps | 41.5 ps | ss_cold | 32.6 to 41.5 |
+| lo_fall (lobmix_fingers) | at most 45 ps | 29.3 ps | ss_cold | 25.7 to 29.3 |
+| lo_dip (lobmix_fingers) | at most 30 mV | 2.0 mV | tt | 0.8 to 2.0 |
 
-The lo rows are from `signoff run signoff/lobmix_fingers.toml` on the same commit.
 The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no
-periodic noise analysis. The offset row is a sigma about the mean; without mismatch the
-channel gives -0.08 mV at tt. The LO rise at ss_cold keeps 1.4 ps of its limit on Magic's
-netlists, against 36.9 ps on the merged ones. The model agrees with the transistors within
-0.65 dB at every corner; its own offset estimate (13.2 to 13.7 mV) sits below the offset
-bench's 14.5 mV, and its compression (132.9 to 174.0 mV) brackets the transistors' 147.6 to
-165.6 mV.
+periodic noise analysis. The offset row is a sigma about the mean. lo_level_error is the LO
+high level at the switch gates against the level loop's replica node, and x_node_error V(X)
+against the loop's target, both with the LO held in the high range. The LO rise at ss_cold
+keeps 3.5 ps of its limit, short of the 5 ps that the LO buffer's budget asks for; that, the
+buffer's LO wiring, its current and the 30-sample offset above 14.50 mV are open in
+signoff/pending.
 
 Each drawn cell also signs off alone in its analog configuration, with the other blocks as
-schematics and the other drawn cell's extracted wiring as an estimate (same commit):
+schematics and the other core cell's extracted wiring as an estimate (run C):
 
-| Configuration | Cell area | Extracted wiring | conversion_gain_high over corners | Verdict |
-|---|---|---|---|---|
-| signoff/lobmix_mixer.toml | 3,820 um2 | 298 fF | 25.67 to 26.91 dB | SIGNOFF PASS |
-| signoff/lobmix_lobuf.toml | 37,329 um2 | 1,520 fF | 25.67 to 26.92 dB | SIGNOFF PASS |
-| signoff/lobmix_fingers.toml | both cells | | lo rows above | SIGNOFF PASS |
+| Configuration | Cell | Size | Extracted wiring | Row over corners | Verdict |
+|---|---|---|---|---|---|
+| signoff/lobmix_mixer.toml | lobmix_mixer | 60.4 x 71.0 um, 4,291 um2 | 319 fF | conversion_gain_high 25.24 to 26.81 dB | SIGNOFF PASS |
+| signoff/lobmix_lobuf.toml | lobmix_lobuf | 137.0 x 68.2 um, 9,339 um2 | 1,045 fF | conversion_gain_high 25.25 to 26.81 dB | SIGNOFF PASS |
+| signoff/lobmix_ifhalf.toml | lobmix_ifhalf | 151.4 x 123.8 um, 18,749 um2 | 677 fF | if_loop_stability 48.3 to 76.9 deg | SIGNOFF PASS |
+| signoff/lobmix_cmfb.toml | lobmix_cmfb | 112.6 x 124.3 um, 13,995 um2 | 382 fF | cmfb_stability 52.8 to 77.0 deg | SIGNOFF PASS |
+| signoff/lobmix_fingers.toml | mixer and LO buffer | | | lo rows above | SIGNOFF PASS |
+
+Wiring per LO phase (Magic's extraction, every capacitor on the net): logp 40.6 fF in the LO
+buffer and 19.5 fF in the mixer core, logn 36.9 and 19.0 fF, with 0.57 fF to VSS and 0.52 fF
+between the phases for the route between the facing pins.
 
 Records outside CI:
 
 | Record | Command | Result |
 |---|---|---|
-| offset sigma over 200 samples at tt, merged netlists as in CI | `make offset200` on commit ab23e26, before the IF mirror change | 15.36 mV |
-| offset sigma over 200 samples at tt, Magic's netlists (one mismatch draw per quad finger) | `make offset200` on commit f5754b2, before the IF mirror change | 13.38 mV |
+| offset sigma over 200 samples at tt | `make offset200` | OFFSET200 |
+| the drawn cells with wire resistance against capacitance only, lo and cg at ss_cold and ff_hot | `make rc-record` | RCRECORD |
+| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` | CROSSINGS |
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
-| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` on the circuits of commit 72e7e24 | every row met; least margins: if_input_headroom 50.7 mV (ss, 85 C), switch_headroom 21 mV (ff, wcs, 85 C), gm_headroom 0.115 V (ss, bcs, -20 C), servo_headroom 113 mV (ss, 85 C); least phase margin 51.2 deg (if_loop_stability, ff, -20 C, low range); startup at most 4.16 us |
-| the model's compression curve, gain from 10 kHz to 100 MHz and output noise from 100 Hz to 10 MHz at three corners | `make model-records` on commit 72e7e24 | records/lobmix_model_curves.txt |
+| the model's compression curve, gain from 10 kHz to 100 MHz and output noise from 100 Hz to 10 MHz at three corners | `make model-records` on commit 72e7e24, before the redrawn cells | records/lobmix_model_curves.txt |
 
-Run B of lobmix.toml took 108.5 CPU-minutes (107.4 user, 1.1 system) and 20 minutes of wall
-time with six jobs on an 8-core machine, and the three analog configurations 17.9
-CPU-minutes. On a 2-core machine the whole CI is about 63 minutes of simulation,
-inside CI's 120-minute limit.
+Run C took 23.6 minutes of wall time on an 8-core machine and 160 CPU-minutes (158.0 user,
+1.9 system) for the whole of .ci/run, builds and tests included, with every configuration
+running side by side. That is above the 120 CPU-minutes that CI aims at (open in
+signoff/pending); on a 2-core machine it is about 80 minutes, inside CI's 120-minute limit.
+CPU time of each bench in run C, from tools/bench_cpu.py, which charges every process in a
+bench's run folder to that bench:
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| lobmix | p1db | 3 | 24.4 |
+| lobmix | offset | 30 | 19.4 |
+| lobmix | flatness | 3 | 16.5 |
+| lobmix | headroom | 3 | 16.1 |
+| lobmix | beat | 3 | 15.5 |
+| lobmix | cg | 6 | 14.5 |
+| lobmix_ifhalf | stab | 6 | 8.7 |
+| lobmix | model | 3 | 6.6 |
+| lobmix | nf | 3 | 6.5 |
+| lobmix_lobuf | cg | 3 | 5.6 |
+| lobmix_mixer | cg | 3 | 5.0 |
+| lobmix_cmfb | stab | 6 | 2.8 |
+| lobmix | stab | 6 | 2.8 |
+| lobmix | startup | 6 | 2.1 |
+| lobmix | model_figures | 3 | 1.2 |
+| lobmix_fingers | lo | 3 | 0.9 |
+| lobmix | rangestep | 3 | 0.6 |
+| lobmix | ifbw | 6 | 0.1 |
+| all benches | | | 149.3 |
+
+The planted faults, DRC, LVS, extraction, the sequencer's flow, the builds and pytest make up
+the rest. With four cells extracted a 60 ns transient of the channel costs about 46 CPU-seconds
+on an idle machine, against 31 with two. The rise was not split by cell; the extracted IF
+halves and CMFB add 78 rppd units (each an OSDI instance) and about 890 wiring capacitors to
+the channel.
 
 ## Running it
 
@@ -160,50 +207,66 @@ On a fresh machine:
 | Command | What it does |
 |---|---|
 | `make channel` | the main job: netlists the cells and runs the channel at the typical corner, printing its conversion gain (`cg`) and its FMCW beat (`beat`) |
-| `make test` | netlists the cells, draws the two layouts, extracts them with `signoff extract` and merges their parallel fingers, compiles lobmix_seq for d_cosim, runs `signoff run` whole on every configuration in signoff/, then the project's tests (pytest) |
+| `make test` | netlists the cells, draws the four layouts, extracts them with `signoff extract` and merges their parallel fingers, writes the wire estimates, compiles lobmix_seq for d_cosim, runs `signoff run` whole on every configuration in signoff/ side by side (logs in build/logs, printed in turn, then the CPU time of each bench), then the project's tests (pytest) |
 
 `.ci/run` prints the open items and calls `make test`. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which holds every unmet row and every part not built yet.
 
 While designing, `signoff sim signoff/lobmix.toml BENCH --corner tt` runs one bench at one
-corner and leaves its deck, log and data under build/signoff.
+corner and leaves its deck, log and data under build/signoff. `make rc-record`,
+`make offset200`, `make crossings` and `make model-records` make the records outside CI.
 
 
 ## Layout
 
-The mixer core and the LO buffer are drawn by short Magic Tcl scripts in layout/ from the
-kit's device generators; `make layouts` writes build/gds/CELL.gds. In the mixer core the
-switch quad is a two-row common centroid with dummies (D M3 M4 M5 M6 D over D M6 M5 M4 M3 D),
-the Gm pair is interdigitated, RL and the bleed halves are interleaved with dummies, the LO
-enters the quad from one side between two VSS shield tracks, and the X and M wiring of the
-two halves are mirror images.
-In the LO buffer the pair is drawn in ABBA units and R_LO is interleaved with end dummies.
-signoff checks DRC with the kit's KLayout deck, LVS with Magic and Netgen, and extracts
-capacitance.
+Four cells are drawn by short Magic Tcl scripts in layout/ from the kit's device generators;
+`make layouts` writes build/gds/CELL.gds. Devices are placed and strapped by hand, and every
+strap is sized for its current at ff_hot within the kit's limits for eleven years at 105 C
+(SG13G2 Process Specification, section 2.15); the design notes give a table of every strap
+above 0.2 mA. signoff checks DRC with the kit's KLayout deck, LVS with Magic and Netgen, and
+extracts capacitance only; `make rc-record` extracts the drawn core with resistance outside CI.
 
-| Cell | Size | Extracted wiring |
-|---|---|---|
-| lobmix_mixer | 60.4 x 63.2 um | 298 fF in all; X nodes 45 to 47 fF, LO 19 fF |
-| lobmix_lobuf | 488.6 x 76.4 um | 1,520 fF in all; LO outputs 38 and 42 fF |
+- lobmix_mixer: the switch quad is a two-row common centroid with dummies (D M3 M4 M5 M6 D
+  over D M6 M5 M4 M3 D); the Gm pair, RL and the bleed halves are ABBA units with coinciding
+  centroids and real shorted dummies; the LO enters on the east edge between VSS shields, away
+  from RF on the west edge.
+- lobmix_lobuf: the CML core (common load, bypass capacitor, R_LO, pair, tail) is one column
+  on the west with straps of at most 15 um and via arrays; the LO outputs leave the west edge
+  as an adjacent pair between VSS shields, facing the mixer's LO entry; the small-signal
+  devices stand east of the core under the loop capacitors.
+- lobmix_ifhalf: the input pair and the mirror are common centroid with dummies, Rf, Rin_a and
+  Rin_b are interleaved units with dummies, and each Miller capacitor is drawn in units.
+- lobmix_cmfb: its pair and mirror are common centroid, and the sense resistors interleaved.
+
+| Cell | Size | Area | Extracted wiring |
+|---|---|---|---|
+| lobmix_mixer | 60.4 x 71.0 um | 4,291 um2 | 319 fF; logp 19.5, logn 19.0, xp 50.4, xn 49.8, mp 52.9, mn 53.3 fF |
+| lobmix_lobuf | 137.0 x 68.2 um | 9,339 um2 | 1,045 fF; logp 40.6, logn 36.9 fF |
+| lobmix_ifhalf | 151.4 x 123.8 um | 18,749 um2 | 677 fF |
+| lobmix_cmfb | 112.6 x 124.3 um | 13,995 um2 | 382 fF |
 
 ![mixer core](doc/lobmix_mixer_layout.png)
 
 ![LO buffer](doc/lobmix_lobuf_layout.png)
+
+![IF amplifier half](doc/lobmix_ifhalf_layout.png)
+
+![CMFB](doc/lobmix_cmfb_layout.png)
 
 ## Benches
 
 | Bench | Method | Figures |
 |---|---|---|
 | cg | three 60 ns transients at RF = LO with RF phases 0/120/240 degrees, output averaged over the last 20 LO periods; the held-LO .ac from 10 kHz to 2 MHz carries the zero-IF gain to the 2 MHz IF | cg_db, idd_ma, settle_pct |
-| flatness | the zero-IF gain at 5.725, 5.8 and 5.875 GHz, high range | ripple_db, settle_pct |
+| flatness | the zero-IF gain at 5.725, 5.8 and 5.875 GHz, high range, from 50 ns runs | ripple_db, settle_pct |
 | ifbw | .ac from the pins to the output, switches held at one LO phase | bw_mhz |
-| p1db | the zero-IF gain over 10, 60, 90, 120, 160, 220 and 300 mV at the source, low range | p1db_mv, settle_pct |
+| p1db | the zero-IF gain over 10, 120, 160 and 220 mV at the source, low range; the 1 dB point is interpolated between the two points that bracket it, and a gain that has not fallen 1 dB at 220 mV fails | p1db_mv, settle_pct |
 | offset | LO running, RF source at zero, 30 mismatch samples at tt | offset_mv |
 | beat | LO chirped 5.725 to 5.875 GHz in 600 ns, echo delayed 8 ns, 2 mV; fit of dc, cos and sin at 2 MHz over the last 500 ns | gain_db |
-| stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, LO high level, Gm replica), both ranges, with and without 2 pF per output | pm_*_deg |
+| stab | Middlebrook double injection at the break of each loop (IF halves, CMFB, bleed servo, LO swing, LO high level, Gm replica), both ranges, with and without 2 pF per output; the CM loop's gain at the sweep's lowest frequency; an operating point with the LO held gives the output CM against vref_cm and the LO buffer's levels | pm_*_deg, cm_gain_db, cm_error_mv, lo_level_error_mv, x_node_error_mv |
 | startup | supply ramped from 0 V in 1 and 100 us, LO and RF idle; reference is the operating point of the working channel at the same corner | ready_us |
-| headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point; the Gm pair, switches, bleed halves and servo devices are read from probe devices of their schematic sizes (benches/probes.inc) driven at the channel's net voltages, the IF opamps by name in both ranges | margins, switch current, range switch drive, servo error, settle_pct |
+| headroom | three 60 ns transients at 60 mV in the low range, RF phases 0/120/240 degrees (the least margin over the LO cycle and the phases), and the high range's operating point; every device is read from a probe copy of its schematic size (benches/probes.inc, benches/probes_lobuf.inc) driven at the channel's labelled nets, never by instance name: Gm pair, switches, bleed halves, servo, IF input pairs and tails, range PMOS, CMFB and every LO buffer device that must be saturated; the LO buffer's common load and its replica are checked for one region; tests/test_probes.py holds each probe's W, L and ng to the netlist | margins, switch current, range switch drive, servo error, LO buffer worst device, load region count, settle_pct |
 | lo | (signoff/lobmix_fingers.toml) 2 ns of the channel with the LO running, high range: 10-90 % rise and fall at the switch gates, the lowest gate common mode around a crossing, the LO pin edge | rise_ps, fall_ps, dip_mv, crossing_cm_mv, pin_edge_ps |
 | rnoise | .noise of one rppd of the gate-bias size at 2 MHz, against 4kTR at the corner's temperature (`make rnoise` at tt) | ratio_4ktr |
 | nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; the rnoise bench holds the kit's rppd to 4kTR at each corner. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
@@ -228,16 +291,21 @@ Four planted faults, each a patch that signoff applies to a copy:
 
 | Patch | Slip | Row that must fail |
 |---|---|---|
-| tests/faults/miller_to_mirror.patch | the IF opamp's Miller capacitor returned to the mirror node | if_loop_stability |
-| tests/faults/input_pair_default_length.patch | the IF opamp's input pair left at the symbol's default length of 0.13 um | model_offset |
+| tests/faults/miller_to_mirror.patch | the IF opamp's Miller capacitor returned to the mirror node, in the schematic and the layout script | if_loop_stability |
+| tests/faults/input_pair_default_length.patch | the IF opamp's input pair left at the symbol's default length of 0.13 um, in the schematic and the layout script | model_offset |
 | tests/faults/quad_column_wrong_phase.patch | one column of the drawn quad on the wrong LO phase | LVS of lobmix_mixer |
 | tests/faults/seq_load_once.patch | lobmix_seq loads the request once after reset instead of following it | seq_bench |
 
-Routes between cells keep their estimates in lobmix_core. lobmix.toml simulates the merged
-netlists that `make extracted` writes to build/merged (a test compares their devices with the
-schematics'); lobmix_fingers.toml and the two analog configurations simulate signoff's own
-extraction. In an analog configuration the drawn cell that is not extracted carries its
-extracted wiring as an estimate (spice/wires_*_drawn.spice).
+The two circuit faults rebuild the netlists, the layouts and the merged extraction of the
+patched copy, so LVS passes and the extraction carries the slip. In run C the Miller fault
+read -77.2 deg at ss_cold and the input-pair fault 22.4 mV of model offset.
+
+Routes between cells keep their estimates in lobmix_core. lobmix.toml and the analog
+configurations of the mixer core and the LO buffer simulate the merged netlists that
+`make extracted` writes to build/merged (a test compares their devices with the schematics');
+lobmix_fingers.toml and the IF half's and CMFB's configurations simulate signoff's own
+extraction. Where the mixer core or the LO buffer is a schematic it carries its extracted
+wiring as an estimate, written by `make wires` into build/wires from the extraction.
 
 ## Documents
 
@@ -246,7 +314,7 @@ extracted wiring as an estimate (spice/wires_*_drawn.spice).
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
 - doc/design_notes.rst: design failures met, with their causes and fixes, and the model.
 - records/ and crossings/: configurations for the records outside CI (`make offset200`,
-  `make crossings`, `make model-records`); records/lobmix_model_curves.txt is written by
-  `make model-records`.
-- doc/lobmix_mixer_layout.png and doc/lobmix_lobuf_layout.png: pictures of the drawn cells,
+  `make crossings`, `make model-records`, `make rc-record`); records/lobmix_model_curves.txt is
+  written by `make model-records` and records/lobmix_rc.txt by `make rc-record`.
+- doc/lobmix_*_layout.png: pictures of the four drawn cells,
   generated from build/gds/CELL.gds by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL_layout.png`.
