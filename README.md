@@ -63,10 +63,10 @@ signoff prints "met on the schematic". CI's extraction is capacitance only. Mode
 come from lobmix/model.py with its parameters from block simulations at the same corner.
 doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
-The specification's rows (signoff/lobmix.toml). Every row and every planted fault passed in
-run C. The verdict of lobmix.toml was SIGNOFF OPEN, because the project row lobuf_headroom
-misses its bar and is listed in signoff/pending; the five other configurations ended SIGNOFF
-PASS.
+The specification's rows (signoff/lobmix.toml). Every one of them and every planted fault
+passed in run C. The verdict of lobmix.toml was SIGNOFF OPEN, because the project row
+lobuf_headroom misses its bar and is listed in signoff/pending; the five other configurations
+ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
