@@ -894,7 +894,79 @@ offset row (offset_sigma_high, 30 samples) was not run after these changes.
 Crossings
 ---------
 
-`make crossings` on commit f5754b2 ran the headroom, stab and startup benches once, with both
+`make crossings` on commit 8703e7d (four drawn cells extracted, merged; 31 CPU-minutes) no
+longer meets every row. The redrawn LO buffer and the X nodes held at the level loop's target
+gave the switches their margin back and took it from the Gm pair and the buffer's own devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_hot
+     - ff_cold
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - gm_headroom (at least 0.1 V)
+     - 0.091 V, missed
+     - 0.143 V
+     - 0.095 V, missed
+     - 0.144 V
+   * - switch_headroom
+     - 0.162 V
+     - 0.175 V
+     - 0.175 V
+     - 0.160 V
+   * - if_input_headroom
+     - 0.051 V
+     - 0.143 V
+     - 0.087 V
+     - 0.112 V
+   * - cmfb_headroom
+     - 0.051 V
+     - 0.148 V
+     - 0.111 V
+     - 0.079 V
+   * - lobuf_headroom (at least 0.05 V)
+     - 0.000 V, missed
+     - 0.076 V
+     - -0.042 V, missed
+     - -0.008 V, missed
+   * - lobuf_load_region (0 samples)
+     - 0
+     - 0
+     - 0
+     - 5404, missed
+   * - output_cm_error (at most 15 mV)
+     - 17.9 mV, missed
+     - 7.3 mV
+     - no figure
+     - 6.5 mV
+   * - lo_level_error (at most 20 mV)
+     - 0.02 mV
+     - 7.7 mV
+     - no figure
+     - 26.6 mV, missed
+   * - least phase margin
+     - 56.8 deg (CMFB)
+     - 48.3 deg (IF halves)
+     - no figure
+     - 52.0 deg (LO level)
+   * - startup
+     - 4.04 us
+     - 3.81 us
+     - 4.20 us
+     - 3.80 us
+
+At ss_bcs_cold the stab bench gave no figure at all: one loop's gain at the lowest frequency
+was 0.953, below 1, in both ranges, so its post script refused a margin. The run folder was
+overwritten by the next crossing before the loop was found; the LO buffer's tail, 42 mV into
+triode there, is the first suspect. At ff_wcs_hot the common load left triode while its replica
+stayed in it, which is the case that lobuf_load_region was made for, and the LO level error
+followed. These are open in signoff/pending.
+
+The first crossings run, on commit f5754b2 with two drawn cells, is kept below.
+
+On commit f5754b2 `make crossings` ran the headroom, stab and startup benches once, with both
 drawn cells extracted (merged), at ss, 85 C, 1.14 V (ss_hot); ff, -20 C, 1.26 V (ff_cold); ss
 devices with bcs passives at -20 C, 1.14 V (ss_bcs_cold); and ff devices with wcs passives at
 85 C, 1.26 V (ff_wcs_hot). Every row was met. The least figures:
