@@ -154,7 +154,7 @@ Records outside CI:
 |---|---|---|
 | offset sigma over 200 samples at tt | `make offset200` | OFFSET200 |
 | the drawn cells with wire resistance against capacitance only, lo and cg at ss_cold and ff_hot | `make rc-record` | RCRECORD |
-| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` | CROSSINGS |
+| crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` on commit 8703e7d | not every row met: gm_headroom 0.091 V (ss, 85 C) and 0.095 V (ss, bcs, -20 C); lobuf_headroom down to -0.042 V; the LO common load out of triode and lo_level_error 26.6 mV at ff, wcs, 85 C; output_cm_error 17.9 mV at ss, 85 C; no stab figure at ss, bcs, -20 C (a loop gain of 0.953 at its lowest frequency); startup at most 4.20 us. Listed in signoff/pending, table in the design notes |
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
 | the model's compression curve, gain from 10 kHz to 100 MHz and output noise from 100 Hz to 10 MHz at three corners | `make model-records` on commit 72e7e24, before the redrawn cells | records/lobmix_model_curves.txt |
 
