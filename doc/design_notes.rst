@@ -425,7 +425,38 @@ buffer's (``signoff sim records/lobmix_rc_mixer.toml lo_levels cg --corner ss_co
 The core's RC netlist has 1,269 wire resistors and the buffer's 2,212. They also hold 15 and
 37 resistors of 1e15 ohm from floating pieces to ground, which carry no current.
 
-On commit 36ef2e9 with the current LO buffer (differences against capacitance only):
+On commit 8703e7d, with the redrawn LO buffer and the redrawn core (records/lobmix_rc.txt),
+the fall of about 210 mV in the LO levels is gone, but the levels now rise with resistance
+and the gain still falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - LO high level at the switch gates
+     - 1064.5 to 1076.9 mV (+12.4)
+     - 980.7 to 1020.4 mV (+39.7)
+   * - V(X+)
+     - 389.8 to 398.2 mV (+8.3)
+     - 455.5 to 487.5 mV (+32.0)
+   * - LO rise at the switch gates
+     - 41.5 to 45.8 ps (+4.3)
+     - 32.6 to 34.6 ps (+2.0)
+   * - conversion gain, high range
+     - 26.77 to 26.37 dB (-0.40)
+     - 25.21 to 24.93 dB (-0.28)
+
+Every level and both gains are over the record's bounds, and the rise at ss_cold passes the
+lo_rise limit of 45 ps. The levels rising together with V(X) point at the level loop: its
+replica sits in the small-signal rows, away from the common load, and does not see the
+drop along the core's straps. This is not mended yet and is listed in signoff/pending. The
+resistive cg run at ss_cold did not finish within signoff's 30 minutes while three other
+records shared the machine; records/lobmix_rc.toml now has patience = 3, and that run was
+repeated alone and joined to the others, as the record's first line says.
+
+On commit 36ef2e9 with the LO buffer of the first drawing (differences against capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -818,7 +849,7 @@ for eleven years at 105 C. Straps under 0.2 mA are left out.
 
 Widths in um. Cuts were counted in the GDS (a pair of numbers: each end of the strap). The
 worst ratio is 0.90, on the VDD rail, the pair's drain straps and the pair's stripe vias.
-Capacitance-only extraction still sees none of the resistance; no resistance record was made.
+Capacitance-only extraction still sees none of the resistance; the resistance record of commit 8703e7d is under Mixer core layout.
 
 Study of the LO edges
 ~~~~~~~~~~~~~~~~~~~~~

@@ -152,8 +152,8 @@ Records outside CI:
 
 | Record | Command | Result |
 |---|---|---|
-| offset sigma over 200 samples at tt | `make offset200` | OFFSET200 |
-| the drawn cells with wire resistance against capacitance only, lo and cg at ss_cold and ff_hot | `make rc-record` | RCRECORD |
+| offset sigma over 200 samples at tt | `make offset200` on commit 8703e7d | 15.86 mV on the merged netlists that CI runs; 13.89 mV on Magic's netlists of the mixer core and the LO buffer (one mismatch draw per finger) with the IF cells as schematics (451 CPU-minutes for both) |
+| the drawn cells with wire resistance against capacitance only, lo and cg at ss_cold and ff_hot | `make rc-record` on commit 8703e7d (its ss_cold cg rerun alone, see the file) | records/lobmix_rc.txt: with resistance the LO high level rises 12 mV (ss_cold) and 40 mV (ff_hot), V(X) 8 and 32 mV, the gain falls 0.40 and 0.28 dB and the LO rise at ss_cold reaches 45.8 ps; over the record's 10 mV and 0.1 dB bounds, open in signoff/pending |
 | crossings: headroom, stab and startup at ss, 85 C, 1.14 V; ff, -20 C, 1.26 V; ss devices with bcs passives at -20 C; ff devices with wcs passives at 85 C, 1.26 V | `make crossings` on commit 8703e7d | not every row met: gm_headroom 0.091 V (ss, 85 C) and 0.095 V (ss, bcs, -20 C); lobuf_headroom down to -0.042 V; the LO common load out of triode and lo_level_error 26.6 mV at ff, wcs, 85 C; output_cm_error 17.9 mV at ss, 85 C; no stab figure at ss, bcs, -20 C (a loop gain of 0.953 at its lowest frequency); startup at most 4.20 us. Listed in signoff/pending, table in the design notes |
 | one rppd's noise against 4kTR | `make rnoise` | 1.000 at tt |
 | the model's compression curve, gain from 10 kHz to 100 MHz and output noise from 100 Hz to 10 MHz at three corners | `make model-records` on commit 72e7e24, before the redrawn cells | records/lobmix_model_curves.txt |
