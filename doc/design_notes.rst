@@ -449,9 +449,9 @@ and the gain still falls:
      - 25.21 to 24.93 dB (-0.28)
 
 Every level and both gains are over the record's bounds, and the rise at ss_cold passes the
-lo_rise limit of 45 ps. The levels rising together with V(X) point at the level loop: its
-replica sits in the small-signal rows, away from the common load, and does not see the
-drop along the core's straps. This is not mended yet and is listed in signoff/pending. The
+lo_rise limit of 45 ps. The levels and V(X) rise together, which suggests that the level
+loop's replica, in the small-signal rows away from the common load, does not see the drops
+along the core's straps; that was not checked. This is not mended yet and is listed in signoff/pending. The
 resistive cg run at ss_cold did not finish within signoff's 30 minutes while three other
 records shared the machine; records/lobmix_rc.toml now has patience = 3, and that run was
 repeated alone and joined to the others, as the record's first line says.
