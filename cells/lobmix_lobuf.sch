@@ -178,13 +178,13 @@ N 2180 -280 2180 80 {lab=tg}
 N 2180 80 2360 80 {lab=tg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -480 0 0 {name=M14 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -480 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {switch replica, three switch fingers} 2410 -468 0 0 0.2 0.2 {}
+T {switch replica, 14 um in four fingers: this width centres the X error over the corners} 2410 -468 0 0 0.2 0.2 {}
 N 2220 -480 2300 -480 {lab=rtop}
 N 2300 -480 2360 -480 {lab=rtop}
 N 2400 -510 2400 -760 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -200 0 0 {name=M15 l=0.4u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {1/40 of the tail, so M14 runs at the switch current density} 2410 -188 0 0 0.2 0.2 {}
+T {1/40 of the tail, in the tail's own fingers} 2410 -188 0 0 0.2 0.2 {}
 N 2400 -450 2400 -380 {lab=rx}
 N 2400 -380 2400 -350 {lab=rx}
 N 2400 -350 2400 -230 {lab=rx}
