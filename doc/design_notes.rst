@@ -1307,6 +1307,10 @@ Benches and measurement
   - The analog configurations of the mixer and the LO buffer simulate the merged netlists,
     as lobmix.toml does: cg at tt took 90 CPU-seconds against 168 per finger, at 26.322 dB.
 
+  The sampler first charged every build/signoff run folder on the machine, so runs of
+  another checkout showed up in its table; it now charges only folders under the project's
+  own root.
+
   Two more were tried and dropped. KLU took 5 % off cg at tt with the same figures, but it
   breaks .noise. The offset runs cannot be shortened: of three mismatch samples at tt, two
   still moved by 0.5 and 0.6 mV between 40 ns and 60 ns.
