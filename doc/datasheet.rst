@@ -222,13 +222,6 @@ tt corner's.
      - 5.09
      - us
      - extracted, startup
-   * - Range-step settling
-     - lobmix_seq driving RANGE, to 1 % of the final tone and output CM
-     - 0.11
-     - 0.13
-     - 0.15
-     - us
-     - extracted, rangestep
    * - Phase margin, IF halves
      - both ranges, 2 pF loads on or off
      - 49.9
@@ -306,8 +299,10 @@ chirp already runs in the requested range.
      -
      - seq_flow
 
-With the sequencer in the loop the channel settles within 0.15 us of a range change at every
-corner, well inside the 1.28 us that ready stays low.
+With the sequencer in the loop the output, its common mode included, settles within the
+1.28 us that ready stays low after each change. The common mode steps at the RANGE edge, and
+in the low range slow signals settle later than a 2 MHz tone, so the IF output is valid once
+ready rises.
 
 Typical curves
 --------------

@@ -270,7 +270,7 @@ extracts capacitance only; `make rc-record` extracts the drawn core with resista
 | lo | (signoff/lobmix_fingers.toml) 2 ns of the channel with the LO running, high range: 10-90 % rise and fall at the switch gates, the lowest gate common mode around a crossing, the LO pin edge | rise_ps, fall_ps, dip_mv, crossing_cm_mv, pin_edge_ps |
 | rnoise | .noise of one rppd of the gate-bias size at 2 MHz, against 4kTR at the corner's temperature (`make rnoise` at tt) | ratio_4ktr |
 | nf | the cg method for the conversion gain; RF side (source, Gm pair, gate bias, bleed halves, tank) by held-LO .noise at 5.8 GHz at X+/X-, both sidebands; switch, load and IF side by .noise at 2 MHz with the LO frozen at 16 instants of one period, averaged; the rnoise bench holds the kit's rppd to 4kTR at each corner. High range | nf_ssb_db (an estimate), rf_side_units, if_side_units |
-| rangestep | the channel with lobmix_seq in the loop (Icarus through ngspice's d_cosim), LO held, a 2 MHz tone of 5 mV at the pins; the request is raised from power-up, dropped and raised again, and each change is applied at a rising chirp_gap; 21.6 us | settle_us (tone amplitude and output CM within 1 % of their final values), ready_*_us |
+| rangestep | the channel with lobmix_seq in the loop (Icarus through ngspice's d_cosim), LO held, a 2 MHz tone of 5 mV at the pins; the request is raised from power-up, dropped and raised again, and each change is applied at a rising chirp_gap; 21.6 us | settle_us (fits of the tone amplitude and the output CM over one tone period, each judged from the start of its period, within 1 % of their final values; this reads shorter than the time after which the output itself stays within 1 %), ready_*_us |
 | model | (command) block decks of benches/model/ feed lobmix/model.py; then the channel's own three-phase gain, high range | cg_error_db, flicker_corner_khz, the model's parameters |
 | model_figures | (command) the block decks alone | the model's p1db_mv, offset_sigma_mv, nf_ssb_db |
 | seq_sim | (command, no corners) `make seq_sim`: the self-checking testbench against a cycle model, 16 directed cases and four seeded random runs of 40,000 cycles, and the Icarus reset test | failures, unknown_outputs |
