@@ -1392,8 +1392,9 @@ amplitude and the output CM must stay within 1 % of their values late in the sam
   step that has already been taken. The delay stands for a flip-flop's clock-to-output time.
 - In run B (`signoff run signoff/lobmix.toml` on commit 72e7e24, both drawn cells
   extracted, about 10 CPU-seconds a corner) the bench's settle_us reads 0.11, 0.14 and 0.08 us
-  for the output CM at tt, ss_cold and ff_hot and 0.02 us for the amplitude. The tone reads 23.5 and 188.9 mV in
-  the low and high range at ss_cold, and ready rises 1.28 us after each change.
+  for the output CM at tt, ss_cold and ff_hot and 0.02 us for the amplitude. The tone reads
+  23.5 and 188.9 mV in the low and high range at ss_cold, and ready rises 1.28 us after each
+  change.
 
 Model
 -----
