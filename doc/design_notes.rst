@@ -792,7 +792,7 @@ rises on Metal4 to a Metal3 strap whose height and span the script gives; the sc
 a terminal meets no strap or two risers of different nets meet.
 
 The cell is 137.0 x 68.2 um (9,339 um2, against 37,329 um2 before). Magic's extraction gives
-40.6 fF on logp and 36.9 fF on logn (every capacitor on the net, to VSS and to every other net),
+40.4 fF on logp and 36.7 fF on logn (every capacitor on the net, to VSS and to every other net),
 against 38.4 and 42.3 fF before; about 11 fF of each is to the tail (the pair's drain and source
 stripes), 14 to 16 fF to VSS, 6.0 fF between the two and 2 to 6 fF to lop and lon. The target of
 15 fF an output, with logp and logn within 1 fF, is not met; see the study below.
@@ -833,7 +833,7 @@ for eleven years at 105 C. Straps under 0.2 mA are left out.
 +------------+---------------------------------+---------+----------+-------+------+-------+
 | logp, logn | pair unit drain strap           | 2.87    | Metal4   | 1.6   | 8, 8 | 0.90  |
 +------------+---------------------------------+---------+----------+-------+------+-------+
-| logp, logn | pair drain bar                  | 1.07    | Metal3   | 0.75  |      | 0.71  |
+| logp, logn | pair drain bar                  | 1.07    | Metal3   | 0.74  |      | 0.72  |
 +------------+---------------------------------+---------+----------+-------+------+-------+
 | logp, logn | pair drain stripe               | 0.72    | Via2     |       | 2    | 0.90  |
 +------------+---------------------------------+---------+----------+-------+------+-------+

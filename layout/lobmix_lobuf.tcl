@@ -217,10 +217,12 @@ foreach name {xdpl xm1a xm2a xm2b xm1b xdpr} {
 }
 tap [expr {[left xdpl] - 0.3}] $pcy
 rect metal3 [expr {[left xdpl] - 0.55}] [expr {$pcy - 0.25}] [expr {[stripe xdpl 0] + 0.1}] [expr {$pcy + 0.25}]
-set drain_y1 [expr {$pcy + 0.11}]
+# drain and source bars 0.74 um wide and 0.24 um apart: lines wider than 0.39 um need 0.24 um
+# beside them over a run above 1 um (SG13G2 Layout Rules, section 5.17, rule Mn.e)
+set drain_y1 [expr {$pcy + 0.12}]
 set drain_y2 [expr {$pcy + 0.86}]
 set source_y1 [expr {$pcy - 0.86}]
-set source_y2 [expr {$pcy - 0.11}]
+set source_y2 [expr {$pcy - 0.12}]
 foreach name {xm1a xm2a xm2b xm1b} {
     rect metal3 [expr {[stripe $name 0] - 0.1}] $drain_y1 [expr {[stripe $name 8] + 0.1}] $drain_y2
     rect metal3 [expr {[stripe $name 1] - 0.1}] $source_y1 [expr {[stripe $name 7] + 0.1}] $source_y2

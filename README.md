@@ -242,7 +242,7 @@ extracts capacitance only; `make rc-record` extracts the drawn core with resista
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
 | lobmix_mixer | 60.4 x 71.0 um | 4,291 um2 | 319 fF; logp 19.5, logn 19.0, xp 50.4, xn 49.8, mp 52.9, mn 53.3 fF |
-| lobmix_lobuf | 137.0 x 68.2 um | 9,339 um2 | 1,045 fF; logp 40.6, logn 36.9 fF |
+| lobmix_lobuf | 137.0 x 68.2 um | 9,339 um2 | 1,045 fF; logp 40.4, logn 36.7 fF |
 | lobmix_ifhalf | 151.4 x 123.8 um | 18,749 um2 | 677 fF |
 | lobmix_cmfb | 112.6 x 124.3 um | 13,995 um2 | 382 fF |
 
