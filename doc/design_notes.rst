@@ -791,11 +791,12 @@ plates (VSS, joined on Metal5 with those of C2, C3 and C5) cover them. Each of t
 rises on Metal4 to a Metal3 strap whose height and span the script gives; the script stops if
 a terminal meets no strap or two risers of different nets meet.
 
-The cell is 137.0 x 68.2 um (9,339 um2, against 37,329 um2 before). Magic's extraction gives
-40.4 fF on logp and 36.7 fF on logn (every capacitor on the net, to VSS and to every other net),
-against 38.4 and 42.3 fF before; about 11 fF of each is to the tail (the pair's drain and source
-stripes), 14 to 16 fF to VSS, 6.0 fF between the two and 2 to 6 fF to lop and lon. The target of
-15 fF an output, with logp and logn within 1 fF, is not met; see the study below.
+The cell is 137.0 x 68.2 um (9,339 um2, against 37,329 um2 before). Magic's extraction (`make
+extracted` on commit f029513) gives 40.4 fF on logp and 36.7 fF on logn (every capacitor on the
+net, to VSS and to every other net), against 38.4 and 42.3 fF before; 10.8 and 10.5 fF are to
+the tail (the pair's drain and source stripes), 15.6 and 13.7 fF to VSS, 6.0 fF between the
+two, 3.6 and 2.2 fF from logp to lop and lon, and 4.0 fF from logn to lop. The target of 15 fF
+an output, with logp and logn within 1 fF, is not met; see the study below.
 On commit 29f1697 `signoff run signoff/lobmix_lobuf.toml` ends SIGNOFF PASS (drc, lvs, pex, cg
 from 25.23 dB at ff_hot to 26.80 dB; 651 s of CPU), and so does signoff/lobmix_fingers.toml.
 
@@ -807,6 +808,11 @@ from 25.23 dB at ff_hot to 26.80 dB; 651 s of CPU), and so does signoff/lobmix_f
   turns up furthest east.
 - **Metal2 notches at the pair.** Stripes lengthened to 0.9 um from the centre came 0.18 um
   from the generator's gate-contact Metal2; they stop at 0.86 um.
+- **Metal3 space beside the pair's bars.** Each pair unit's drain and source bars, 0.75 um
+  wide, stood 0.22 um apart over 3.26 um, where a line wider than 0.39 um needs 0.24 um beside
+  it over a run above 1 um (SG13G2 Layout Rules, section 5.17, rule Mn.e). Neither the kit's
+  KLayout deck as signoff runs it nor its full deck reported those four spaces, so no check in
+  CI guards this rule. The bars are 0.74 um wide and 0.24 um apart, with the same via cuts.
 
 Currents at ff_hot from an operating point of the channel (schematic, LO held, high range;
 tail 5.80 mA, all of it through one R_LO side and one pair side; the figures below use 5.73 mA,

@@ -246,6 +246,9 @@ extracts capacitance only; `make rc-record` extracts the drawn core with resista
 | lobmix_ifhalf | 151.4 x 123.8 um | 18,749 um2 | 677 fF |
 | lobmix_cmfb | 112.6 x 124.3 um | 13,995 um2 | 382 fF |
 
+Extracted wiring is the total of every capacitor in Magic's extraction of the cell (`make
+extracted`, run on commit f029513), and a net's figure every capacitor on that net.
+
 ![mixer core](doc/lobmix_mixer_layout.png)
 
 ![LO buffer](doc/lobmix_lobuf_layout.png)
